@@ -1,0 +1,39 @@
+* humtrim power bench: one read a microsecond, alternating words 0 and 1
+.include ../spice/humtrim_blocks.sp
+.include ../spice/generated/humtrim_alternating.sp
+.include rig.sp
+
+* supplies
+Vmacro vdd 0 {vdd}
+Vdriver vdrv 0 {vdd}
+
+* stimulus through kit buffers
+* Reads at 1 to 6 us, then 2 us idle. A0 changes 500 ns ahead of each read.
+Vclock clock_in 0 pulse(0 {vdd} 1u 0.2n 0.2n 24.8n 1u 6)
+Vaddress0 a0_in 0 pulse(0 {vdd} 1.5u 0.2n 0.2n 999.8n 2u)
+Vlow low 0 0
+Xclock clock_in 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
+Xa0 a0_in 0 0 vdrv vdrv a0 sky130_fd_sc_hd__buf_2
+Xa1 low 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
+Xa2 low 0 0 vdrv vdrv a2 sky130_fd_sc_hd__buf_2
+Xa3 low 0 0 vdrv vdrv a3 sky130_fd_sc_hd__buf_2
+Xpd low 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
+
+Xdut vdd 0 pd clk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 humtrim_alternating
+Xload d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdrv 0 rig_outputs
+
+.ic v(xdut.vddv)=0
+
+.control
+set num_threads=1
+save i(vmacro) v(vdd)
+tran 50p 8u
+* four reads from 1 ns before the second, and one idle microsecond after the last
+meas tran charge_reads integ i(vmacro) from=1.999u to=5.999u
+meas tran charge_idle integ i(vmacro) from=6.9u to=7.9u
+meas tran supply avg v(vdd) from=1.999u to=5.999u
+let avg_uw = -charge_reads * supply / 4e-6 * 1e6
+let energy_pj = -(charge_reads - 4 * charge_idle) * supply / 4 * 1e12
+let idle_nw = -charge_idle * supply / 1e-6 * 1e9
+print avg_uw energy_pj idle_nw
+.endc

@@ -1,0 +1,36 @@
+* humtrim read bench: 19 reads at 20 MHz alternating words 15 and 14, the last two timed
+.include ../spice/humtrim_blocks.sp
+.include ../spice/generated/humtrim_alternating.sp
+.include rig.sp
+
+* supplies
+Vmacro vdd 0 {vdd}
+Vdriver vdrv 0 {vdd}
+
+* stimulus through kit buffers
+* CLK rises at 500 ns and every 50 ns after; A0 changes 25 ns ahead of each rise, so reads go 15, 14, 15, ...
+Vclock clock_in 0 pulse(0 {vdd} 500n 0.2n 0.2n 24.8n 50n 19)
+Vaddress0 a0_in 0 pulse({vdd} 0 525n 0.2n 0.2n 49.8n 100n)
+Vpowerdown pd_in 0 0
+Xclock clock_in 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
+Xa0 a0_in 0 0 vdrv vdrv a0 sky130_fd_sc_hd__buf_2
+Xa1 vdrv 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
+Xa2 vdrv 0 0 vdrv vdrv a2 sky130_fd_sc_hd__buf_2
+Xa3 vdrv 0 0 vdrv vdrv a3 sky130_fd_sc_hd__buf_2
+Xpd pd_in 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
+
+Xdut vdd 0 pd clk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 humtrim_alternating
+Xload d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdrv 0 rig_outputs
+
+* power-on: the gated rail starts discharged
+.ic v(xdut.vddv)=0
+
+.control
+set num_threads=1
+save v(clk) v(vdd) v(xdut.vddv) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
+tran 20p 1450n
+set wr_singlescale
+set wr_vecnames
+let vddv = v(xdut.vddv)
+wrdata read.txt v(clk) v(vdd) vddv v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
+.endc
