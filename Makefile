@@ -35,7 +35,7 @@ check: all test signoff
 # the macro with its sequencer at one corner, for any code file
 readback: rtl
 	$(PYTHON) tools/romcode.py $(CODE) --out build/readback/netlists
-	$(PYTHON) tools/plainrun.py readback --code $(CODE) --corner $(CORNER)
+	$(PYTHON) tools/readback_bench.py $(CODE) --corner $(CORNER) --netlists build/readback/netlists --show
 
 # the control comes up idle from either state of its read flop
 ctrl-powerup:

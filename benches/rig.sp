@@ -1,7 +1,7 @@
 * bench loads shared by the humtrim benches
 
 * outputs into the sequencer's input buffers, with 5 fF of wire each
-.subckt rig_outputs D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VDRV VSS
+.subckt rig_outputs D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDRV VSS
 Xload0 D0 VSS VSS VDRV VDRV Q0 sky130_fd_sc_hd__buf_2
 Xload1 D1 VSS VSS VDRV VDRV Q1 sky130_fd_sc_hd__buf_2
 Xload2 D2 VSS VSS VDRV VDRV Q2 sky130_fd_sc_hd__buf_2

@@ -5,3 +5,4 @@
 .include humtrim_precharge.sp
 .include humtrim_replica.sp
 .include humtrim_sense.sp
+.include humtrim_sense_inv.sp

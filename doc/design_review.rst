@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the specification, the locked limits and
+the kit, and a second review of the plan added three cases (C1 to C3). Each finding below names the failing case,
+how serious it is, the fix taken, and the test or run that covers it. A case covered by a bench is covered at every
+corner of the locked limits unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A replica bitline loaded like one data bitline and pulled down by k cells is k times faster than the slowest
+       data bitline, so at ss, -40 C the strobe came about 40 mV before a programmed far column had crossed the trip
+       point. The kit's mismatch model also gives about 55 mV of threshold sigma for a 0.42/0.15 nfet_01v8.
+     - serious
+     - The replica ratio is set by capacitance. One array cell on the dummy row discharges a replica bitline of two
+       fully contacted columns (33 drains and twice the wire), and the detector is an exact twin of the sense
+       inverter (``humtrim_sense_inv``).
+     - column bench: ``sense_margin`` with 30 fixed-seed samples at every corner, ``replica_ratio`` printed
+   * - R2
+     - A header small enough for the power-down limit cannot hold VDDV within 5% through a read with only the
+       rail's own 1 pF.
+     - serious
+     - About 10 pF of thin-oxide MOS decap on VDDV carries each read, and the header is sized for leakage first
+       (L 0.5) and for the average current of the 20 MHz readout.
+     - read bench: ``vddv_dip_mv`` and ``vddv_dip_pct`` (own row, at most 10%); standby bench; wake bench
+   * - R3
+     - Standby measured from a powered rail reads only the PD buffer's leakage and passes any header.
+     - serious
+     - The standby bench starts from the power-on state with VDDV at 0 V, the worst case, and prints VDDV at the
+       sample.
+     - standby bench at every corner
+   * - R4
+     - A transient cannot wait the milliseconds that VDDV takes to leak away, so wake-up measured a few
+       microseconds after power-down misses the soft start.
+     - serious
+     - Wake-up and readback start from the power-on state with VDDV at 0 V.
+     - wake bench at both temperatures of every corner; readback bench at every corner
+   * - R5
+     - The skewed corners were read the wrong way round, so the slowest pfet never ran cold and the leakiest header
+       never ran hot.
+     - serious
+     - sf (fast nfet, slow pfet) runs at 1.62 V, -40 C and fs (slow nfet, fast pfet) at 1.98 V, 85 C.
+     - every row at every corner
+   * - R6
+     - With no DWL input the control could only end precharge on a fixed delay, and at ss, 85 C precharge would fight
+       the far cells for about 1.5 ns.
+     - minor
+     - PRE_N is the OR of RD, the far end of DWL and SAE, so precharge returns only once the dummy row is off and the
+       strobe has ended.
+     - power bench (``energy_pj``); column bench
+   * - R7
+     - Taking D half a cycle after the macro's CLK left a 24 ns read to fail readback while passing the access row.
+     - minor
+     - The address changes on a falling edge, CLK rises on the next rising edge and D is taken one cycle later. The
+       bridges are set to 0.1 ns.
+     - readback bench at every corner
+   * - R8
+     - Reading 14 then 15 times each output in one direction only, from an undefined first state.
+     - minor
+     - The read bench makes 19 reads, alternating words 15 and 14, and times all 32 edges of the last two. A missing
+       crossing fails the run.
+     - read bench; ``tests/test_access.py``
+   * - R9
+     - A sequencer keyed to the level of wake reads forever, and wake falling mid-read clamps D during a capture.
+     - minor
+     - done is sticky, a new sequence after done needs a new rising edge of wake, and wake falling mid-sequence sets
+       PD at the next capture edge with done left low.
+     - sequencer checks in Icarus (pending as a committed bench)
+   * - R10
+     - The bitlines swing fully, so an energy budget at partial swing was 0.25 pJ low. A 0.65 VDD trip point cannot
+       be reached at ss or sf, -40 C.
+     - minor
+     - Energy is budgeted at full swing, and the margin is taken against the trip point of each sample's own sense
+       inverter at its corner.
+     - power bench; column bench
+   * - C1
+     - With wake held high through a brown-out reset, or already high at reset release, a sequencer that waits for a
+       rising edge never reloads the trim.
+     - serious
+     - A sequence starts whenever wake is high and none has completed since reset. Only after done does a new
+       sequence need a new rising edge.
+     - sequencer checks in Icarus (pending as a committed bench)
+   * - C2
+     - At 20 MHz the rail dip builds from read to read, so access time and margin taken on a stiff rail hide the
+       lowest VDDV of the readout.
+     - serious
+     - The read bench times the last two of 19 reads made back to back at 20 MHz from the power-on state, and its
+       rail dip is held to 10%. The column bench takes every figure at both the full rail and 10% below it.
+     - read bench (``vddv_dip_pct``, own row); column bench
+   * - C3
+     - A wake bench that clocks reads from the release leaves out the sequencer's fixed wait and reads during the
+       rail's ramp.
+     - serious
+     - The wake bench runs the real sequencer, which holds CLK idle for WAKE_CYCLES, and reports the time from the
+       release to the first word after which every word read is right. A wrong word after that fails the run.
+     - wake bench at both temperatures of every corner

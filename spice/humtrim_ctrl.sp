@@ -1,0 +1,110 @@
+* humtrim self-timed read control
+
+* inverters, pfet twice the nfet
+.subckt humtrim_ctrl_inv A Y VDDV VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP Y A VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends humtrim_ctrl_inv
+
+.subckt humtrim_ctrl_inv2 A Y VDDV VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP Y A VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends humtrim_ctrl_inv2
+
+* pass gate, minimum size
+.subckt humtrim_ctrl_pass A Y ON OFF VDDV VSS
+XN A ON Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP A OFF Y VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends humtrim_ctrl_pass
+
+* address flop
+* The address comes from the always-on domain, so it meets a gate first. A pass gate at the
+* input would forward-bias the gated-domain junctions through A while VDDV is down.
+.subckt humtrim_ctrl_flop D CK CKB T B VDDV VSS
+Xinput D d_bar VDDV VSS humtrim_ctrl_inv
+Xmaster_in d_bar master CKB CK VDDV VSS humtrim_ctrl_pass
+Xmaster master master_bar VDDV VSS humtrim_ctrl_inv
+Xmaster_back master_bar master_hold VDDV VSS humtrim_ctrl_inv
+Xmaster_keep master_hold master CK CKB VDDV VSS humtrim_ctrl_pass
+Xslave_in master_bar slave CK CKB VDDV VSS humtrim_ctrl_pass
+Xslave slave q VDDV VSS humtrim_ctrl_inv
+Xslave_back q slave_hold VDDV VSS humtrim_ctrl_inv
+Xslave_keep slave_hold slave CKB CK VDDV VSS humtrim_ctrl_pass
+* outputs to the predecoders
+Xtrue q T VDDV VSS humtrim_ctrl_inv2
+Xbar slave B VDDV VSS humtrim_ctrl_inv2
+.ends humtrim_ctrl_flop
+
+* RD flop, D tied high, cleared by R
+* A NAND master and a NOR slave let a clear force both latches the same way.
+.subckt humtrim_ctrl_rdflop CK CKB R RB Q VDDV VSS
+Xmaster_in VDDV master CKB CK VDDV VSS humtrim_ctrl_pass
+Xmaster_pa master_bar master VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmaster_pb master_bar RB VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmaster_na master_bar master master_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmaster_nb master_mid RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmaster_back master_bar master_hold VDDV VSS humtrim_ctrl_inv
+Xmaster_keep master_hold master CK CKB VDDV VSS humtrim_ctrl_pass
+Xslave_in master_bar slave CK CKB VDDV VSS humtrim_ctrl_pass
+* Q rise is on the CLK to WLEN path, so the series pfets are wide
+Xslave_pa slave_mid slave VDDV VDDV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xslave_pb Q R slave_mid VDDV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xslave_na Q slave VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xslave_nb Q R VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xslave_back Q slave_hold VDDV VSS humtrim_ctrl_inv
+Xslave_keep slave_hold slave CKB CK VDDV VSS humtrim_ctrl_pass
+.ends humtrim_ctrl_rdflop
+
+.subckt humtrim_ctrl CLK A0 A1 A2 A3 PD RDONE DWL AT0 AT1 AT2 AT3 AB0 AB1 AB2 AB3 WLEN PRE_N SAE VDDV VSS
+
+* clock buffer, sized for the pass gates of five flops
+Xclock_bar CLK ckb VDDV VSS humtrim_ctrl_inv2
+Xclock ckb ck VDDV VSS humtrim_ctrl_inv2
+
+* address flops
+Xaddress0 A0 ck ckb AT0 AB0 VDDV VSS humtrim_ctrl_flop
+Xaddress1 A1 ck ckb AT1 AB1 VDDV VSS humtrim_ctrl_flop
+Xaddress2 A2 ck ckb AT2 AB2 VDDV VSS humtrim_ctrl_flop
+Xaddress3 A3 ck ckb AT3 AB3 VDDV VSS humtrim_ctrl_flop
+
+* RD clear from RDONE or PD, series pfets doubled
+* PD holds RD clear while the rail is still up after power-down, so a late CLK cannot start a read.
+Xclear_pa clear_mid RDONE VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xclear_pb clear_bar PD clear_mid VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xclear_na clear_bar RDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xclear_nb clear_bar PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xclear clear_bar clear VDDV VSS humtrim_ctrl_inv2
+
+Xread ck ckb clear clear_bar rd VDDV VSS humtrim_ctrl_rdflop
+
+* PRE_N = RD or DWL or SAE
+* The nfets set the PRE_N rise on the read path. The series pfets only start precharge.
+Xprecharge_pa precharge_mid1 rd VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xprecharge_pb precharge_mid2 DWL precharge_mid1 VDDV sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xprecharge_pc precharge_bar SAE precharge_mid2 VDDV sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xprecharge_na precharge_bar rd VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xprecharge_nb precharge_bar DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xprecharge_nc precharge_bar SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* driver for 17 precharge gates and their wire, about 50 fF
+Xprecharge_n PRE_N precharge_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xprecharge_p PRE_N precharge_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* WLEN = RD and PRE_N, minimum NAND, driver for 10 fF
+* PRE_N is taken at the driver output, so the word line cannot open before precharge is off.
+Xenable_pa enable_bar rd VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xenable_pb enable_bar PRE_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xenable_na enable_bar PRE_N enable_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xenable_nb enable_mid rd VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xenable_n WLEN enable_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xenable_p WLEN enable_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SAE = RDONE and DWL, stack nfets widened
+Xstrobe_pa strobe_bar RDONE VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xstrobe_pb strobe_bar DWL VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xstrobe_na strobe_bar RDONE strobe_mid VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xstrobe_nb strobe_mid DWL VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* driver for 16 latches and 30 fF of wire, about 60 fF
+Xstrobe_n SAE strobe_bar VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xstrobe_p SAE strobe_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.ends humtrim_ctrl

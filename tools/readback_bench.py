@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+"""Readback of whole macros by the sequencer: one ngspice run for each code file, then the shadow-register errors.
+
+One ngspice run can hold only one Icarus instance, so each macro gets a run of its own. Under sign-off this is a
+command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR are set); by hand it runs at one corner of the
+locked limits.
+"""
+
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import plainrun  # noqa: E402
+import readback  # noqa: E402
+from romcode import CodeError, code_name, read_code  # noqa: E402
+from waves import MeasureError  # noqa: E402
+
+COSIM = ROOT / "build" / "rtl" / "humtrim_seq_cosim.vvp"
+DATA = " ".join(f"d{bit}" for bit in range(16))
+
+BODY = f"""
+* supplies
+Vmacro vdd 0 {{vdd}}
+Vdriver vdrv 0 {{vdd}}
+
+Xrig vdrv 0 pd clk a0 a1 a2 a3 {DATA} sequencer_rig
+Xdut vdd 0 pd clk a0 a1 a2 a3 {DATA} humtrim_NAME
+
+* power-on: the gated rail starts discharged
+.ic v(xdut.vddv)=0
+
+.control
+set num_threads=1
+save v(pd) v(xdut.vddv)
+tran 0.1n 1650n 0 1n
+.endc
+"""
+
+
+def macro_top(name, folder):
+    """The generated top of one code, without its include of the array, which the netlist already holds."""
+    path = folder / f"humtrim_{name}.sp"
+    if not path.exists():
+        raise MeasureError(f"{path}: missing; run tools/romcode.py first")
+    return "\n".join(line for line in path.read_text().split("\n") if not line.lower().startswith(".include"))
+
+
+def rig_text(run_folder):
+    """The bench rigs, with the sequencer image linked into the run folder.
+
+    ngspice lowers the case of a path in sim_args, so the image is given by a short relative name.
+    """
+    if not COSIM.exists():
+        raise MeasureError(f"{COSIM}: missing; run make rtl first")
+    link = run_folder / "sequencer.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(COSIM)
+    rig = (ROOT / "benches" / "sequencer_rig.sp").read_text()
+    rig, count = re.subn(r"\$ROOT/build/rtl/humtrim_seq_cosim\.vvp", "./sequencer.vvp", rig)
+    if count != 1:
+        raise MeasureError("benches/sequencer_rig.sp no longer names the sequencer image once")
+    return (ROOT / "benches" / "rig.sp").read_text() + "\n" + rig
+
+
+def run_one(code_path, header, netlist, tops, folder):
+    name = code_name(code_path)
+    read_code(code_path)
+    run_folder = folder / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    (run_folder / "shadow.txt").unlink(missing_ok=True)
+    deck = run_folder / "deck.sp"
+    deck.write_text("\n".join([
+        f"* humtrim readback of {name}",
+        header,
+        netlist,
+        macro_top(name, tops),
+        rig_text(run_folder),
+        BODY.replace("humtrim_NAME", f"humtrim_{name}"),
+        ".end",
+    ]) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (run_folder / "run.log").write_text(log)
+    if done.returncode != 0 or plainrun.ERROR.search(log):
+        raise MeasureError(f"ngspice failed on {name}, see {run_folder / 'run.log'}")
+    return readback.read_shadow(run_folder / "shadow.txt")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("codes", nargs="+", help="code files, one macro each")
+    parser.add_argument("--corner", default="tt", help="corner of a run by hand")
+    parser.add_argument("--netlists", default=str(ROOT / "spice" / "generated"), help="folder of the generated netlists")
+    parser.add_argument("--show", action="store_true", help="print each shadow register beside its code")
+    arguments = parser.parse_args(argv)
+
+    tops = pathlib.Path(arguments.netlists).resolve()
+    if "SIGNOFF_NETLIST" in os.environ:
+        header = f".include {os.environ['SIGNOFF_HEADER']}"
+        netlist = f".include {os.environ['SIGNOFF_NETLIST']}"
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    else:
+        header = plainrun.header(arguments.corner)
+        arrays = "\n".join(f".include {path}" for path in sorted(tops.glob("humtrim_array_*.sp")))
+        netlist = f".include {ROOT / 'spice' / 'humtrim_blocks.sp'}\n{arrays}"
+        folder = ROOT / "build" / "readback" / arguments.corner
+
+    total = 0
+    try:
+        for code_path in arguments.codes:
+            shadow = run_one(code_path, header, netlist, tops, folder)
+            code = read_code(code_path)
+            count = readback.errors(shadow, code)
+            total += count
+            if arguments.show:
+                print(f"{code_path}:\n{readback.table(shadow, code)}")
+            print(f"errors_{code_name(code_path)} = {count}")
+    except (MeasureError, CodeError) as error:
+        print(f"readback_bench: {error}", file=sys.stderr)
+        return 1
+    print(f"errors = {total}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
