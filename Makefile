@@ -27,19 +27,24 @@ $(COSIM): rtl/humtrim_seq.sv rtl/humtrim_seq_cosim.sv
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The verdict is signoff's last line; only SIGNOFF PASS is signed off, and SIGNOFF FAIL fails the target.
 signoff: all
-	signoff run signoff/humtrim.toml
+	signoff run signoff/humtrim.toml; status=$$?; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-check: all test signoff
+check: all test ctrl-powerup signoff
 
 # the macro with its sequencer at one corner, for any code file
 readback: rtl
 	$(PYTHON) tools/romcode.py $(CODE) --out build/readback/netlists
 	$(PYTHON) tools/readback_bench.py $(CODE) --corner $(CORNER) --netlists build/readback/netlists --show
 
-# the control comes up idle from either state of its read flop
+# the control comes up idle from either state of its read flop (typical corner)
 ctrl-powerup:
-	$(PYTHON) tools/plainrun.py block benches/blocks/ctrl_powerup.sp --corner $(CORNER)
+	mkdir -p build/blocks
+	cd build/blocks && ngspice -b $(CURDIR)/benches/blocks/ctrl_powerup.sp > ctrl_powerup.log 2>&1
+	grep -E "^idle" build/blocks/ctrl_powerup.log
+	grep -qE "^idle += 1\.0" build/blocks/ctrl_powerup.log
 
 clean:
 	rm -rf build

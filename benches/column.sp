@@ -31,13 +31,16 @@ Xload d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdrv 0 rig_outputs
 
 * trip-point probe on BL0
-* It is 1e15 ohm during the reads, under 2 fA, and 1 ohm in the sweeps that find the sense inverter's trip point.
+* It is 1e15 ohm during the reads, under 2 fA. A second run makes it 1 ohm, and BL0 then follows slow ramps down
+* and up at each rail level, so the crossings of the sense inverter's output give its trip point. A DC sweep of the
+* whole read path took ten times as long.
 Rprobe bl0 probe 1e15
-Vprobe probe 0 0
+Vprobe probe 0 pwl(0 {0.85*vdd} 2n {0.85*vdd} 22n {0.25*vdd} 42n {0.85*vdd}
++ 60n {0.765*vdd} 80n {0.225*vdd} 100n {0.765*vdd})
 
 .control
 set num_threads=1
-save v(clk) v(vddv) v(wl15) v(dwl) v(sae) v(bl0) v(bl1) v(rbl) v(xsense.xbit0.sn)
+save v(clk) v(vddv) v(wl15) v(dwl) v(sae) v(bl0) v(bl1) v(rbl) v(xsense.xbit0.sn) v(probe)
 tran 0.1n 80n 0 1n
 
 * read 1 on the full rail, read 2 on the rail 10% low
@@ -68,25 +71,23 @@ meas tran bl0_fall_low when v(bl0)=$&high_low fall=1 td=$&wl_low
 meas tran rbl_fall_low when v(rbl)=$&high_low fall=1 td=$&dwl_low
 
 * trip point of BL0's own sense inverter at both rail levels
-* The dc plots cannot see the transient's vectors, so the levels travel as variables.
+* The mean of the falling and rising crossings cancels the inverter's delay on the ramp.
+* The clock is stopped and the rail steps down between the two pairs of ramps.
 set half_full = "$&half_full"
 set half_low = "$&half_low"
-set rail_low = "$&rail_low"
+let step = rail_low - rail_full
+set step = "$&step"
 alter rprobe = 1
-dc vprobe 0.3 1.5 40m
-meas dc coarse_full when v(xsense.xbit0.sn)=$half_full cross=1
-let from = coarse_full - 40m
-let to = coarse_full + 40m
-dc vprobe $&from $&to 2m
-meas dc trip_full when v(xsense.xbit0.sn)=$half_full cross=1
+alter @vclock[pulse] = [ 0 0 20n 0.2n 0.2n 10n 40n 2 ]
+alter @vdip[pwl] = [ 0 0 48n 0 52n $step ]
+tran 0.1n 100n 0 0.2n
+meas tran down_full find v(probe) when v(xsense.xbit0.sn)=$half_full rise=1 td=2n
+meas tran up_full find v(probe) when v(xsense.xbit0.sn)=$half_full fall=1 td=22n
+meas tran down_low find v(probe) when v(xsense.xbit0.sn)=$half_low rise=1 td=60n
+meas tran up_low find v(probe) when v(xsense.xbit0.sn)=$half_low fall=1 td=80n
+let trip_full = (down_full + up_full) / 2
+let trip_low = (down_low + up_low) / 2
 set trip_full = "$&trip_full"
-alter vbase dc = $rail_low
-dc vprobe 0.3 1.5 40m
-meas dc coarse_low when v(xsense.xbit0.sn)=$half_low cross=1
-let from = coarse_low - 40m
-let to = coarse_low + 40m
-dc vprobe $&from $&to 2m
-meas dc trip_low when v(xsense.xbit0.sn)=$half_low cross=1
 set trip_low = "$&trip_low"
 setplot tran1
 let trip_full = $trip_full

@@ -28,7 +28,7 @@ Xload d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 .control
 set num_threads=1
 save i(vmacro) v(vdd)
-tran 50p 8u
+tran 0.1n 8u 0 2n
 * four reads from 1 ns before the second, and one idle microsecond after the last
 meas tran charge_reads integ i(vmacro) from=1.999u to=5.999u
 meas tran charge_idle integ i(vmacro) from=6.9u to=7.9u

@@ -29,7 +29,7 @@ Xload d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 .control
 set num_threads=1
 save v(clk) v(vdd) v(xdut.vddv) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
-tran 20p 1450n
+tran 0.1n 1450n 0 1n
 set wr_singlescale
 set wr_vecnames
 let vddv = v(xdut.vddv)
