@@ -74,22 +74,33 @@ def test_garbled_file_fails(tmp_path, text):
         readback.read_shadow(path)
 
 
-def test_command_adds_both_macros(tmp_path, monkeypatch, capsys):
-    complement = [word ^ 0xFFFF for word in TRIM]
-    (tmp_path / "trim.txt").write_text(line(1500.0, 1, TRIM))
-    broken = list(complement)
-    broken[7] ^= 0x0100
-    (tmp_path / "trim_complement.txt").write_text(line(1500.0, 1, broken))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    arguments = [f"{ROOT}/codes/trim.hex=trim.txt", f"{ROOT}/codes/trim_complement.hex=trim_complement.txt"]
-    assert readback.main(arguments) == 0
-    printed = capsys.readouterr().out
-    assert "errors_trim = 0" in printed
-    assert "errors_trim_complement = 1" in printed
-    assert printed.strip().endswith("errors = 1")
+def test_macro_top_drops_its_include(tmp_path):
+    import readback_bench
+    (tmp_path / "humtrim_sample.sp").write_text(".include humtrim_array_sample.sp\n.subckt humtrim_sample VDD\n.ends\n")
+    text = readback_bench.macro_top("sample", tmp_path)
+    assert ".include" not in text
+    assert ".subckt humtrim_sample VDD" in text
 
 
-def test_command_fails_on_missing_shadow(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert readback.main([f"{ROOT}/codes/trim.hex=trim.txt"]) == 1
-    assert "errors =" not in capsys.readouterr().out
+def test_macro_top_missing_fails(tmp_path):
+    import readback_bench
+    with pytest.raises(waves.MeasureError, match="romcode"):
+        readback_bench.macro_top("absent", tmp_path)
+
+
+def test_rig_names_the_sequencer_image_once(tmp_path, monkeypatch):
+    import readback_bench
+    image = tmp_path / "image.vvp"
+    image.write_text("")
+    monkeypatch.setattr(readback_bench, "COSIM", image)
+    text = readback_bench.rig_text(tmp_path)
+    assert '"./sequencer.vvp"' in text
+    assert "$ROOT" not in text
+    assert (tmp_path / "sequencer.vvp").resolve() == image
+
+
+def test_rig_without_sequencer_image_fails(tmp_path, monkeypatch):
+    import readback_bench
+    monkeypatch.setattr(readback_bench, "COSIM", tmp_path / "absent.vvp")
+    with pytest.raises(waves.MeasureError, match="make rtl"):
+        readback_bench.rig_text(tmp_path)

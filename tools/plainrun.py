@@ -48,10 +48,6 @@ def run(deck, folder):
     return log
 
 
-def with_root(text):
-    return re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), text)
-
-
 def bench(arguments):
     deck = pathlib.Path(arguments.deck).resolve()
     folder = ROOT / "build" / "plain" / f"{deck.stem}-{arguments.corner}"
@@ -62,29 +58,6 @@ def bench(arguments):
     print("\n".join(line for line in log.split("\n") if re.match(r"\s*\w+\s+=\s+\S", line)))
 
 
-def readback(arguments):
-    name = pathlib.Path(arguments.code).stem
-    folder = ROOT / "build" / "readback" / f"{name}-{arguments.corner}"
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("shadow*.txt"):
-        stale.unlink()
-    rig = with_root((ROOT / "benches" / "readback_one.sp").read_text()).replace("humtrim_CODE", f"humtrim_{name}")
-    netlists = ROOT / "build" / "readback" / "netlists"
-    deck = folder / "deck.sp"
-    deck.write_text(header(arguments.corner) + "\n".join([
-        f".include {ROOT / 'spice' / 'humtrim_blocks.sp'}",
-        f".include {netlists / f'humtrim_{name}.sp'}",
-        f".include {ROOT / 'benches' / 'sequencer_rig.sp'}",
-        rig,
-        ".end",
-    ]) + "\n")
-    run(deck, folder)
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    done = subprocess.run([sys.executable, str(ROOT / "tools" / "readback.py"), "--show", f"{arguments.code}=shadow.txt"],
-                          env=environment)
-    return done.returncode
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     kinds = parser.add_subparsers(dest="kind", required=True)
@@ -92,13 +65,8 @@ def main(argv=None):
     one.add_argument("deck")
     one.add_argument("--corner", default="tt")
     one.add_argument("--temp", type=float, help="another temperature than the corner's")
-    whole = kinds.add_parser("readback", help="the macro of one code file with its sequencer")
-    whole.add_argument("--code", required=True)
-    whole.add_argument("--corner", default="tt")
     arguments = parser.parse_args(argv)
-    if arguments.kind == "block":
-        return bench(arguments)
-    return readback(arguments)
+    return bench(arguments)
 
 
 if __name__ == "__main__":

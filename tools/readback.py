@@ -1,14 +1,11 @@
-#!/usr/bin/env python3
 """Shadow-register errors of a readback run: bits that differ from the code file."""
 
-import argparse
-import os
 import pathlib
 import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from romcode import WORDS, BITS, CodeError, read_code  # noqa: E402
+from romcode import WORDS, BITS  # noqa: E402
 from waves import MeasureError  # noqa: E402
 
 LINE = re.compile(r"humtrim_seq shadow t=(\S+)ns done=([01xz]) ((?:[0-9a-fxz]{4} ){15}[0-9a-fxz]{4})\s*$", re.I)
@@ -52,35 +49,3 @@ def table(shadow, code):
         shown = "----" if read is None else f"{read:04X}"
         lines.append(f"{word:4d}  {want:04X}  {shown}" + "  wrong" * (read != want))
     return "\n".join(lines)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("pairs", nargs="+", help="CODE=SHADOW_FILE for each macro of the run")
-    parser.add_argument("--show", action="store_true", help="print each shadow register beside its code")
-    arguments = parser.parse_args(argv)
-
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    total = 0
-    try:
-        for pair in arguments.pairs:
-            code_path, separator, shadow_path = pair.partition("=")
-            if not separator:
-                raise MeasureError(f"'{pair}' is not CODE=SHADOW_FILE")
-            code = read_code(code_path)
-            shadow = read_shadow(folder / shadow_path)
-            count = errors(shadow, code)
-            total += count
-            if arguments.show:
-                print(f"{code_path}:")
-                print(table(shadow, code))
-            print(f"errors_{pathlib.Path(code_path).stem} = {count}")
-    except (MeasureError, CodeError) as error:
-        print(f"readback: {error}", file=sys.stderr)
-        return 1
-    print(f"errors = {total}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

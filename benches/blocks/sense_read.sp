@@ -2,6 +2,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../spice/humtrim_sense.sp
+.include ../../spice/humtrim_sense_inv.sp
 .param vdd=1.8
 .temp 27
 

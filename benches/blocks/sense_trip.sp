@@ -1,6 +1,7 @@
 * humtrim sense inverter trip point
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../spice/humtrim_sense.sp
+.include ../../spice/humtrim_sense_inv.sp
 .param vdd=1.8
 .temp 27
 

@@ -23,13 +23,13 @@ astim [clk_src rst_src wake_src] [clk_d rst_n_d wake_d] to_digital
 * sequencer
 aseq [clk_d rst_n_d wake_d
 +     d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
-+    [pd_d mclk_d a3_d a2_d a1_d a0_d done_d] seq
++    [power_d mclk_d a3_d a2_d a1_d a0_d done_d] seq
 .model seq d_cosim simulation="ivlng" delay=0.1n
 + sim_args=["humtrim_seq_cosim.vvp" "+shadow_file:seq_cosim_demo_shadow.txt"]
 
 * always-on pin buffers
-aseq_out [pd_d mclk_d a3_d a2_d a1_d a0_d done_d] [pd_u clk_u a3_u a2_u a1_u a0_u done_u] to_analog
-xbuf_pd  pd_u  vss vss vdd vdd pd  sky130_fd_sc_hd__buf_2
+aseq_out [power_d mclk_d a3_d a2_d a1_d a0_d done_d] [power_u clk_u a3_u a2_u a1_u a0_u done_u] to_analog
+xbuf_pd  power_u vss vss vdd vdd pd  sky130_fd_sc_hd__inv_2
 xbuf_clk clk_u vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 xbuf_a3  a3_u  vss vss vdd vdd a3  sky130_fd_sc_hd__buf_2
 xbuf_a2  a2_u  vss vss vdd vdd a2  sky130_fd_sc_hd__buf_2
@@ -123,7 +123,7 @@ let clk_rises = mean(clk_steps) * length(clk_steps)
 print idle_cycles clk_rises last_to_pd_ns
 
 * digital trace of the sequencer pins
-eprvcd clk_d rst_n_d wake_d pd_d mclk_d a3_d a2_d a1_d a0_d done_d d15_d d0_d > seq_cosim_demo.vcd
+eprvcd clk_d rst_n_d wake_d power_d mclk_d a3_d a2_d a1_d a0_d done_d d15_d d0_d > seq_cosim_demo.vcd
 
 * shadow register against the stub's code, a count of 1 is a match
 shell grep -H -c "done=1 0fa3 1eb2 2d81 3c90 4be7 5af6 69c5 78d4 872b 963a a509 b418 c36f d27e e14d f05c" seq_cosim_demo_shadow.txt
