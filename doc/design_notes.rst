@@ -41,3 +41,24 @@ tt``, 30 samples on 8 cores). Two causes: ``tran 5p`` caps ngspice's step at 5 p
 two 2 mV sweeps over the whole read path. The bench now makes two reads instead of four, caps the step at 1 ns and
 lets the truncation error set it (margin moved by 2.6 mV at tt), and finds each trip point with a 40 mV sweep
 followed by a 2 mV sweep over 80 mV around the first estimate.
+
+Replica load left out did not cost margin
+-----------------------------------------
+
+The first planted fault was to be the slip that the plan warns about, the replica's second column left out so that
+the replica ratio falls to about 0.85. In a plain run of the column bench at ss (schematic, no mismatch) the margin
+stayed at 679 mV against 686 mV without the slip. The cause is the strobe chain after RDONE: the detector's buffer,
+the SAE gate and the sense stage's SAE line driver take 0.3 to 0.4 ns, while a programmed cell empties its bitline
+in about 0.1 ns at tt, so the data bitline is already at ground when the strobe rises whatever the ratio. The replica
+ratio still sets how the strobe tracks a slow cell at the cold corners, and it is printed by the column bench
+(``replica_ratio``, 1.46 to 2.09 over 30 samples at tt). The planted fault instead takes the strobe gate's input from
+WLEN, which removes the self-timing, and the column bench then gives -316 mV at tt.
+
+Sense trip point stops short of 0.6 VDD
+---------------------------------------
+
+A trip point of 0.6 VDD at tt would need a pfet of about 8 um in the sense inverter and about 10 fF on each
+bitline. The inverter stops at 1.68/0.15 against a 0.42/0.5 nfet, which puts the trip at 0.535 VDD at tt, 0.47 VDD
+at ss and 0.43 VDD at sf, -40 C (DC sweep of ``benches/blocks/sense_trip.sp``, schematic). Because the replica
+runs at about twice a data bitline's capacitance, the margin is close to the trip point itself, and the lowest,
+626 mV at sf in a plain run of the column bench, is four times the limit.

@@ -28,8 +28,10 @@ corner of the locked limits unless the row says otherwise.
      - A header small enough for the power-down limit cannot hold VDDV within 5% through a read with only the
        rail's own 1 pF.
      - serious
-     - About 10 pF of thin-oxide MOS decap on VDDV carries each read, and the header is sized for leakage first
-       (L 0.5) and for the average current of the 20 MHz readout.
+     - About 10 pF of thin-oxide MOS decap on VDDV (13 nfet_01v8 of 20/5) carries each read. The header is sized
+       for leakage first with L 0.5, and then made 16 um wide for the 20 MHz readout. The kit's models give tens of
+       nA per micron of off current only at L 0.15, and almost none from L 0.25 up, so the width costs nothing in
+       power-down.
      - read bench: ``vddv_dip_mv`` and ``vddv_dip_pct`` (own row, at most 10%); standby bench; wake bench
    * - R3
      - Standby measured from a powered rail reads only the PD buffer's leakage and passes any header.
@@ -73,7 +75,7 @@ corner of the locked limits unless the row says otherwise.
      - minor
      - done is sticky, a new sequence after done needs a new rising edge of wake, and wake falling mid-sequence sets
        PD at the next capture edge with done left low.
-     - sequencer checks in Icarus (pending as a committed bench)
+     - sequencer RTL; its self-checking bench is on the pending list
    * - R10
      - The bitlines swing fully, so an energy budget at partial swing was 0.25 pJ low. A 0.65 VDD trip point cannot
        be reached at ss or sf, -40 C.
@@ -87,7 +89,7 @@ corner of the locked limits unless the row says otherwise.
      - serious
      - A sequence starts whenever wake is high and none has completed since reset. Only after done does a new
        sequence need a new rising edge.
-     - sequencer checks in Icarus (pending as a committed bench)
+     - sequencer RTL; the case is written into the pending row of the sequencer's bench
    * - C2
      - At 20 MHz the rail dip builds from read to read, so access time and margin taken on a stiff rail hide the
        lowest VDDV of the readout.

@@ -2,7 +2,7 @@
 
 humtrim is a 16-word by 16-bit mask-programmed NOR ROM on SKY130 (sky130A, sky130_fd_pr devices) that holds the
 factory trim and configuration codes of a power-management chip. A power-up sequencer reads the 16 words once at
-20 MHz into a shadow register, then the macro sits behind its pfet header at a few picoamps to tens of nanoamps.
+20 MHz into a shadow register, then the macro sits powered down behind its pfet header.
 The bit pattern comes from a code file and is programmed by the drain contacts of the array, so a new derivative
 changes one generated netlist and nothing in the periphery.
 
@@ -32,12 +32,32 @@ to look.
 
 ## Results
 
-Worst value over the corners of each row, from `signoff run signoff/humtrim.toml` in CI, all on the schematic with
-estimated wire loads (nothing is drawn yet). The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, high R and C),
-ff (1.98 V, 85 C, low R and C), sf (fast nfet, slow pfet, 1.62 V, -40 C) and fs (slow nfet, fast pfet, 1.98 V,
-85 C); rows that ask for the worst temperature also run at 85 C and -40 C.
+Worst value over the corners of each row, from `signoff run signoff/humtrim.toml` in the `.ci/run` of commit 2f5c169
+in a fresh clone, all on the schematic with estimated wire loads (nothing is drawn yet, so the rows that ask for an
+extracted core are met on the schematic only). Its verdict was SIGNOFF OPEN: every row with a bench was met, and the
+open items are the parts not built yet, listed in `signoff/pending`. The planted fault was caught.
 
-RESULTS_TABLE
+The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R and C), sf (fast
+nfet, slow pfet, 1.62 V, -40 C) and fs (slow nfet, fast pfet, 1.98 V, 85 C). Rows that ask for the worst
+temperature also run at 85 C and -40 C.
+
+| row | limit | worst | unit | where | status |
+|---|---|---|---|---|---|
+| Access time, CLK rise to latched data | at most 25 | 2.71 | ns | ss, -40 C | met, schematic |
+| Sense margin at the strobe, mean - 3 sigma of 30 samples | at least 150 | 592 | mV | sf | met, schematic |
+| Droop of an undischarged bitline, 15 programmed cells beside it | at most 250 | 110 | mV | ff | met, schematic |
+| Average supply power, one read a microsecond | at most 6 | 2.36 | uW | tt | met, schematic |
+| Power-down supply current, header and clamps included | at most 50 | 0.020 | nA | ff | met, schematic |
+| Power-down release to the first correct word | at most 1000 | 403 | ns | ss, -40 C | met, schematic |
+| Trim code and complement read back, typical corner | 0 errors | 0 | bits | tt | met, schematic |
+| Trim code and complement read back, every corner | 0 errors | 0 | bits | all five | met, schematic |
+| Stretch: access time at ss | at most 12 | 2.71 | ns | ss, -40 C | met, schematic |
+| Stretch: power-down current at tt | at most 10 | 0.0079 | nA | tt | met, schematic |
+| Stretch: energy per word read | at most 3 | 2.30 | pJ | tt | met, schematic |
+| Model against transistors, access time and read energy | at most 15 | | % | | not built (pending) |
+| Sequencer bench, reset test, routing and slack | | | | | not built (pending) |
+| Own row: VDDV dip through 19 reads at 20 MHz | at most 10 | 6.05 | % | ff, 85 C | met, schematic |
+| Own row: words read wrong after power-down release | 0 | 0 | words | all | met, schematic |
 
 ## Set-up
 
@@ -53,7 +73,9 @@ Two commands cover normal use:
 | `make readback` | generates the netlists for `CODE` (default `codes/trim.hex`, any code file works), runs the whole macro with the sequencer in ngspice at `CORNER` (default tt), and prints the shadow register beside the code file and `errors = N` |
 | `make check` | the tests: pytest, the control's power-up run, then `signoff run` on every configuration in `signoff/`, printing `signoff/pending` |
 
-`bash .ci/run` installs the Python packages and runs `make check`. Its wall time on 8 cores is given below.
+`bash .ci/run` installs the Python packages and runs `make check`. It took 37.5 minutes on 8 cores (268 CPU
+minutes) in the run above, over the 30-minute aim; most of it is the 150 mismatch runs of the column bench, which
+the planted fault repeats.
 
 ## Code files
 
