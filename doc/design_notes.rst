@@ -48,11 +48,13 @@ Replica load left out did not cost margin
 The first planted fault was to be the slip that the plan warns about, the replica's second column left out so that
 the replica ratio falls to about 0.85. In a plain run of the column bench at ss (schematic, no mismatch) the margin
 stayed at 679 mV against 686 mV without the slip. The cause is the strobe chain after RDONE: the detector's buffer,
-the SAE gate and the sense stage's SAE line driver take 0.3 to 0.4 ns, while a programmed cell empties its bitline
-in about 0.1 ns at tt, so the data bitline is already at ground when the strobe rises whatever the ratio. The replica
+the SAE gate and the sense stage's SAE line driver take 0.3 to 0.4 ns, while a programmed cell takes its bitline to
+80% of the rail in about 0.07 ns at tt (plain run of the column bench, schematic), so the data bitline is already at
+ground when the strobe rises whatever the ratio. The replica
 ratio still sets how the strobe tracks a slow cell at the cold corners, and it is printed by the column bench
-(``replica_ratio``, 1.46 to 2.09 over 30 samples at tt). The planted fault instead takes the strobe gate's input from
-WLEN, which removes the self-timing, and the column bench then gives -316 mV at tt.
+(``replica_ratio``, 1.46 to 2.09 over 30 samples at tt in ``signoff sim`` of the column bench, schematic). The
+planted fault instead takes the strobe gate's input from WLEN, which removes the self-timing, and a plain run of the
+column bench then gives -316 mV at tt (schematic).
 
 Sense trip point stops short of 0.6 VDD
 ---------------------------------------
