@@ -45,35 +45,32 @@ def shadow(words, done=1):
 
 
 def test_known_wake_time():
-    data = wake_run(TRIM, [3e-9] * 16)
-    seconds, wrong = wake.wake(data_as_read(data), shadow(TRIM), TRIM)
+    seconds, wrong, first_clock = wake.wake(wake_run(TRIM, [3e-9] * 16), shadow(TRIM), TRIM)
     assert seconds == pytest.approx(FIRST + 3e-9 - RELEASE, abs=0.1e-9)
     assert wrong == 0
+    assert first_clock == pytest.approx(FIRST - RELEASE, abs=0.1e-9)
 
-
-def data_as_read(columns):
-    return {name.lower(): values for name, values in columns.items()}
 
 
 @pytest.mark.parametrize("bad, first", [(0, 1), (3, 4)])
 def test_wrong_word_moves_the_start(bad, first):
     pins = list(TRIM)
     pins[bad] ^= 0x0010
-    seconds, wrong = wake.wake(data_as_read(wake_run(pins, [3e-9] * 16)), shadow(TRIM), TRIM)
+    seconds, wrong, _ = wake.wake(wake_run(pins, [3e-9] * 16), shadow(TRIM), TRIM)
     assert seconds == pytest.approx(FIRST + 50e-9 * first + 3e-9 - RELEASE, abs=0.1e-9)
     assert wrong == 1
 
 
 def test_slow_first_word_counts():
     delays = [20e-9] + [3e-9] * 15
-    seconds, _ = wake.wake(data_as_read(wake_run(TRIM, delays)), shadow(TRIM), TRIM)
+    seconds, _, _ = wake.wake(wake_run(TRIM, delays), shadow(TRIM), TRIM)
     assert seconds == pytest.approx(FIRST + 20e-9 - RELEASE, abs=0.1e-9)
 
 
 def test_wrong_shadow_word_counts_as_wrong():
     taken = list(TRIM)
     taken[2] ^= 0x8000
-    seconds, wrong = wake.wake(data_as_read(wake_run(TRIM, [3e-9] * 16)), shadow(taken), TRIM)
+    seconds, wrong, _ = wake.wake(wake_run(TRIM, [3e-9] * 16), shadow(taken), TRIM)
     assert wrong == 1
     assert seconds == pytest.approx(FIRST + 150e-9 + 3e-9 - RELEASE, abs=0.1e-9)
 
@@ -82,22 +79,22 @@ def test_last_word_wrong_fails():
     pins = list(TRIM)
     pins[15] ^= 0x0001
     with pytest.raises(waves.MeasureError, match="last word"):
-        wake.wake(data_as_read(wake_run(pins, [3e-9] * 16)), shadow(TRIM), TRIM)
+        wake.wake(wake_run(pins, [3e-9] * 16), shadow(TRIM), TRIM)
 
 
 def test_done_never_raised_fails():
     with pytest.raises(waves.MeasureError, match="done"):
-        wake.wake(data_as_read(wake_run(TRIM, [3e-9] * 16)), shadow(TRIM, done=0), TRIM)
+        wake.wake(wake_run(TRIM, [3e-9] * 16), shadow(TRIM, done=0), TRIM)
 
 
 def test_missing_reads_fail():
     with pytest.raises(waves.MeasureError, match="15 clock rises"):
-        wake.wake(data_as_read(wake_run(TRIM, [3e-9] * 16, rises=15)), shadow(TRIM), TRIM)
+        wake.wake(wake_run(TRIM, [3e-9] * 16, rises=15), shadow(TRIM), TRIM)
 
 
 def test_no_release_fails():
     with pytest.raises(waves.MeasureError, match="never released"):
-        wake.wake(data_as_read(wake_run(TRIM, [3e-9] * 16, release=None)), shadow(TRIM), TRIM)
+        wake.wake(wake_run(TRIM, [3e-9] * 16, release=None), shadow(TRIM), TRIM)
 
 
 def test_command_reads_its_files(tmp_path, monkeypatch, capsys):

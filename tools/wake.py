@@ -57,7 +57,10 @@ def settled(waves, start, end):
 
 
 def wake(waves, shadow, code):
-    """(wake time in s, wrong words): to the first read after which every read is right, on the pins and in the shadow register."""
+    """(wake time, wrong words, first clock time), times in s from the release.
+
+    The wake time runs to the first read after which every read is right, on the pins and in the shadow register.
+    """
     release, windows = reads(waves)
     completed = [words for _, done, words in shadow if done]
     if not completed:
@@ -71,7 +74,7 @@ def wake(waves, shadow, code):
     while first > 0 and right[first - 1]:
         first -= 1
     rise, capture = windows[first]
-    return settled(waves, rise, capture) - release, right.count(False)
+    return settled(waves, rise, capture) - release, right.count(False), windows[0][0] - release
 
 
 def main(argv=None):
@@ -85,13 +88,12 @@ def main(argv=None):
     try:
         code = read_code(arguments.code)
         waves = read_wrdata(folder / arguments.file)
-        seconds, wrong = wake(waves, readback.read_shadow(folder / arguments.shadow), code)
-        release, windows = reads(waves)
+        seconds, wrong, first_clock = wake(waves, readback.read_shadow(folder / arguments.shadow), code)
     except (MeasureError, CodeError) as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
     print(f"wake_ns = {seconds * 1e9:.3f}")
-    print(f"first_clock_ns = {(windows[0][0] - release) * 1e9:.3f}")
+    print(f"first_clock_ns = {first_clock * 1e9:.3f}")
     print(f"wrong_words = {wrong}")
     return 0
 
