@@ -32,7 +32,7 @@ to look.
 
 ## Results
 
-Worst value over the corners of each row, from `signoff run signoff/humtrim.toml` in the `.ci/run` of commit 2f5c169
+Worst value over the corners of each row, from `signoff run signoff/humtrim.toml` in the `.ci/run` of commit ed286f1
 in a fresh clone, all on the schematic with estimated wire loads (nothing is drawn yet, so the rows that ask for an
 extracted core are met on the schematic only). Its verdict was SIGNOFF OPEN: every row with a bench was met, and the
 open items are the parts not built yet, listed in `signoff/pending`. The planted fault was caught.
@@ -73,7 +73,7 @@ Two commands cover normal use:
 | `make readback` | generates the netlists for `CODE` (default `codes/trim.hex`, any code file works), runs the whole macro with the sequencer in ngspice at `CORNER` (default tt), and prints the shadow register beside the code file and `errors = N` |
 | `make check` | the tests: pytest, the control's power-up run, then `signoff run` on every configuration in `signoff/`, printing `signoff/pending` |
 
-`bash .ci/run` installs the Python packages and runs `make check`. It took 37.5 minutes on 8 cores (268 CPU
+`bash .ci/run` installs the Python packages and runs `make check`. It took 38.4 minutes on 8 cores (275 CPU
 minutes) in the run above, over the 30-minute aim; most of it is the 150 mismatch runs of the column bench, which
 the planted fault repeats.
 
