@@ -6,10 +6,16 @@ CODES := $(wildcard codes/*.hex)
 NAMES := $(basename $(notdir $(CODES)))
 NETLISTS := $(foreach name,$(NAMES),spice/generated/humtrim_$(name).sp spice/generated/humtrim_array_$(name).sp)
 COSIM := build/rtl/humtrim_seq_cosim.vvp
+CONFIGS := signoff/humtrim_core.toml signoff/humtrim.toml
 
-.PHONY: all netlists rtl check test signoff readback ctrl-powerup clean
+# layout/humtrim_core.tcl draws the arrays of the code files $(1), and the fixed cells, into $(2)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+draw = HUMTRIM_CODES="$(1)" HUMTRIM_OUT=$(2) $(MAGIC) layout/humtrim_core.tcl < /dev/null > $(2)/magic.log 2>&1 \
+	|| { tail -20 $(2)/magic.log; exit 1; }
 
-all: netlists rtl
+.PHONY: all netlists rtl layout layout-png check test signoff readback ctrl-powerup crossings standby-long readback-extremes clean
+
+all: netlists rtl layout
 
 # generated netlists, committed beside their generator
 netlists: $(NETLISTS)
@@ -29,15 +35,21 @@ test:
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off, and SIGNOFF FAIL fails the target.
 signoff: all
-	signoff run signoff/humtrim.toml; status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: all test ctrl-powerup signoff
 
-# the macro with its sequencer at one corner, for any code file
+# the macro with its sequencer at one corner, for any code file, on that code's array drawn and extracted
+READBACK := build/readback
 readback: rtl
-	$(PYTHON) tools/romcode.py $(CODE) --out build/readback/netlists
-	$(PYTHON) tools/readback_bench.py $(CODE) --corner $(CORNER) --netlists build/readback/netlists --show
+	rm -rf $(READBACK)
+	mkdir -p $(READBACK)/layout
+	$(PYTHON) tools/romcode.py $(CODE) --out $(READBACK)/netlists
+	$(call draw,$(CODE),$(READBACK)/layout)
+	$(PYTHON) tools/readback_config.py $(CODE) --netlists $(READBACK)/netlists --layouts $(READBACK)/layout \
+		--out $(READBACK)/readback.toml
+	signoff sim $(READBACK)/readback.toml readback_code --corner $(CORNER) -j 1 --out $(READBACK)/run
 
 # the control comes up idle from either state of its read flop (typical corner)
 ctrl-powerup:
@@ -45,6 +57,41 @@ ctrl-powerup:
 	cd build/blocks && ngspice -b $(CURDIR)/benches/blocks/ctrl_powerup.sp > ctrl_powerup.log 2>&1
 	grep -E "^idle" build/blocks/ctrl_powerup.log
 	grep -qE "^idle += 1\.0" build/blocks/ctrl_powerup.log
+
+# each block's shortest benches at the crossings outside CI, recorded in doc/crossings.rst
+crossings: all
+	$(PYTHON) tools/crossings.py
+
+# drawn core: every code's array, the precharge row and the replica column, with Magic's DRC count for each
+LAYOUT := $(foreach name,$(NAMES),build/layout/humtrim_array_$(name).gds) build/layout/humtrim_precharge.gds build/layout/humtrim_replica.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/humtrim_core.tcl $(CODES)
+	mkdir -p build/layout
+	$(call draw,$(CODES),build/layout)
+	grep "drc errors" build/layout/magic.log
+
+# the core as placed, for the datasheet (KLayout's Python module)
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/layout doc/layout.png
+
+# A long power-down entry from a powered rail at fs against the standby figure, recorded with failures.
+# The record is written whatever the run gives, and the target fails after it if the run or the comparison did.
+STANDBY_LONG := signoff sim signoff/humtrim.toml standby standby_long --corner fs -j 2 --out build/standby-long
+standby-long: all
+	mkdir -p build
+	$(STANDBY_LONG) > build/standby-long.log 2>&1; status=$$?; \
+	$(PYTHON) tools/record.py standby_long build/standby-long.log --command "$(STANDBY_LONG)" --status $$status \
+		--out doc/records/standby_long.rst
+
+# readback of the extreme codes at ss and fs, recorded with failures
+READBACK_EXTREMES := signoff sim signoff/humtrim.toml readback_extremes --corner ss,fs -j 2 --out build/readback-extremes
+readback-extremes: all
+	mkdir -p build
+	$(READBACK_EXTREMES) > build/readback-extremes.log 2>&1; status=$$?; \
+	$(PYTHON) tools/record.py readback_extremes build/readback-extremes.log --command "$(READBACK_EXTREMES)" \
+		--status $$status --out doc/records/readback_extremes.rst
 
 clean:
 	rm -rf build

@@ -1,74 +1,149 @@
 * humtrim column bench: sense margin, bitline droop and replica ratio on word 15 of the column code
 .include ../spice/humtrim_blocks.sp
 .include ../spice/generated/humtrim_array_column.sp
-.include rig.sp
+
+* row chain, as the decoder's dummy row
+* WLEN opens the row through the same NAND3, predriver, NAND2 and driver as in the decoder, with the predecode
+* line's three other row gates as load.
+.subckt column_row WLEN WL VDDV VSS
+Xselect WLEN VDDV VDDV rown VDDV VSS humtrim_decoder_nand3
+Xpredriver rown row VDDV VSS humtrim_decoder_predriver
+Crow row VSS 6f
+Xgate row VDDV wln VDDV VSS humtrim_decoder_nand2
+Xdriver wln WL VDDV VSS humtrim_decoder_driver
+Xload1 row VSS load1 VDDV VSS humtrim_decoder_nand2
+Xload2 row VSS load2 VDDV VSS humtrim_decoder_nand2
+Xload3 row VSS load3 VDDV VSS humtrim_decoder_nand2
+.ends column_row
+
+* strobe gates of a sense bit that reads 1
+* These are the devices of humtrim_sense_bit on SAEP and its local complement, with the data side held where
+* a bit of word 15 leaves it (SN, X, K1 and K2 low). Resize them with the sense bit.
+.subckt column_strobe_load SAEP VDDV VSS
+XSBP saeb SAEP VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSBN saeb SAEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTN VSS SAEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP VSS saeb VSS VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKP2 VSS SAEP VSS VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKN2 VSS saeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends column_strobe_load
 
 * supplies
-* The gated rail starts at VDD and is stepped down by the header's 10% dip budget before the second read,
+* The gated rail starts at VDD and is stepped down by the header's 10% dip budget between the reads,
 * so each figure is taken at both ends of the rail's range.
 Vbase base 0 {vdd}
-Vdip vddv base pwl(0 0 35n 0 45n {-0.1*vdd})
+Vdip vddv base pwl(0 0 27n 0 32n {-0.1*vdd})
 Vdriver vdrv 0 {vdd}
 
-* stimulus through kit buffers
-Vclock clock_in 0 pulse(0 {vdd} 20n 0.2n 0.2n 10n 40n 2)
+* stimulus through kit buffers, word 15
+Vclock clock_in 0 pulse(0 {vdd} 15n 0.2n 0.2n 10n 25n 2)
 Vlow low 0 0
 Xclock clock_in 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
-Xa0 vdrv 0 0 vdrv vdrv a0 sky130_fd_sc_hd__buf_2
-Xa1 vdrv 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
-Xa2 vdrv 0 0 vdrv vdrv a2 sky130_fd_sc_hd__buf_2
-Xa3 vdrv 0 0 vdrv vdrv a3 sky130_fd_sc_hd__buf_2
+Xaddress vdrv 0 0 vdrv vdrv address sky130_fd_sc_hd__buf_2
 Xpd low 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
 
-* read path of the column code, header left out
-Xctrl clk a0 a1 a2 a3 pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen pre_n sae vddv 0 humtrim_ctrl
-Xdecoder at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl vddv 0 humtrim_decoder
+* control
+Xctrl clk address address address address pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen pre_n sae vddv 0 humtrim_ctrl
+
+* word 15 and the dummy row, with the three idle low-predecode gates on WLEN
+Xword wlen wl15 vddv 0 column_row
+Xdummy wlen dwl vddv 0 column_row
+Xidle0 wlen 0 0 idle0 vddv 0 humtrim_decoder_nand3
+Xidle1 wlen 0 vddv idle1 vddv 0 humtrim_decoder_nand3
+Xidle2 wlen vddv 0 idle2 vddv 0 humtrim_decoder_nand3
+
+* unselected word lines held low by their own drivers
+Xhold0 vddv wl0 vddv 0 humtrim_decoder_driver
+Xhold1 vddv wl1 vddv 0 humtrim_decoder_driver
+Xhold2 vddv wl2 vddv 0 humtrim_decoder_driver
+Xhold3 vddv wl3 vddv 0 humtrim_decoder_driver
+Xhold4 vddv wl4 vddv 0 humtrim_decoder_driver
+Xhold5 vddv wl5 vddv 0 humtrim_decoder_driver
+Xhold6 vddv wl6 vddv 0 humtrim_decoder_driver
+Xhold7 vddv wl7 vddv 0 humtrim_decoder_driver
+Xhold8 vddv wl8 vddv 0 humtrim_decoder_driver
+Xhold9 vddv wl9 vddv 0 humtrim_decoder_driver
+Xhold10 vddv wl10 vddv 0 humtrim_decoder_driver
+Xhold11 vddv wl11 vddv 0 humtrim_decoder_driver
+Xhold12 vddv wl12 vddv 0 humtrim_decoder_driver
+Xhold13 vddv wl13 vddv 0 humtrim_decoder_driver
+Xhold14 vddv wl14 vddv 0 humtrim_decoder_driver
+
+* core
 Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 0 humtrim_array_column
 Xprecharge pre_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vddv humtrim_precharge
 Xreplica dwl rbl rdone vddv 0 humtrim_replica
-Xsense bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 sae d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vddv 0 humtrim_sense
-Xload d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdrv 0 rig_outputs
+
+* strobe line as in humtrim_sense: input stage, driver, wire, 16 bits
+XS1P saen sae vddv vddv sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XS1N saen sae 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2P saep saen vddv vddv sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XS2N saep saen 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Csaep saep 0 30f
+Xbit0 bl0 saep d0 vddv 0 humtrim_sense_bit
+Xbit1 bl1 saep d1 vddv 0 humtrim_sense_bit
+Xstrobe2 saep vddv 0 column_strobe_load
+Xstrobe3 saep vddv 0 column_strobe_load
+Xstrobe4 saep vddv 0 column_strobe_load
+Xstrobe5 saep vddv 0 column_strobe_load
+Xstrobe6 saep vddv 0 column_strobe_load
+Xstrobe7 saep vddv 0 column_strobe_load
+Xstrobe8 saep vddv 0 column_strobe_load
+Xstrobe9 saep vddv 0 column_strobe_load
+Xstrobe10 saep vddv 0 column_strobe_load
+Xstrobe11 saep vddv 0 column_strobe_load
+Xstrobe12 saep vddv 0 column_strobe_load
+Xstrobe13 saep vddv 0 column_strobe_load
+Xstrobe14 saep vddv 0 column_strobe_load
+Xstrobe15 saep vddv 0 column_strobe_load
+
+* outputs into the sequencer's input buffers, 5 fF of wire each
+Xout0 d0 0 0 vdrv vdrv q0 sky130_fd_sc_hd__buf_2
+Xout1 d1 0 0 vdrv vdrv q1 sky130_fd_sc_hd__buf_2
+Cout0 d0 0 5f
+Cout1 d1 0 5f
 
 * trip-point probe on BL0
 * It is 1e15 ohm during the reads, under 2 fA. A second run makes it 1 ohm, and BL0 then follows slow ramps down
-* and up at each rail level, so the crossings of the sense inverter's output give its trip point. A DC sweep of the
-* whole read path took ten times as long.
+* and up at each rail level, so the crossings of the sense inverter's output give its trip point. A DC sweep of
+* the same circuit took about five minutes a run, because every point fell back on gmin stepping.
 Rprobe bl0 probe 1e15
 Vprobe probe 0 pwl(0 {0.85*vdd} 2n {0.85*vdd} 22n {0.25*vdd} 42n {0.85*vdd}
 + 60n {0.765*vdd} 80n {0.225*vdd} 100n {0.765*vdd})
 
 .control
 set num_threads=1
-save v(clk) v(vddv) v(wl15) v(dwl) v(sae) v(bl0) v(bl1) v(rbl) v(xsense.xbit0.sn) v(probe)
-tran 0.1n 80n 0 1n
+save v(clk) v(vddv) v(wl15) v(dwl) v(sae) v(bl0) v(bl1) v(rbl) v(xbit0.sn) v(probe)
+tran 0.1n 50n 0 1n
 
 * read 1 on the full rail, read 2 on the rail 10% low
-meas tran rail_full find v(vddv) at=15n
-meas tran rail_low find v(vddv) at=55n
+* Each crossing is taken inside its own read, so a missing or early edge fails the run instead of finding the
+* other read.
+meas tran rail_full find v(vddv) at=12n
+meas tran rail_low find v(vddv) at=37n
 let half_full = rail_full / 2
 let half_low = rail_low / 2
 let high_full = 0.8 * rail_full
 let high_low = 0.8 * rail_low
 
-meas tran clock_full when v(clk)=$&half_full rise=1 td=19n
-meas tran wl_full when v(wl15)=$&half_full rise=1 td=20n
-meas tran dwl_full when v(dwl)=$&half_full rise=1 td=20n
-meas tran strobe_full when v(sae)=$&half_full rise=1 td=20n
+meas tran clock_full when v(clk)=$&half_full rise=1 from=15n to=27n
+meas tran wl_full when v(wl15)=$&half_full rise=1 from=15n to=27n
+meas tran dwl_full when v(dwl)=$&half_full rise=1 from=15n to=27n
+meas tran strobe_full when v(sae)=$&half_full rise=1 from=15n to=27n
 meas tran bl0_full find v(bl0) at=$&strobe_full
 meas tran bl1_wl_full find v(bl1) at=$&wl_full
 meas tran bl1_strobe_full find v(bl1) at=$&strobe_full
-meas tran bl0_fall_full when v(bl0)=$&high_full fall=1 td=$&wl_full
-meas tran rbl_fall_full when v(rbl)=$&high_full fall=1 td=$&dwl_full
+meas tran bl0_fall_full when v(bl0)=$&high_full fall=1 from=15n to=27n
+meas tran rbl_fall_full when v(rbl)=$&high_full fall=1 from=15n to=27n
 
-meas tran wl_low when v(wl15)=$&half_low rise=1 td=60n
-meas tran dwl_low when v(dwl)=$&half_low rise=1 td=60n
-meas tran strobe_low when v(sae)=$&half_low rise=1 td=60n
+meas tran wl_low when v(wl15)=$&half_low rise=1 from=40n to=50n
+meas tran dwl_low when v(dwl)=$&half_low rise=1 from=40n to=50n
+meas tran strobe_low when v(sae)=$&half_low rise=1 from=40n to=50n
 meas tran bl0_low find v(bl0) at=$&strobe_low
 meas tran bl1_wl_low find v(bl1) at=$&wl_low
 meas tran bl1_strobe_low find v(bl1) at=$&strobe_low
-meas tran bl0_fall_low when v(bl0)=$&high_low fall=1 td=$&wl_low
-meas tran rbl_fall_low when v(rbl)=$&high_low fall=1 td=$&dwl_low
+meas tran bl0_fall_low when v(bl0)=$&high_low fall=1 from=40n to=50n
+meas tran rbl_fall_low when v(rbl)=$&high_low fall=1 from=40n to=50n
 
 * trip point of BL0's own sense inverter at both rail levels
 * The mean of the falling and rising crossings cancels the inverter's delay on the ramp.
@@ -78,13 +153,13 @@ set half_low = "$&half_low"
 let step = rail_low - rail_full
 set step = "$&step"
 alter rprobe = 1
-alter @vclock[pulse] = [ 0 0 20n 0.2n 0.2n 10n 40n 2 ]
+alter @vclock[pulse] = [ 0 0 15n 0.2n 0.2n 10n 25n 2 ]
 alter @vdip[pwl] = [ 0 0 48n 0 52n $step ]
-tran 0.1n 100n 0 0.2n
-meas tran down_full find v(probe) when v(xsense.xbit0.sn)=$half_full rise=1 td=2n
-meas tran up_full find v(probe) when v(xsense.xbit0.sn)=$half_full fall=1 td=22n
-meas tran down_low find v(probe) when v(xsense.xbit0.sn)=$half_low rise=1 td=60n
-meas tran up_low find v(probe) when v(xsense.xbit0.sn)=$half_low fall=1 td=80n
+tran 0.1n 100n 0 0.5n
+meas tran down_full find v(probe) when v(xbit0.sn)=$half_full rise=1 from=2n to=22n
+meas tran up_full find v(probe) when v(xbit0.sn)=$half_full fall=1 from=22n to=42n
+meas tran down_low find v(probe) when v(xbit0.sn)=$half_low rise=1 from=60n to=80n
+meas tran up_low find v(probe) when v(xbit0.sn)=$half_low fall=1 from=80n to=100n
 let trip_full = (down_full + up_full) / 2
 let trip_low = (down_low + up_low) / 2
 set trip_full = "$&trip_full"

@@ -16,9 +16,9 @@ Xdut vdd 0 pd clk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 
 
 .control
 set num_threads=1
-save v(vdd) v(pd) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
+save v(vdd) v(pd) v(clk) v(xdut.vddv) i(vmacro) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 tran 0.1n 1650n 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(vdd) v(pd) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
+wrdata wake.txt v(vdd) v(pd) v(clk) v(xdut.vddv) i(vmacro) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 .endc

@@ -25,8 +25,4 @@ XP15 BL15 PRE_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * replica bitline, two of the same pfet for twice the load
 XPR0 RBL PRE_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPR1 RBL PRE_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* PRE_N wire across 17 columns
-* The block has no VSS pin, so the wire capacitance is returned to VDDV.
-CPRE PRE_N VDDV 20f
 .ends humtrim_precharge

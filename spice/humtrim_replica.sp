@@ -21,8 +21,8 @@ Xdummy14 open14 DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 Xdummy15 open15 DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * replica cell, far end of the dummy row
-* One array cell against two bitlines' load sets the replica ratio near 2, so the data bitline has fallen about
-* twice as far as RBL when the detector trips.
+* One array cell against the load of two replica columns sets the replica ratio, so the data bitline has fallen
+* further than RBL when the detector trips. The detector's input is not doubled, so the ratio comes out under 2.
 Xactive RBL DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * replica column A, gates held low
@@ -61,10 +61,6 @@ Xloadb13 RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 Xloadb14 RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xloadb15 RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xloadb16 RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire of both replica columns and the dummy-row tail
-Crbl RBL VSS 20f
-Cdwl DWL VSS 8f
 
 * detector, twin of a sense inverter with its latch load
 Xdetect RBL sensed VDDV VSS humtrim_sense_inv

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wake-up time of the wake bench: power-down release to the first word after which every word read is right."""
+"""Wake bench figures: release to the first word after which every word read is right, and the gated rail's charge."""
 
 import argparse
 import os
@@ -12,6 +12,10 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import readback  # noqa: E402
 from romcode import BITS, WORDS, CodeError, read_code  # noqa: E402
 from waves import MeasureError, crossings, read_wrdata, vector  # noqa: E402
+
+RAIL = "v(xdut.vddv)"
+SUPPLY_CURRENT = "i(vmacro)"
+BAND = 0.05
 
 
 def reads(waves):
@@ -31,6 +35,52 @@ def reads(waves):
     if captures[-1] > time[-1]:
         raise MeasureError("the run ends before the last word is taken")
     return release, list(zip(rises, captures))
+
+
+def rail_settle(waves, release, first_clock):
+    """Time after release at which VDDV enters the band of BAND x VDD around VDD for good.
+
+    Each read dips VDDV by up to 6% of VDD, so the band is judged over the wait before the first clock rise, and
+    the settling time is the last entry into it there. A rail still outside the band at the first clock rise is
+    timed to its first entry after it.
+    """
+    time = vector(waves, "time")
+    supply = vector(waves, "v(vdd)")
+    outside = np.abs(vector(waves, RAIL) - supply) - BAND * supply
+    wait = np.nonzero((time >= release) & (time <= first_clock))[0]
+    if not wait.size:
+        raise MeasureError("no sample between the release and the first clock rise")
+    out = wait[outside[wait] > 0]
+    if not out.size:
+        raise MeasureError("VDDV is already within the band at the release, so the rail never charged")
+    last = out[-1]
+    if last == wait[-1]:
+        back = np.nonzero((time > first_clock) & (outside <= 0))[0]
+        if not back.size:
+            raise MeasureError("VDDV never enters the band after the release, so it never settles")
+        last = back[0] - 1
+    share = outside[last] / (outside[last] - outside[last + 1])
+    return time[last] + share * (time[last + 1] - time[last]) - release
+
+
+def inrush(waves, release):
+    """The highest current drawn from the macro's VDD source after release."""
+    time = vector(waves, "time")
+    drawn = -vector(waves, SUPPLY_CURRENT)[time >= release]
+    if not drawn.size or drawn.max() <= 0:
+        raise MeasureError("no current is drawn from VDD after the release")
+    return drawn.max()
+
+
+def rail(waves):
+    """(settling time, inrush peak, wait margin), times in s from the release and the current in A.
+
+    The margin is the first clock rise after the release less the rail's settling time.
+    """
+    release, windows = reads(waves)
+    first_clock = windows[0][0]
+    settle = rail_settle(waves, release, first_clock)
+    return settle, inrush(waves, release), first_clock - release - settle
 
 
 def word_on_pins(waves, at):
@@ -89,12 +139,16 @@ def main(argv=None):
         code = read_code(arguments.code)
         waves = read_wrdata(folder / arguments.file)
         seconds, wrong, first_clock = wake(waves, readback.read_shadow(folder / arguments.shadow), code)
+        settle, peak, margin = rail(waves)
     except (MeasureError, CodeError) as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
     print(f"wake_ns = {seconds * 1e9:.3f}")
     print(f"first_clock_ns = {first_clock * 1e9:.3f}")
     print(f"wrong_words = {wrong}")
+    print(f"rail_settle_ns = {settle * 1e9:.3f}")
+    print(f"inrush_ma = {peak * 1e3:.4f}")
+    print(f"wait_margin_ns = {margin * 1e9:.3f}")
     return 0
 
 

@@ -1,0 +1,501 @@
+# humtrim core layout: an array for each code file, the precharge row and the replica column
+#
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/humtrim_core.tcl
+# with HUMTRIM_CODES (code files) and HUMTRIM_OUT (output folder) in the environment.
+#
+# All three cells share one origin, the centre of cell (word 0, bit 0), so the core is the three placed at 0 0.
+# Columns sit at x = 0.9 * bit, the replica pair at bits 16 and 17. Two rows share a source row, so a pair of
+# words takes 1.44 um and the dummy row is row -1 below word 0.
+
+# cell grid (um)
+set pitch 0.9
+set pair 1.44
+set twin 0.44
+set contact_offset 0.22
+set columns 16
+set rows 16
+
+# Word-line poly contacts are staggered, because the gates of a pair are too close for two pads side by side.
+set contact_even -1.5
+set contact_odd -2.1
+
+# substrate straps, array and core edges
+set strap_left -0.9
+set strap_right 16.8
+set array_right [expr {($columns - 0.5) * $pitch}]
+set array_top [expr {7 * $pair + 0.94}]
+
+# replica load gates, tied to VSS at the right of the pair
+set load_tie 16.1
+
+# precharge row
+set precharge_y 11.945
+set vddv_tap_y 12.805
+
+# detector: gate x of each inverter, rails and input contact height
+set detector_gates {18.0 19.5 21.0}
+set detector_vss 5.725
+set detector_vddv 10.5
+set detector_input 7.7
+set detector_nfet_top 7.2
+set detector_pfet_top 10.025
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc paint_box {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc erase_box {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    erase $layer
+}
+
+proc square {layer x y half} {
+    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Implants grow from each cell's own diffusion. The array's n+ implant is taken up to the replica column's and
+# the dummy row's by a mask hint, because a gap between them would be narrower than the implant spacing.
+proc mask_hints {layer rectangles} {
+    set values {}
+    foreach value $rectangles {
+        lappend values [expr {round($value / 0.005)}]
+    }
+    property MASKHINTS_$layer $values
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name FreeSans 0.1um 0 0 0 c $layer
+    port make
+}
+
+# row r belongs to pair r/2; Tcl rounds down, so row -1 is the upper row of pair -1
+proc row_y {row} {
+    global pair twin
+    return [expr {($row / 2) * $pair + ($row % 2) * $twin}]
+}
+
+proc drain_y {row} {
+    global contact_offset
+    if {$row % 2} {
+        return [expr {[row_y $row] + $contact_offset}]
+    }
+    return [expr {[row_y $row] - $contact_offset}]
+}
+
+proc source_y {row} {
+    global pair twin
+    return [expr {($row / 2) * $pair + $twin / 2}]
+}
+
+proc column_x {column} {
+    global pitch
+    return [expr {$column * $pitch}]
+}
+
+# One kit device cell for each set of parameters. Two equal instances at the scratch origin would be refused,
+# so an equal request gets the cell made before.
+set devices {}
+proc device_cell {scratch type args} {
+    global devices
+    set key [list $type {*}$args]
+    if {[dict exists $devices $key]} {
+        return [dict get $devices $key]
+    }
+    load $scratch
+    box 0 0 0 0
+    set instance device[dict size $devices]
+    magic::gencell sky130::$type $instance {*}$args
+    set cell [instance list celldef $instance]
+    dict set devices $key $cell
+    return $cell
+}
+
+# turned a quarter so the gate runs across, drain up or down
+proc place_row {cell x y up} {
+    if {$up} {
+        getcell $cell child 0 0 parent [um $x] [um $y] 90
+    } else {
+        getcell $cell child 0 0 parent [um $x] [um $y] 270
+    }
+}
+
+proc place {cell x y} {
+    getcell $cell child 0 0 parent [um $x] [um $y]
+}
+
+proc ptap {x y} {
+    square psubdiff $x $y 0.205
+    square psubdiffcont $x $y 0.085
+    paint_box locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    square mcon $x $y 0.085
+    square metal1 $x $y 0.145
+}
+
+# poly pad with its contact, li and a metal 1 pad
+proc poly_contact {x y} {
+    paint_box poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
+    square polycont $x $y 0.085
+    paint_box locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    square mcon $x $y 0.085
+    square metal1 $x $y 0.145
+}
+
+# contacted drain up to a bitline on metal 2
+proc drain_to_bitline {x y} {
+    square mcon $x $y 0.085
+    paint_box metal1 [expr {$x - 0.17}] [expr {$y - 0.13}] [expr {$x + 0.17}] [expr {$y + 0.13}]
+    square via1 $x $y 0.13
+}
+
+# a programmed 1: the drain keeps its diffusion and loses its contact and li pad
+proc open_drain {x y} {
+    erase_box ndiffc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    paint_box ndiff [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    erase_box locali [expr {$x - 0.23}] [expr {$y - 0.085}] [expr {$x + 0.23}] [expr {$y + 0.085}]
+}
+
+# poly between the gates of columns first..last
+proc gate_line {y first last} {
+    for {set column $first} {$column < $last} {incr column} {
+        paint_box poly [expr {[column_x $column] + 0.3}] [expr {$y - 0.075}] \
+            [expr {[column_x [expr {$column + 1}]] - 0.3}] [expr {$y + 0.075}]
+    }
+}
+
+# word line from its contact at the left through the gates of columns first..last
+proc word_line {y contact_x first last} {
+    paint_box poly $contact_x [expr {$y - 0.075}] [expr {[column_x $first] - 0.3}] [expr {$y + 0.075}]
+    gate_line $y $first $last
+    poly_contact $contact_x $y
+}
+
+# source row on metal 1, one contact a column
+proc source_row {y first last x0 x1} {
+    for {set column $first} {$column <= $last} {incr column} {
+        square mcon [column_x $column] $y 0.085
+    }
+    paint_box metal1 $x0 [expr {$y - 0.145}] $x1 [expr {$y + 0.145}]
+}
+
+# taps in the gaps between pairs, on a metal 1 strap
+proc strap {x first_gap last_gap} {
+    global pair
+    for {set gap $first_gap} {$gap <= $last_gap} {incr gap} {
+        ptap $x [expr {$gap * $pair + 0.94}]
+    }
+    paint_box metal1 [expr {$x - 0.17}] [expr {$first_gap * $pair + 0.735}] \
+        [expr {$x + 0.17}] [expr {$last_gap * $pair + 1.145}]
+}
+
+proc read_code {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set words {}
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set content [string trim [lindex [split [string map {// \x01} $line] \x01] 0]]
+        if {$content eq ""} {
+            continue
+        }
+        if {![regexp {^[0-9A-Fa-f]{4}$} $content]} {
+            error "$path:$number: '$content' is not one word of four hex digits"
+        }
+        lappend words [expr {"0x$content"}]
+    }
+    if {[llength $words] != 16} {
+        error "$path: [llength $words] words, 16 needed"
+    }
+    return $words
+}
+
+# full DRC, then GDS; a cell with errors is still written so that it can be looked at
+proc write_cell {cell out} {
+    load $cell
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    puts "$cell: $errors drc errors"
+    foreach {why boxes} [drc listall why] {
+        puts "  $why: [llength $boxes] at [lindex $boxes 0]"
+    }
+    gds write [file join $out $cell.gds]
+    return $errors
+}
+
+proc array_cell {name words nfet out} {
+    global columns rows strap_left array_right array_top contact_even contact_odd
+    set cell humtrim_array_$name
+
+    load ${cell}_tiles
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            place_row $nfet [column_x $column] [row_y $row] [expr {$row % 2}]
+        }
+    }
+    flatten $cell
+    load $cell
+
+    # code: a 0 is contacted to its bitline, a 1 floats
+    for {set row 0} {$row < $rows} {incr row} {
+        set word [lindex $words $row]
+        for {set column 0} {$column < $columns} {incr column} {
+            if {($word >> $column) & 1} {
+                open_drain [column_x $column] [drain_y $row]
+            } else {
+                drain_to_bitline [column_x $column] [drain_y $row]
+            }
+        }
+    }
+
+    for {set row 0} {$row < $rows} {incr row} {
+        set contact [expr {$row % 2 ? $contact_odd : $contact_even}]
+        word_line [row_y $row] $contact 0 [expr {$columns - 1}]
+        pin WL$row metal1 [expr {$contact - 0.145}] [expr {[row_y $row] - 0.145}] \
+            [expr {$contact + 0.145}] [expr {[row_y $row] + 0.145}]
+    }
+
+    for {set row 0} {$row < $rows} {incr row 2} {
+        source_row [source_y $row] 0 [expr {$columns - 1}] [expr {$strap_left - 0.17}] $array_right
+    }
+    # no tap in the top gap, where its p+ implant would come too close to the precharge row's
+    strap $strap_left -1 6
+    paint_box metal1 [expr {$strap_left - 0.17}] 9.5 [expr {$strap_left + 0.17}] $array_top
+    mask_hints NSDM [list -0.335 -0.51 [expr {[column_x $columns] - 0.335}] 11.01]
+    pin VSS metal1 [expr {$strap_left - 0.17}] [expr {$array_top - 0.2}] [expr {$strap_left + 0.17}] [expr {$array_top + 0.2}]
+
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [column_x $column]
+        paint_box metal2 [expr {$x - 0.13}] [expr {[drain_y 0] - 0.16}] [expr {$x + 0.13}] $array_top
+        pin BL$column metal2 [expr {$x - 0.13}] [expr {$array_top - 0.26}] [expr {$x + 0.13}] $array_top
+    }
+
+    return [write_cell $cell $out]
+}
+
+proc precharge_cell {pfet out} {
+    global columns array_top precharge_y vddv_tap_y contact_even
+    set cell humtrim_precharge
+    set bitlines [expr {$columns + 2}]
+    set drain [expr {$precharge_y - 0.22}]
+    set source [expr {$precharge_y + 0.22}]
+    set right [column_x [expr {$bitlines - 1}]]
+
+    load ${cell}_tiles
+    for {set column 0} {$column < $bitlines} {incr column} {
+        place_row $pfet [column_x $column] $precharge_y 0
+    }
+    flatten $cell
+    load $cell
+
+    paint_box nwell -0.6 11.4 [expr {$right + 0.6}] 13.2
+
+    word_line $precharge_y $contact_even 0 [expr {$bitlines - 1}]
+    pin PRE_N metal1 [expr {$contact_even - 0.145}] [expr {$precharge_y - 0.145}] \
+        [expr {$contact_even + 0.145}] [expr {$precharge_y + 0.145}]
+
+    # drains up to the bitlines, the replica pair joined on metal 1
+    for {set column 0} {$column < $bitlines} {incr column} {
+        set x [column_x $column]
+        drain_to_bitline $x $drain
+        paint_box metal2 [expr {$x - 0.13}] $array_top [expr {$x + 0.13}] [expr {$drain + 0.16}]
+        if {$column < $columns} {
+            pin BL$column metal2 [expr {$x - 0.13}] $array_top [expr {$x + 0.13}] [expr {$array_top + 0.26}]
+        }
+    }
+    paint_box metal1 [expr {[column_x $columns] - 0.17}] [expr {$drain - 0.13}] [expr {$right + 0.17}] [expr {$drain + 0.13}]
+    set x [column_x $columns]
+    pin RBL metal2 [expr {$x - 0.13}] $array_top [expr {$x + 0.13}] [expr {$array_top + 0.26}]
+
+    # sources and well tap on one VDDV rail
+    paint_box nsubdiff -0.4 [expr {$vddv_tap_y - 0.205}] [expr {$right + 0.4}] [expr {$vddv_tap_y + 0.205}]
+    paint_box locali -0.4 [expr {$vddv_tap_y - 0.085}] [expr {$right + 0.4}] [expr {$vddv_tap_y + 0.085}]
+    for {set column 0} {$column < $bitlines} {incr column} {
+        set x [column_x $column]
+        square mcon $x $source 0.085
+        square nsubdiffcont $x $vddv_tap_y 0.085
+        square mcon $x $vddv_tap_y 0.085
+    }
+    paint_box metal1 -0.4 [expr {$source - 0.145}] [expr {$right + 0.4}] [expr {$vddv_tap_y + 0.205}]
+    pin VDDV metal1 -0.4 [expr {$vddv_tap_y - 0.2}] 0.4 [expr {$vddv_tap_y + 0.2}]
+
+    return [write_cell $cell $out]
+}
+
+# one inverter of the detector: gate at x, nfet and pfet with their source on the left, output on the right
+proc inverter {x nfet nfet_w nfet_contact pfet pfet_w} {
+    global detector_vss detector_vddv detector_input detector_nfet_top detector_pfet_top
+    set nfet_y [expr {$detector_nfet_top - $nfet_w / 2.0}]
+    set pfet_y [expr {$detector_pfet_top - $pfet_w / 2.0}]
+    place $nfet $x $nfet_y
+    place $pfet $x $pfet_y
+    set pfet_bottom [expr {$detector_pfet_top - $pfet_w}]
+
+    # gate from nfet to pfet, input contact on the source side
+    paint_box poly [expr {$x - 0.075}] [expr {$detector_nfet_top + 0.05}] [expr {$x + 0.075}] [expr {$pfet_bottom - 0.05}]
+    set input [expr {$x - 0.25}]
+    paint_box poly [expr {$input - 0.165}] [expr {$detector_input - 0.135}] $x [expr {$detector_input + 0.135}]
+    square polycont $input $detector_input 0.085
+    paint_box locali [expr {$input - 0.165}] [expr {$detector_input - 0.085}] [expr {$input + 0.165}] [expr {$detector_input + 0.085}]
+    square mcon $input $detector_input 0.085
+    paint_box metal1 [expr {$input - 0.16}] [expr {$detector_input - 0.145}] [expr {$input + 0.16}] [expr {$detector_input + 0.145}]
+
+    # sources to the rails on li
+    paint_box locali [expr {$x - $nfet_contact - 0.085}] $detector_vss [expr {$x - $nfet_contact + 0.085}] $nfet_y
+    paint_box locali [expr {$x - 0.305}] $pfet_y [expr {$x - 0.135}] $detector_vddv
+
+    # output on metal 1, from the nfet drain to the pfet drain
+    square mcon [expr {$x + $nfet_contact}] $nfet_y 0.085
+    square mcon [expr {$x + 0.22}] [expr {$pfet_bottom + 0.2}] 0.085
+    paint_box metal1 [expr {$x + 0.075}] [expr {$nfet_y - 0.145}] [expr {$x + $nfet_contact + 0.145}] [expr {$pfet_bottom + 0.345}]
+    return [list [expr {$x + 0.075}] [expr {$x + $nfet_contact + 0.145}]]
+}
+
+proc replica_cell {nfet detector_cells out} {
+    global columns rows strap_left strap_right array_right array_top contact_even load_tie
+    global detector_gates detector_vss detector_vddv detector_input
+    set cell humtrim_replica
+    set active $columns
+    set outer [expr {$columns + 1}]
+
+    load ${cell}_tiles
+    for {set column 0} {$column < $columns + 2} {incr column} {
+        place_row $nfet [column_x $column] [row_y -1] 1
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        foreach column [list $active $outer] {
+            place_row $nfet [column_x $column] [row_y $row] [expr {$row % 2}]
+        }
+    }
+    lassign $detector_cells sense_n sense_p buffer_n buffer_p driver_n driver_p
+    lassign $detector_gates sense_x buffer_x driver_x
+    set outputs [list \
+        [inverter $sense_x $sense_n 0.42 0.395 $sense_p 1.68] \
+        [inverter $buffer_x $buffer_n 0.42 0.22 $buffer_p 0.84] \
+        [inverter $driver_x $driver_n 1.0 0.22 $driver_p 2.0]]
+    flatten $cell
+    load $cell
+
+    # dummy row: drains left open under the data columns, the active cell at its far end
+    for {set column 0} {$column < $columns} {incr column} {
+        open_drain [column_x $column] [drain_y -1]
+    }
+    word_line [row_y -1] $contact_even 0 $active
+    pin DWL metal1 [expr {$contact_even - 0.145}] [expr {[row_y -1] - 0.145}] \
+        [expr {$contact_even + 0.145}] [expr {[row_y -1] + 0.145}]
+
+    # replica pair: every drain on its column's bitline, every gate but the active one on VSS
+    foreach column [list $active $outer] {
+        set x [column_x $column]
+        for {set row -1} {$row < $rows} {incr row} {
+            drain_to_bitline $x [drain_y $row]
+        }
+        paint_box metal2 [expr {$x - 0.13}] [expr {[drain_y -1] - 0.16}] [expr {$x + 0.13}] $array_top
+    }
+    for {set row 0} {$row < $rows} {incr row 2} {
+        set lower [row_y $row]
+        set upper [row_y [expr {$row + 1}]]
+        foreach y [list $lower $upper] {
+            gate_line $y $active $outer
+            paint_box poly [expr {[column_x $outer] + 0.3}] [expr {$y - 0.075}] $load_tie [expr {$y + 0.075}]
+        }
+        paint_box poly [expr {$load_tie - 0.165}] [expr {$lower - 0.075}] [expr {$load_tie + 0.165}] [expr {$upper + 0.075}]
+        poly_contact $load_tie [source_y $row]
+    }
+    set y [row_y -1]
+    paint_box poly [expr {[column_x $outer] + 0.3}] [expr {$y - 0.075}] $load_tie [expr {$y + 0.075}]
+    paint_box poly [expr {$load_tie - 0.165}] [source_y -1] [expr {$load_tie + 0.165}] [expr {$y + 0.075}]
+    poly_contact $load_tie [source_y -1]
+
+    # sources and substrate
+    for {set row 0} {$row < $rows} {incr row 2} {
+        source_row [source_y $row] $active $outer $array_right [expr {$strap_right + 0.17}]
+    }
+    source_row [source_y -1] 0 $outer [expr {$strap_left - 0.17}] [expr {$strap_right + 0.17}]
+    ptap $strap_left -1.75
+    paint_box metal1 [expr {$strap_left - 0.17}] -1.955 [expr {$strap_left + 0.17}] [source_y -1]
+    ptap $strap_right -1.75
+    strap $strap_right -1 7
+    paint_box metal1 [expr {$strap_right - 0.17}] -1.955 [expr {$strap_right + 0.17}] 0
+    pin VSS metal1 [expr {$strap_right - 0.17}] [expr {$array_top - 0.2}] [expr {$strap_right + 0.17}] [expr {$array_top + 0.2}]
+
+    # RBL: the pair joined at the top and down to the detector input
+    set x [column_x $active]
+    set input [expr {$sense_x - 0.25}]
+    paint_box metal2 [expr {$x - 0.13}] [expr {$array_top - 0.26}] [expr {$input + 0.13}] $array_top
+    paint_box metal2 [expr {$input - 0.13}] [expr {$detector_input - 0.16}] [expr {$input + 0.13}] $array_top
+    square via1 $input $detector_input 0.13
+    pin RBL metal2 [expr {$x - 0.13}] [expr {$array_top - 0.26}] [expr {$x + 0.13}] $array_top
+
+    # detector: inverter outputs to the next inputs, rails with their taps
+    set left [expr {$sense_x - 0.7}]
+    set right [expr {$driver_x + 0.6}]
+    foreach from [lrange $outputs 0 1] to [list $buffer_x $driver_x] {
+        paint_box metal1 [lindex $from 0] [expr {$detector_input - 0.145}] [expr {$to - 0.25}] [expr {$detector_input + 0.145}]
+    }
+    lassign [lindex $outputs 2] x0 x1
+    pin RDONE metal1 $x0 [expr {$detector_input - 0.145}] $x1 [expr {$detector_input + 0.145}]
+
+    paint_box psubdiff $left [expr {$detector_vss - 0.205}] $right [expr {$detector_vss + 0.205}]
+    paint_box locali $left [expr {$detector_vss - 0.085}] $right [expr {$detector_vss + 0.085}]
+    paint_box nwell $left 7.845 $right [expr {$detector_vddv + 0.385}]
+    paint_box nsubdiff [expr {$left + 0.18}] [expr {$detector_vddv - 0.205}] [expr {$right - 0.18}] [expr {$detector_vddv + 0.205}]
+    paint_box locali [expr {$left + 0.18}] [expr {$detector_vddv - 0.085}] [expr {$right - 0.18}] [expr {$detector_vddv + 0.085}]
+    for {set x [expr {$left + 0.4}]} {$x < $right - 0.3} {set x [expr {$x + 0.5}]} {
+        square psubdiffcont $x $detector_vss 0.085
+        square mcon $x $detector_vss 0.085
+        square nsubdiffcont $x $detector_vddv 0.085
+        square mcon $x $detector_vddv 0.085
+    }
+    paint_box metal1 [expr {$strap_right - 0.17}] [expr {$detector_vss - 0.205}] $right [expr {$detector_vss + 0.205}]
+    paint_box metal1 $left [expr {$detector_vddv - 0.205}] $right [expr {$detector_vddv + 0.205}]
+    pin VDDV metal1 $left [expr {$detector_vddv - 0.205}] [expr {$left + 0.4}] [expr {$detector_vddv + 0.205}]
+
+    return [write_cell $cell $out]
+}
+
+proc main {} {
+    global env
+    set out $env(HUMTRIM_OUT)
+    file mkdir $out
+    drc off
+    snap internal
+
+    set common {nf 1 guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0}
+    set nfet [device_cell humtrim_scratch sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 {*}$common]
+    set pfet [device_cell humtrim_scratch sky130_fd_pr__pfet_01v8 w 0.42 l 0.15 {*}$common]
+    set detector {}
+    foreach {type w l} {
+        nfet_01v8 0.42 0.5  pfet_01v8 1.68 0.15
+        nfet_01v8 0.42 0.15 pfet_01v8 0.84 0.15
+        nfet_01v8 1.0 0.15  pfet_01v8 2.0 0.15
+    } {
+        lappend detector [device_cell humtrim_scratch sky130_fd_pr__$type w $w l $l {*}$common]
+    }
+
+    set errors 0
+    foreach path $env(HUMTRIM_CODES) {
+        set name [file rootname [file tail $path]]
+        incr errors [array_cell $name [read_code $path] $nfet $out]
+    }
+    incr errors [precharge_cell $pfet $out]
+    incr errors [replica_cell $nfet $detector $out]
+    if {$errors} {
+        error "$errors drc errors"
+    }
+}
+
+if {[catch {main} message]} {
+    puts stderr "humtrim_core: $message"
+    exit 1
+}
+quit -noprompt

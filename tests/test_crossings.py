@@ -1,0 +1,41 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import crossings  # noqa: E402
+
+OUTPUT = """standby ff temp=85.0 vdd=1.62: ipd_na=0.011493
+row powerdown_current, met on the schematic: 0.0114932 nA (at most 50) at ff temp=85.0 vdd=1.62
+row readback, missed after extraction: 3 (at most 0) at ss vdd=1.98
+Not a sign-off.
+"""
+
+
+def test_rows_are_read_with_value_unit_and_place():
+    rows = crossings.parse_rows(OUTPUT)
+    assert [row["name"] for row in rows] == ["powerdown_current", "readback"]
+    assert rows[0]["value"] == "0.0114932" and rows[0]["unit"] == "nA"
+    assert rows[0]["limit"] == "at most 50" and rows[0]["where"] == "ff temp=85.0 vdd=1.62"
+    assert rows[1]["status"] == "missed after extraction" and rows[1]["unit"] is None
+
+
+def test_a_garbled_row_line_fails():
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_rows("row access_time met 2.7 ns\n")
+
+
+def test_views_says_what_was_simulated():
+    assert crossings.views(OUTPUT) == "schematic and extracted"
+    assert crossings.views(OUTPUT.splitlines()[1]) == "schematic"
+
+
+def test_a_failed_run_is_recorded_as_failed():
+    entry = crossings.record("x", "about", "c.toml", ["signoff"], 1, OUTPUT)
+    assert "exited 1" in entry["error"]
+    entry = crossings.record("x", "about", "c.toml", ["signoff"], 0, "nothing\n")
+    assert entry["error"] == "signoff printed no row"
+    entry = crossings.record("x", "about", "c.toml", ["signoff"], 0, OUTPUT)
+    assert entry["error"] == "" and len(entry["rows"]) == 2
