@@ -50,6 +50,7 @@ readback: rtl
 	$(PYTHON) tools/readback_config.py $(CODE) --netlists $(READBACK)/netlists --layouts $(READBACK)/layout \
 		--out $(READBACK)/readback.toml
 	signoff sim $(READBACK)/readback.toml readback_code --corner $(CORNER) -j 1 --out $(READBACK)/run
+	cat $(READBACK)/run/spec/readback_code/*/*/table.txt
 
 # the control comes up idle from either state of its read flop (typical corner)
 ctrl-powerup:

@@ -54,7 +54,8 @@ ground when the strobe rises whatever the ratio. The replica
 ratio still sets how the strobe tracks a slow cell at the cold corners, and it is printed by the column bench
 (``replica_ratio``, 1.46 to 2.09 over 30 samples at tt in ``signoff sim`` of the column bench, schematic). The
 planted fault instead takes the strobe gate's input from WLEN, which removes the self-timing, and a plain run of the
-column bench then gives -316 mV at tt (schematic).
+column bench then gave -316 mV at tt (schematic, whole read path). On today's single-column bench with the core
+extracted it gives -221 mV at tt (``signoff sim`` of the column bench on a patched copy).
 
 Sense trip point stops short of 0.6 VDD
 ---------------------------------------
@@ -64,3 +65,82 @@ bitline. The inverter stops at 1.68/0.15 against a 0.42/0.5 nfet, which puts the
 at ss and 0.43 VDD at sf, -40 C (DC sweep of ``benches/blocks/sense_trip.sp``, schematic). Because the replica
 runs at about twice a data bitline's capacitance, the margin is close to the trip point itself, and the lowest,
 626 mV at sf in a plain run of the column bench, is four times the limit.
+
+Column bench cut to one column
+------------------------------
+
+The column bench simulated the whole read path, all 16 sense bits and every predecoder, and its 30 mismatch samples
+at five corners took most of CI, repeated by the planted fault. It now holds the control, the replica column with
+its dummy-row chain, one word-line chain with the full row's load, the two bitlines that the rows need with their
+precharge and sense bits, and the strobe line with the strobe gates of all 16 bits. Against the whole-path bench at
+tt and ss without mismatch it moved the margin by under 1 mV and the droop by under 1.5 mV, and a run fell from 14.7
+s to 6.8 s of ngspice time (``signoff sim`` of both benches, schematic with the estimated wires).
+
+Crossing taken from the wrong read
+----------------------------------
+
+Once the drawn cells lost their estimated wires, BL0 and RBL fell before their word lines reached half rail in a
+schematic run. A ``meas`` that searched from the word-line crossing then found the next read's edge, and
+``replica_ratio`` read 1844. Every crossing of the column bench is now searched inside its own read, so a missing or
+early edge fails the run. Only runs with the core extracted mean anything for this bench now.
+
+Sense-inverter load held the core rows to the schematic
+-------------------------------------------------------
+
+The core benches first loaded each bitline with an instance of ``humtrim_sense_inv``. That cell has no layout of its
+own (it is listed only for the replica's LVS), so sign-off refused the array and precharge rows as "no layout yet".
+The two benches now write the inverter's two devices out, and ``tests/test_bench_copies.py`` fails if they drift
+from the cell.
+
+Array pitch set by the replica's poly cuts
+------------------------------------------
+
+The array cell is an nfet_01v8 0.42/0.15 turned so that its gate runs across as the word line, two rows sharing a
+source contact (0.72 um a row). The diffusion alone allows a 0.69 um column pitch, but the replica's load cells have
+their gates on VSS right beside column 15, so the word-line poly must be cut there with two gate extensions and a
+poly space. One pitch for the data and replica columns then needs at least 0.89 um, and the array is drawn at 0.90
+um.
+
+Implant gap between the drawn cells
+-----------------------------------
+
+The three drawn cells share one origin and abut. Magic grows each cell's implant from its own diffusion, so the gap
+between the array's n+ implant and the replica's or the dummy row's came out under the implant spacing rule. The
+array carries a mask hint that takes its n+ implant up to its neighbours' edges. A tap in the array's top gap was
+dropped for the same reason, because its p+ implant came too close to the precharge row's.
+
+Replica ratio on the drawn core
+-------------------------------
+
+RBL carries two columns of contacted drains, but only one detector input, as a data bitline carries one sense
+input. On the extracted cells the capacitance ratio is therefore about 1.7 at tt, against 1.95 on the schematic
+with estimated wires (a scratch deck with 10 uA discharges, not committed). The column bench's replica_ratio on the
+extracted core is 1.59 to 1.80 at tt, ss and ff, and the margin there is 686 mV at ss (``signoff sim`` of the column
+bench without mismatch). Because the strobe chain after RDONE outlasts a bitline's fall, the ratio hardly moves the
+margin, so no load was added to RBL.
+
+Supply current rang after power-down entry
+------------------------------------------
+
+In the first long power-down run the VDD current alternated from one time step to the next after PD rose, by 12 uA
+at first and still 0.3 nA after 180 us against an average of 0.019 nA, and the entry peak read 65.5 uA (plain copy
+of the long power-down deck at fs, schematic). This is the trapezoidal rule ringing on the stiff rail. With Gear
+integration the peak is 58.0 uA and the settled figure moves by 0.03%, so the deck uses Gear.
+
+Clamps fight the output drivers at power-down entry
+---------------------------------------------------
+
+When PD rises after a read, the output driver of each bit read as 1 still drives D high from the full gated rail
+against its clamp. VDDV falls from 1.98 V to 1.08 V in 10 ns and to about 0.3 V by 1 us, and D is under 41 mV 20 ns
+after PD (long power-down deck at fs, schematic). The charge, about 30 pJ an entry, comes from the decap and not
+from VDD, so it is harmless once per power-up. ``d_high_mv`` of ``make standby-long`` is taken from 1 us after PD
+rises for this reason.
+
+Rail settling judged over the wait
+----------------------------------
+
+The rail's settling time was first taken as the last entry of VDDV into the 5% band before the end of the run. It
+then failed at every corner, because the reads dip VDDV out of the band (to 1.6995 V at tt, 85 C, a 5.6% dip) and
+PD rising after word 15 drains the rail. The band is now judged only over the sequencer's wait, from the release to
+the first CLK rise.
+

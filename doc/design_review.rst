@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading it against the specification, the locked limits and
-the kit, and a second review of the plan added three cases (C1 to C3). Each finding below names the failing case,
+the kit, and a second review of the plan added three cases (C1 to C3). After the first circuit landed, a review of
+that circuit found D1 to D5, and a review of the remaining plan (drawn core, crossings, model, sequencer checks and
+datasheet) found P1 to P5. Each finding below names the failing case,
 how serious it is, the fix taken, and the test or run that covers it. A case covered by a bench is covered at every
 corner of the locked limits unless the row says otherwise.
 
@@ -104,3 +106,73 @@ corner of the locked limits unless the row says otherwise.
      - The wake bench runs the real sequencer, which holds CLK idle for WAKE_CYCLES, and reports the time from the
        release to the first word after which every word read is right. A wrong word after that fails the run.
      - wake bench at both temperatures of every corner
+   * - D1
+     - CI took 38.4 minutes, most of it the column bench's 150 mismatch runs of the whole read path, and the
+       planted fault repeated all 150 because it failed the mismatch row.
+     - serious
+     - The column bench holds one column: the replica column with its dummy-row chain, one word-line chain with
+       the full row's load, the fully contacted bitline and its undischarged neighbour with their precharge and
+       sense bits, the control and the whole strobe line. It runs in half the time with the same figures (within
+       2 mV of margin at tt and ss). The strobe fault aims at an own row at tt without mismatch
+       (``strobe_margin_typical``).
+     - CI wall time in the README; ``tests/test_bench_copies.py`` for the strobe-line devices written out
+   * - D2
+     - wake_ns was 401 to 403 ns at every corner, the sequencer's fixed wait plus one access, so it did not show
+       how much of the wait the rail needs.
+     - minor
+     - The wake bench also prints the rail's settling time, the wait's margin and the inrush peak.
+     - wake bench (``rail_settle_ns``, ``wait_margin_ns``, ``inrush_ma``) at both temperatures of every corner;
+       ``tests/test_wake.py``
+   * - D3
+     - When PD rises the clamps fight the still-powered output drivers, and nothing showed the entry's current or
+       that the macro settles to the standby figure. The standby figure sits near the simulator's floor.
+     - minor
+     - ``make standby-long`` runs a read, then 200 us of power-down at fs, 85 C, and records the entry peak, D
+       after the entry and the settled current against the standby bench. The floor is explained in the README.
+     - ``make standby-long``, recorded in ``doc/records/standby_long.rst``
+   * - D4
+     - The pending list held a row about the plan's own text, which is neither an unmet figure nor a missing part.
+     - minor
+     - The row was dropped once the plan's text was corrected.
+     - ``signoff/pending``
+   * - D5
+     - No code had every bitline at its heaviest or none discharging, so the readback never saw the extremes.
+     - minor
+     - ``codes/all_programmed.hex`` and ``codes/none_programmed.hex``, read back at ss and fs on the drawn core.
+     - ``make readback-extremes``, recorded in ``doc/records/readback_extremes.rst``
+   * - P1
+     - The model's read energy has no term for leakage while powered, about a quarter of a read's energy at ff,
+       85 C over a 50 ns cycle.
+     - serious
+     - The model takes a powered-leakage term, and both sides take read energy as the reads less the idle energy
+       of the same run.
+     - not built yet: comes with the model (pending rows ``model`` and ``humtrim:spec:model_energy``)
+   * - P2
+     - The kit's Magic generator always draws both diffusion contacts, and a guard ring by default, so a 1 cannot
+       keep a floating drain by parameters alone and guarded cells do not fit a memory pitch.
+     - serious
+     - ``layout/humtrim_core.tcl`` generates cells with guard 0 and no contacts, draws substrate taps in the
+       array, and for each 1 leaves the drain without its contact and local-interconnect pad.
+     - ``signoff/humtrim_core.toml``: drc and lvs of every drawn array; the layout fault
+       (``mirrored_bit_order``)
+   * - P3
+     - Once the drawn cells lose their estimated wires, any run outside sign-off simulates a core with no wire
+       capacitance, and the droop (almost all coupling) reads near zero.
+     - serious
+     - Crossings and recorded readbacks run through ``signoff sim``, and ``make readback`` draws and extracts the
+       array of the code it is given.
+     - ``make crossings``; ``make readback``; ``make readback-extremes``
+   * - P4
+     - The res and cap corner names act only on the kit's passive devices and the macro has none, so the wiring
+       corner was never simulated.
+     - serious
+     - ``tools/wires.py`` scales the drawn cells' extracted capacitors by 0.81 and 1.19, and the column and read
+       benches run with ss devices on low C and ff devices on high C.
+     - ``make crossings`` (``wires_low``, ``wires_high``), recorded in ``doc/crossings.rst``
+   * - P5
+     - The standby row has no temperature sweep and the power bench runs at tt only, so neither gives the
+       datasheet's curves.
+     - minor
+     - Recorded make targets will sweep standby and run the power bench at every corner.
+     - not built yet: comes with the datasheet (pending row ``datasheet``)
+

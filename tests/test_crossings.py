@@ -10,7 +10,7 @@ import crossings  # noqa: E402
 OUTPUT = """standby ff temp=85.0 vdd=1.62: ipd_na=0.011493
 row powerdown_current, met on the schematic: 0.0114932 nA (at most 50) at ff temp=85.0 vdd=1.62
 row readback, missed after extraction: 3 (at most 0) at ss vdd=1.98
-Not a sign-off.
+Not a sign-off. Schematic of humtrim_ctrl, humtrim_header; runs in build/x/spec
 """
 
 
@@ -27,15 +27,19 @@ def test_a_garbled_row_line_fails():
         crossings.parse_rows("row access_time met 2.7 ns\n")
 
 
-def test_views_says_what_was_simulated():
-    assert crossings.views(OUTPUT) == "schematic and extracted"
-    assert crossings.views(OUTPUT.splitlines()[1]) == "schematic"
+def test_views_names_the_schematic_cells():
+    assert crossings.views(OUTPUT) == "Schematic of humtrim_ctrl, humtrim_header"
+    assert crossings.views("Not a sign-off. Extracted netlists; runs in x\n") == "Extracted netlists"
+    with pytest.raises(crossings.CrossingError):
+        crossings.views("row a, met: 1 ns (at most 2) at tt\n")
 
 
 def test_a_failed_run_is_recorded_as_failed():
     entry = crossings.record("x", "about", "c.toml", ["signoff"], 1, OUTPUT)
     assert "exited 1" in entry["error"]
     entry = crossings.record("x", "about", "c.toml", ["signoff"], 0, "nothing\n")
-    assert entry["error"] == "signoff printed no row"
+    assert entry["error"] == "signoff did not say which netlists it simulated"
     entry = crossings.record("x", "about", "c.toml", ["signoff"], 0, OUTPUT)
     assert entry["error"] == "" and len(entry["rows"]) == 2
+    entry = crossings.record("x", "about", "c.toml", ["signoff"], 0, OUTPUT.replace("Not a sign-off.", "Done."))
+    assert "did not say" in entry["error"]

@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """Readback of whole macros by the sequencer: one ngspice run for each code file, then the shadow-register errors.
 
-One ngspice run can hold only one Icarus instance, so each macro gets a run of its own. Under sign-off this is a
-command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR are set); by hand it runs at one corner of the
-locked limits.
+One ngspice run can hold only one Icarus instance, so each macro gets a run of its own. It is a command bench of
+signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR are set), so the drawn cells come from their extraction.
 """
 
 import argparse
@@ -94,21 +93,18 @@ def run_one(code_path, header, netlist, tops, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("codes", nargs="+", help="code files, one macro each")
-    parser.add_argument("--corner", default="tt", help="corner of a run by hand")
     parser.add_argument("--netlists", default=str(ROOT / "spice" / "generated"), help="folder of the generated netlists")
-    parser.add_argument("--show", action="store_true", help="print each shadow register beside its code")
     arguments = parser.parse_args(argv)
 
     tops = pathlib.Path(arguments.netlists).resolve()
-    if "SIGNOFF_NETLIST" in os.environ:
-        header = f".include {os.environ['SIGNOFF_HEADER']}"
-        netlist = f".include {os.environ['SIGNOFF_NETLIST']}"
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    else:
-        header = plainrun.header(arguments.corner)
-        arrays = "\n".join(f".include {path}" for path in sorted(tops.glob("humtrim_array_*.sp")))
-        netlist = f".include {ROOT / 'spice' / 'humtrim_blocks.sp'}\n{arrays}"
-        folder = ROOT / "build" / "readback" / arguments.corner
+    if "SIGNOFF_NETLIST" not in os.environ:
+        # Outside sign-off the drawn cells would have no wires at all, so the bench refuses to run.
+        print("readback_bench: run through signoff sim (make readback), which supplies the extracted core",
+              file=sys.stderr)
+        return 1
+    header = f".include {os.environ['SIGNOFF_HEADER']}"
+    netlist = f".include {os.environ['SIGNOFF_NETLIST']}"
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
 
     total = 0
     try:
@@ -117,8 +113,8 @@ def main(argv=None):
             code = read_code(code_path)
             count = readback.errors(shadow, code)
             total += count
-            if arguments.show:
-                print(f"{code_path}:\n{readback.table(shadow, code)}")
+            table = f"{code_path}:\n{readback.table(shadow, code)}\n"
+            (folder / code_name(code_path) / "table.txt").write_text(table)
             print(f"errors_{code_name(code_path)} = {count}")
     except (MeasureError, CodeError) as error:
         print(f"readback_bench: {error}", file=sys.stderr)
