@@ -101,7 +101,7 @@ def rst(records, stamp):
     ]
     for entry in records:
         title = f"{entry['name']}: {entry['config']}"
-        lines += [title, "-" * len(title), "", entry["about"].capitalize() + ".", "",
+        lines += [title, "-" * len(title), "", entry["about"][:1].upper() + entry["about"][1:] + ".", "",
                   f"``{entry['command']}``", "", f"Netlists, as signoff printed them: {entry['views']}.", ""]
         if entry["error"]:
             lines += [f"Failed: {entry['error']}.", ""]
