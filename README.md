@@ -4,7 +4,7 @@ humtrim is a 16-word by 16-bit mask-programmed NOR ROM on SKY130 (sky130A, sky13
 factory trim and configuration codes of a power-management chip. A power-up sequencer reads the 16 words once at
 20 MHz into a shadow register, then the macro sits powered down behind its pfet header.
 The bit pattern comes from a code file and is programmed by the drain contacts of the array, so a new derivative
-changes one generated netlist and nothing in the periphery.
+changes one drawn array and one generated netlist and nothing in the periphery.
 
 The read is self-timed. A CLK rise latches the address, ends precharge and opens one word line together with a
 dummy row. A replica column, one array cell against about twice a data bitline's capacitance, discharges alongside
@@ -30,61 +30,150 @@ to look.
               [sense: skewed inverter + latch + output driver] x16 --- D[15:0] (clamped low in power-down)
 ```
 
+## The drawn core
+
+The array, the precharge row and the replica column with its dummy row and detector are drawn by
+`layout/humtrim_core.tcl`, one Magic script on the kit's nfet_01v8 and pfet_01v8 generators. The cells are
+generated without guard rings, the array has its own substrate taps, and a cell that reads 1 loses its drain
+contact, so LVS sees its floating drain. The replica column repeats a data column's cell, pitch and bitline wire,
+and its dummy row lies on the far side from the word-line drivers. `make layout` draws every code's array and the
+fixed cells into `build/layout/`, and sign-off extracts them (C only) and simulates the extraction in every macro
+bench. The decoder, control, sense and header stay schematic, with estimated wire loads.
+
+![The drawn core: array of the trim code, precharge row and replica column](doc/layout.png)
+
+The drawn cells' areas, as `signoff run signoff/humtrim_core.toml` printed them in the CI run below, with their
+bounding boxes from the same GDS. The replica's box spans the array's width because its dummy row runs across the
+array below word 0, so the three cells overlap in their boxes and the core as placed is smaller than their sum.
+
+| cell | size | area |
+|---|---|---|
+| `humtrim_array_CODE` (16 x 16 cells, taps), any code | 16.35 x 11.85 um | 193.75 um² |
+| `humtrim_precharge` (16 + 2 pfets) | 17.59 x 2.18 um | 38.34 um² |
+| `humtrim_replica` (replica column, dummy row, detector) | 23.41 x 13.43 um | 314.4 um² |
+| core as placed (`doc/layout.png`) | 24.0 x 15.3 um | 367 um² |
+
+The rest of the macro is not drawn yet. A rough estimate from the device sizes of its schematics puts the whole macro near
+2,500 um², and most of that is the 10 pF MOS decap on VDDV (13 nfets of 20 x 5 um, 1,300 um² of gate and about 1,600 um² drawn).
+The core is about a seventh of the estimate.
+
 ## Results
 
-Worst value over the corners of each row, from `signoff run signoff/humtrim.toml` in the `.ci/run` of commit ed286f1
-in a fresh clone, all on the schematic with estimated wire loads (nothing is drawn yet, so the rows that ask for an
-extracted core are met on the schematic only). Its verdict was SIGNOFF OPEN: every row with a bench was met, and the
-open items are the parts not built yet, listed in `signoff/pending`. The planted fault was caught.
+Worst value over the corners of each row, from `signoff run` in the `.ci/run` of commit 1d5a0c7 in a fresh clone
+(2026-12-25). The array, precharge row and replica column were simulated from their extraction (C only) in every
+macro bench, and the decoder, control, sense and header from their schematics with estimated wire loads. signoff
+labels such a row "met on the schematic", because part of the circuit is schematic; the table says "extracted core"
+for it. signoff's verdict on `signoff/humtrim.toml` was SIGNOFF OPEN: every row with a bench was met, and the open
+items are the parts not built yet, listed in `signoff/pending`. On `signoff/humtrim_core.toml` it was SIGNOFF PASS:
+every drawn cell had zero DRC errors in Magic and KLayout, an LVS match, and its own row met.
 
-The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R and C), sf (fast
-nfet, slow pfet, 1.62 V, -40 C) and fs (slow nfet, fast pfet, 1.98 V, 85 C). Rows that ask for the worst
-temperature also run at 85 C and -40 C.
+The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf (fast nfet, slow pfet, 1.62 V, -40 C)
+and fs (slow nfet, fast pfet, 1.98 V, 85 C). Rows that ask for the worst temperature also run at 85 C and -40 C.
+The R and C corner names of the kit act only on its passive devices, and the macro has none, so they do not act on
+this design. The wiring spread is covered by the wire crossings below.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| Access time, CLK rise to latched data | at most 25 | 2.71 | ns | ss, -40 C | met, schematic |
-| Sense margin at the strobe, mean - 3 sigma of 30 samples | at least 150 | 592 | mV | sf | met, schematic |
-| Droop of an undischarged bitline, 15 programmed cells beside it | at most 250 | 110 | mV | ff | met, schematic |
-| Average supply power, one read a microsecond | at most 6 | 2.36 | uW | tt | met, schematic |
-| Power-down supply current, header and clamps included | at most 50 | 0.020 | nA | ff | met, schematic |
-| Power-down release to the first correct word | at most 1000 | 403 | ns | ss, -40 C | met, schematic |
-| Trim code and complement read back, typical corner | 0 errors | 0 | bits | tt | met, schematic |
-| Trim code and complement read back, every corner | 0 errors | 0 | bits | all five | met, schematic |
-| Stretch: access time at ss | at most 12 | 2.71 | ns | ss, -40 C | met, schematic |
-| Stretch: power-down current at tt | at most 10 | 0.0079 | nA | tt | met, schematic |
-| Stretch: energy per word read | at most 3 | 2.30 | pJ | tt | met, schematic |
+| Access time, CLK rise to latched data | at most 25 | 2.58 | ns | ss, -40 C | met, extracted core |
+| Sense margin at the strobe, mean - 3 sigma of 30 samples | at least 150 | 588 | mV | sf | met, extracted core |
+| Droop of an undischarged bitline, 15 programmed cells beside it | at most 250 | 172 | mV | ff | met, extracted core |
+| Average supply power, one read a microsecond | at most 6 | 2.07 | uW | tt | met, extracted core |
+| Power-down supply current, header and clamps included | at most 50 | 0.020 | nA | ff | met, extracted core |
+| Power-down release to the first correct word | at most 1000 | 403 | ns | ss, -40 C | met, extracted core |
+| Trim code and complement read back, typical corner | 0 errors | 0 | bits | tt | met, extracted core |
+| Trim code and complement read back, every corner | 0 errors | 0 | bits | all five | met, extracted core |
+| Stretch: access time at ss | at most 12 | 2.58 | ns | ss, -40 C | met, extracted core |
+| Stretch: power-down current at tt | at most 10 | 0.0079 | nA | tt | met, extracted core |
+| Stretch: energy per word read | at most 3 | 2.00 | pJ | tt | met, extracted core |
 | Model against transistors, access time and read energy | at most 15 | | % | | not built (pending) |
 | Sequencer bench, reset test, routing and slack | | | | | not built (pending) |
-| Own row: VDDV dip through 19 reads at 20 MHz | at most 10 | 6.05 | % | ff, 85 C | met, schematic |
-| Own row: words read wrong after power-down release | 0 | 0 | words | all | met, schematic |
+| Own row: VDDV dip through 19 reads at 20 MHz | at most 10 | 5.59 | % | ff, 85 C | met, extracted core |
+| Own row: words read wrong after power-down release | 0 | 0 | words | all | met, extracted core |
+| Own row: sense margin at tt without mismatch | at least 150 | 860 | mV | tt | met, extracted core |
+| Drawn array, bitline discharge (core configuration) | at most 1.5 | 0.13 | ns | ss, 85 C | met, extracted |
+| Drawn precharge, bitline restore (core configuration) | at most 10 | 0.82 | ns | sf, -40 C | met, extracted |
+| Drawn replica, dummy word line to RDONE (core configuration) | at most 3 | 0.47 | ns | ss, -40 C | met, extracted |
+
+Both planted faults were caught: the strobe taken from the word line instead of RDONE
+(`tests/faults/strobe_from_word_line.patch`) gave a margin of -221 mV at tt on the extracted core, and the code's bit
+order mirrored in the layout script (`tests/faults/mirrored_bit_order.patch`) failed LVS of the drawn trim array.
+
+The column bench also prints how much slower the replica bitline reaches the trip point than the slowest data
+bitline (replica_ratio). On the extracted core it was 1.59 (ss) to 1.85 (sf) at the five corners of this run and
+1.33 to 1.96 at the crossings, lowest at fs, -40 C, where the slow cell and the fast detector meet. The drawn
+replica still strobes after every drawn bitline has crossed.
+
+### Wake-up
+
+The fixed wait of the sequencer (WAKE_CYCLES = 8, 400 ns) sets wake_ns, so every corner reads 401 to 403 ns. The
+wake bench therefore prints two figures of our own beside it, from the same runs of the CI run above (extracted
+core). The rail settling time runs from PD falling at the macro to VDDV within 5% of VDD for good, and the inrush
+is the peak current drawn from VDD.
+
+| figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| rail settling, -40 C / 85 C (ns) | 59 / 72 | 89 / 97 | 44 / 56 | 87 / 92 | 46 / 61 |
+| inrush peak, -40 C / 85 C (mA) | 0.52 / 0.49 | 0.29 / 0.32 | 0.80 / 0.69 | 0.27 / 0.32 | 0.79 / 0.64 |
+
+The wait's margin over the rail is least at ss, 85 C, 303 ns of the 400 ns. At the crossings it was 308 ns or more
+(sf, 85 C, rail settling 91.8 ns), and the largest inrush anywhere was 0.80 mA (ff, -40 C).
+
+### Power-down
+
+The power-down figure sits at the simulator's floor rather than at a device's leakage. At fs, -40 C it was
+0.0134 nA (`make crossings`, extracted core): 7.5 pA of gate-induced drain leakage (6.3 pA in the header, 1.2 pA in
+the PD buffer's pfet, with no temperature term in the kit's model) and 5.9 pA of ngspice's default gmin (1 pS)
+across three junctions at the full supply. At fs, 85 C the header's drain junction adds about 4.5 pA and the
+channels 0.5 pA, giving 0.019 nA, and with `.option gmin=1e-15` the same run gives 0.013 nA, the GIDL and the
+junction alone. The row keeps ngspice's default, which reads high by a third.
+
+Entering power-down from a powered rail was run once at fs, 85 C by `make standby-long` (record in
+`doc/records/standby_long.rst`, extracted core). The entry draws a peak of 57.9 uA from VDD while the clamps
+overcome the output drivers and the decap drains. D stays below 0.005 mV from 1 us after PD rises, and the current
+settles to 0.0190 nA, at the standby bench's 0.0194 nA, so the standby bench's start from a discharged rail is the
+worse case.
+
+### Crossings
+
+`make crossings` ran each block's shortest benches once through `signoff sim`, outside CI, at fs -40 C, sf 85 C, ff
+1.62 V 85 C, ss 1.98 V, and at the two wire crossings (ss devices with the drawn cells' extracted capacitors scaled
+by 0.81, ff devices with them scaled by 1.19). Every row was met at every crossing on the extracted core, and every
+drawn cell met its row in the core configuration. The slowest access was 2.53 ns (ss on low C, -40 C), the least
+margin without mismatch 687 mV (ss on low C), and the largest droop 193 mV (ff on high C). The generated record,
+with every figure and the command of each run, is `doc/crossings.rst`.
+
+The extreme codes, every cell programmed and none, read back with 0 errors at ss and fs on their drawn arrays
+(`make readback-extremes`, record in `doc/records/readback_extremes.rst`).
 
 ## Set-up
 
 The project needs these tools on PATH, none of which it installs: ngspice 45 with XSPICE and d_cosim, Icarus Verilog
-13, and `signoff`, the sign-off command of this machine. `signoff` judges every row against the locked limits, and
-only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`. Python 3.11 with numpy and pytest runs the measurements and their tests.
-
-Two commands cover normal use:
+13, Magic, Netgen and KLayout with the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command of this
+machine. `signoff` judges every row against the locked limits, and only its last line SIGNOFF PASS means signed off.
+SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. Python 3.11 with numpy and pytest runs
+the measurements and their tests, and `$PYTHON_EXE` with its klayout module draws the layout picture.
 
 | command | what it does |
 |---|---|
-| `make readback` | generates the netlists for `CODE` (default `codes/trim.hex`, any code file works), runs the whole macro with the sequencer in ngspice at `CORNER` (default tt), and prints the shadow register beside the code file and `errors = N` |
-| `make check` | the tests: pytest, the control's power-up run, then `signoff run` on every configuration in `signoff/`, printing `signoff/pending` |
+| `make check` | the test command: builds the netlists, the co-simulation sequencer and every drawn cell, runs pytest and the control's power-up run, then `signoff run` on every configuration in `signoff/`, printing `signoff/pending` |
+| `make readback CODE=codes/NAME.hex CORNER=ss` | generates the netlists for any code file, draws and extracts its array, runs the whole macro with the sequencer at the corner, and prints the shadow register beside the code file and `errors = N` |
+| `make layout` | draws every code's array, the precharge row and the replica column into `build/layout/` |
+| `make layout-png` | redraws `doc/layout.png` from the GDS |
+| `make crossings` | the crossings above, writing `doc/crossings.rst` |
+| `make standby-long` | the power-down entry from a powered rail at fs, 85 C, writing `doc/records/standby_long.rst` |
+| `make readback-extremes` | the extreme codes at ss and fs, writing `doc/records/readback_extremes.rst` |
 
-`bash .ci/run` installs the Python packages and runs `make check`. It took 38.4 minutes on 8 cores (275 CPU
-minutes) in the run above, over the 30-minute aim; most of it is the 150 mismatch runs of the column bench, which
-the planted fault repeats.
+`bash .ci/run` installs the Python packages and runs `make check`. In the run above it took 11.0 minutes of wall
+time on 8 cores and 72 CPU minutes.
 
 ## Code files
 
 A code file (`codes/NAME.hex`) holds 16 lines of four hex digits, word 0 first, with `//` comments, so Python and
 `$readmemh` read the same file. Bit i of word w is D[i] when A = w. A 0 gets its drain contact and pulls the
 bitline low, and a 1 keeps its transistor with a floating drain. `tools/romcode.py` checks the file and writes
-`spice/generated/humtrim_array_NAME.sp` and the macro top `spice/generated/humtrim_NAME.sp`. The generated files are
-committed beside the generator, and a test checks that they match it. A bad file stops the generator with its line
-and the reason, and nothing is written.
+`spice/generated/humtrim_array_NAME.sp` and the macro top `spice/generated/humtrim_NAME.sp`, and the layout script
+draws `humtrim_array_NAME` from the same file. The generated netlists are committed beside the generator, and a test
+checks that they match it. A bad file stops the generator with its line and the reason, and nothing is written.
 
 | code | use |
 |---|---|
@@ -92,15 +181,18 @@ and the reason, and nothing is written.
 | `trim_complement` | its complement, for the readback of every bit in both states |
 | `alternating` | words alternate 0x5555 and 0xAAAA, for access time and read power |
 | `column` | bit 0 programmed in every word, bit 1 in every word but 15, for the column bench |
+| `all_programmed` | every cell programmed, every bitline at its heaviest |
+| `none_programmed` | no cell programmed, only the replica discharges |
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written block a file, and `generated/` for the arrays and macro tops |
-| `benches/` | the ngspice benches that sign-off runs, and `blocks/` for the block benches used while designing |
+| `layout/` | the Magic script of the drawn core |
+| `benches/` | the ngspice benches that sign-off runs, `core/` for the drawn blocks alone and `blocks/` for the block benches used while designing |
 | `rtl/` | the sequencer and its co-simulation wrapper |
-| `tools/` | the code-file generator and the measurements |
+| `tools/` | the code-file generator, the measurements and the record writers |
 | `tests/` | pytest, `cases/` for our own inputs, `faults/` for the planted faults |
-| `signoff/` | the configuration, the locked limits copy and the pending list |
-| `doc/` | the design review and design notes |
+| `signoff/` | the two configurations, the locked limits copies and the pending list |
+| `doc/` | the design review, design notes, crossings, `records/` of the make targets, and the layout picture |
