@@ -1,0 +1,27 @@
+#!/usr/bin/env bash
+# Sequencer through the stock OpenROAD flow, then its figures
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/flow
+: "${FLOW_HOME:?FLOW_HOME must point at the OpenROAD flow scripts}"
+: "${PDK_ROOT:?PDK_ROOT must point at the PDK}"
+
+flow=(make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2)
+export HUMTRIM_ROOT=$root
+
+rm -rf "$work"
+mkdir -p "$work"
+
+"${flow[@]}" finish > "$work/flow.log" 2>&1 || { tail -30 "$work/flow.log" >&2; echo "flow failed" >&2; exit 1; }
+
+# One Liberty corner a session, because with both loaded the forwarded clock's
+# latency mixes them.
+for corner in slow fast; do
+    HUMTRIM_CORNER=$corner HUMTRIM_SDC=$root/flow/constraint.sdc HUMTRIM_REPORT=$work/timing_$corner.rpt \
+        "${flow[@]}" run RUN_SCRIPT="$root/flow/timing.tcl" RUN_LOG_NAME_STEM=timing_$corner \
+        > "$work/timing_$corner.log" 2>&1 || { tail -20 "$work/timing_$corner.log" >&2; echo "$corner timing failed" >&2; exit 1; }
+done
+
+python3 "$root/tools/flow_report.py" --route-log "$work/logs/sky130hd/humtrim_seq/base/5_2_route.log" \
+    "$work/timing_slow.rpt" "$work/timing_fast.rpt"
