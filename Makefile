@@ -13,7 +13,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 draw = HUMTRIM_CODES="$(1)" HUMTRIM_OUT=$(2) $(MAGIC) layout/humtrim_core.tcl < /dev/null > $(2)/magic.log 2>&1 \
 	|| { tail -20 $(2)/magic.log; exit 1; }
 
-.PHONY: all netlists rtl layout layout-png check test signoff readback ctrl-powerup crossings standby-long readback-extremes flow clean
+.PHONY: all netlists rtl layout layout-png check test signoff readback ctrl-powerup crossings standby-long readback-extremes datasheet-runs flow clean
 
 all: netlists rtl layout
 
@@ -97,6 +97,10 @@ readback-extremes: all
 	$(READBACK_EXTREMES) > build/readback-extremes.log 2>&1; status=$$?; \
 	$(PYTHON) tools/record.py readback_extremes build/readback-extremes.log --command "$(READBACK_EXTREMES)" \
 		--status $$status --out doc/records/readback_extremes.rst
+
+# runs made for the datasheet's curves, recorded in doc/records/datasheet_runs.rst, with the plots in doc/plots
+datasheet-runs: all
+	$(PYTHON) tools/datasheet_runs.py
 
 clean:
 	rm -rf build

@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading it against the specification, the locked limits and
 the kit, and a second review of the plan added three cases (C1 to C3). After the first circuit landed, a review of
 that circuit found D1 to D5, and a review of the remaining plan (drawn core, crossings, model, sequencer checks and
-datasheet) found P1 to P5. Each finding below names the failing case,
-how serious it is, the fix taken, and the test or run that covers it. A case covered by a bench is covered at every
-corner of the locked limits unless the row says otherwise.
+datasheet) found P1 to P5, and a lesser note on the flow's hold check became P6. Each finding below names the
+failing case, how serious it is, the fix taken, and the test or run that covers it. A case covered by a bench is
+covered at every corner of the locked limits unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -173,6 +173,15 @@ corner of the locked limits unless the row says otherwise.
      - The standby row has no temperature sweep and the power bench runs at tt only, so neither gives the
        datasheet's curves.
      - minor
-     - Recorded make targets will sweep standby and run the power bench at every corner.
-     - not built yet: comes with the datasheet (pending row ``datasheet``)
+     - ``make datasheet-runs`` sweeps standby at tt and fs over -40, 27 and 85 C, runs the power bench at every
+       corner and the read bench at every corner and all three temperatures, and the datasheet plots only those.
+     - ``make datasheet-runs``, recorded in ``doc/records/datasheet_runs.rst``; ``tests/test_datasheet_runs.py``
+   * - P6
+     - The flow's hold check needs D's earliest arrival to be the macro's fastest CLK-to-D, not the 25 ns limit.
+       The plan took that from ff, 85 C, but the read bench on the extracted core gave 1.085 ns at ff, -40 C and
+       1.174 ns at ff, 85 C, so cold is faster.
+     - minor
+     - ``flow/constraint.sdc`` takes 1.085 ns as the minimum input delay of D against the macro's CLK, which is
+       also the corner of the kit's fast Liberty (-40 C).
+     - flow bench (``sequencer_hold``)
 
