@@ -13,7 +13,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 draw = HUMTRIM_CODES="$(1)" HUMTRIM_OUT=$(2) $(MAGIC) layout/humtrim_core.tcl < /dev/null > $(2)/magic.log 2>&1 \
 	|| { tail -20 $(2)/magic.log; exit 1; }
 
-.PHONY: all netlists rtl layout layout-png check test signoff readback ctrl-powerup crossings standby-long readback-extremes datasheet-runs flow clean
+.PHONY: all netlists rtl layout layout-png check test signoff readback ctrl-powerup crossings standby-long readback-extremes datasheet-runs logic flow clean
 
 all: netlists rtl layout
 
@@ -62,6 +62,10 @@ ctrl-powerup:
 # each block's shortest benches at the crossings outside CI, recorded in doc/crossings.rst
 crossings: all
 	$(PYTHON) tools/crossings.py
+
+# the sequencer's bench and reset test around the model, for every code file
+logic:
+	$(PYTHON) tools/logic_bench.py --out build/logic
 
 # the sequencer through the stock OpenROAD flow into build/flow, with its figures
 flow:

@@ -1,0 +1,125 @@
+// Reset test of the power-up sequencer: counts output bits that are ever unknown after reset is released.
+
+`timescale 1ns / 1ps
+
+// The code file comes in as a define (tools/logic_bench.py builds one image for each file),
+// because Icarus cannot hand a string parameter of the top module on to the model's own.
+`ifndef HUMTRIM_CODE_FILE
+`define HUMTRIM_CODE_FILE ""
+`endif
+
+module humtrim_seq_reset_tb;
+
+    localparam int  WAKE_CYCLES = 8;
+    localparam real PERIOD_NS   = 50.0;
+    localparam int  OUTPUT_BITS = 1 + 1 + 4 + 1 + 256;
+
+    logic         clk = 1'b0;
+    logic         rst_n;
+    logic         wake;
+    logic [15:0]  d;
+    logic         pd, mclk, done;
+    logic [3:0]   addr;
+    logic [255:0] shadow;
+
+    humtrim_seq #(.WAKE_CYCLES(WAKE_CYCLES)) dut (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .wake   (wake),
+        .d      (d),
+        .pd     (pd),
+        .mclk   (mclk),
+        .addr   (addr),
+        .done   (done),
+        .shadow (shadow)
+    );
+
+    humtrim_model #(.CODE_FILE(`HUMTRIM_CODE_FILE), .PARAM_FILE("")) macro (
+        .PD  (pd),
+        .CLK (mclk),
+        .A   (addr),
+        .D   (d)
+    );
+
+    always #(PERIOD_NS / 2) clk = ~clk;
+
+    // unknown outputs
+    logic [OUTPUT_BITS-1:0] unknown = '0;
+    bit                     released = 1'b0;
+    int                     samples = 0;
+
+    task automatic sample();
+        logic [OUTPUT_BITS-1:0] outputs;
+        outputs = {pd, mclk, addr, done, shadow};
+        samples++;
+        for (int i = 0; i < OUTPUT_BITS; i++)
+            if ($isunknown(outputs[i])) unknown[i] = 1'b1;
+    endtask
+
+    function automatic int count_unknown();
+        int n = 0;
+        for (int i = 0; i < OUTPUT_BITS; i++) n += unknown[i];
+        return n;
+    endfunction
+
+    // sample just after each clock edge and at every output change
+    always @(clk)
+        if (released) begin
+            #0.001;
+            sample();
+        end
+
+    always @(pd or mclk or addr or done or shadow)
+        if (released) sample();
+
+    always @(posedge rst_n) begin
+        released = 1'b1;
+        sample();
+    end
+
+    task automatic wait_edges(input int count);
+        repeat (count) @(posedge clk);
+    endtask
+
+    initial begin
+        // Power-on: reset is asserted before the first clock edge, with wake unknown until just before the
+        // release.
+        wake = 1'bx;
+        #1 rst_n = 1'b0;
+        wait_edges(4);
+        #8 wake = 1'b0;
+        #3 rst_n = 1'b1;
+
+        // a full sequence, then a second one from a new rising edge
+        wait_edges(4);
+        #13 wake = 1'b1;
+        wait_edges(2 * (WAKE_CYCLES + 16));
+        #9 wake = 1'b0;
+        wait_edges(4);
+        #21 wake = 1'b1;
+        wait_edges(2 * (WAKE_CYCLES + 16));
+
+        // reset during a sequence, wake held high through it
+        #3 wake = 1'b0;
+        wait_edges(4);
+        #17 wake = 1'b1;
+        wait_edges(WAKE_CYCLES + 6);
+        #31 rst_n = 1'b0;
+        wait_edges(2);
+        #6 rst_n = 1'b1;
+        wait_edges(2 * (WAKE_CYCLES + 16));
+
+        // a short reset while the clock is high
+        #4 rst_n = 1'b0;
+        #8 rst_n = 1'b1;
+        wait_edges(2 * (WAKE_CYCLES + 16));
+
+        $display("humtrim_seq_reset_tb: %s, done %b, unknown at some sample: pd %b mclk %b addr %b done %b, %0d shadow bits",
+                 `HUMTRIM_CODE_FILE, done, unknown[262], unknown[261], unknown[260:257], unknown[256],
+                 count_unknown() - $countones(unknown[262:256]));
+        $display("samples = %0d", samples);
+        $display("x_outputs = %0d", count_unknown());
+        $finish;
+    end
+
+endmodule

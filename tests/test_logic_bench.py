@@ -1,0 +1,91 @@
+import pathlib
+import re
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import logic_bench  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+TRIM = ROOT / "codes" / "trim.hex"
+
+BENCH_OUTPUT = """FAIL at 1975.000 ns: first wake: shadow word 0 reads 1456, code 8a5c
+FAIL at 2025.000 ns: first wake: shadow word 1 reads 8a5c, code 3e71
+humtrim_seq_tb: codes/trim.hex, 10 sequences completed, 5 stopped by wake, 1 by reset
+checks = 3031
+failures = 2
+tb/humtrim_seq_tb.sv:391: $finish called at 36025000 (1ps)
+"""
+
+
+def figures(text):
+    return dict(re.findall(r"(?m)^(\w+) = (\d+)$", text))
+
+
+# counts from a testbench's output
+
+def test_counts_known_answer():
+    assert logic_bench.read_counts(BENCH_OUTPUT, ("failures", "checks")) == {"failures": 2, "checks": 3031}
+    swapped = BENCH_OUTPUT.replace("checks = 3031", "checks = 2").replace("failures = 2", "failures = 3031")
+    assert logic_bench.read_counts(swapped, ("failures", "checks")) == {"failures": 3031, "checks": 2}
+
+
+def test_missing_count_fails():
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_counts(BENCH_OUTPUT.replace("failures = 2\n", ""), ("failures", "checks"))
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_counts("", ("x_outputs", "samples"))
+
+
+@pytest.mark.parametrize("garbled", ["failures = x", "failures = -1", "failures = 2.0", "failures = 2 of 9",
+                                     "failures =", "failures = 2\nfailures = 2"])
+def test_garbled_count_fails(garbled):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_counts(BENCH_OUTPUT.replace("failures = 2", garbled), ("failures", "checks"))
+
+
+# whole runs in Icarus
+
+def test_clean_sequencer_passes(tmp_path, capsys):
+    assert logic_bench.main([str(TRIM), "--out", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["failures"] == "0"
+    assert found["x_outputs"] == "0"
+    assert int(found["checks"]) > 1000
+
+
+def test_every_code_file_is_run_and_summed(tmp_path, capsys):
+    assert logic_bench.main([str(TRIM), "--out", str(tmp_path / "one")]) == 0
+    one = int(figures(capsys.readouterr().out)["checks"])
+    codes = sorted((ROOT / "codes").glob("*.hex"))
+    assert len(codes) > 1
+    assert logic_bench.main(["--out", str(tmp_path / "all")]) == 0
+    found = figures(capsys.readouterr().out)
+    assert {f"failures_{path.stem}" for path in codes} <= set(found)
+    assert int(found["checks"]) == len(codes) * one
+
+
+def test_unreset_shadow_counts_every_shadow_bit(tmp_path, capsys):
+    source = (ROOT / "rtl" / "humtrim_seq.sv").read_text()
+    assert source.count("shadow <= '0;") == 1
+    variant = tmp_path / "humtrim_seq.sv"
+    variant.write_text(source.replace("shadow <= '0;", "shadow <= shadow;"))
+    assert logic_bench.main([str(TRIM), "--sequencer", str(variant), "--out", str(tmp_path / "run")]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["x_outputs"] == "256"
+    assert int(found["failures"]) > 0
+
+
+@pytest.mark.parametrize("code", [CASES / "short.hex", CASES / "not_hex.hex", CASES / "no_such_code.hex"])
+def test_bad_code_file_fails_with_no_figures(code, tmp_path, capsys):
+    assert logic_bench.main([str(TRIM), str(code), "--out", str(tmp_path)]) != 0
+    assert figures(capsys.readouterr().out) == {}
+
+
+def test_sequencer_that_does_not_compile_fails(tmp_path, capsys):
+    variant = tmp_path / "humtrim_seq.sv"
+    variant.write_text((ROOT / "rtl" / "humtrim_seq.sv").read_text().replace("endmodule", ""))
+    assert logic_bench.main([str(TRIM), "--sequencer", str(variant), "--out", str(tmp_path / "run")]) != 0
+    assert figures(capsys.readouterr().out) == {}
