@@ -13,7 +13,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 draw = HUMTRIM_CODES="$(1)" HUMTRIM_OUT=$(2) $(MAGIC) layout/humtrim_core.tcl < /dev/null > $(2)/magic.log 2>&1 \
 	|| { tail -20 $(2)/magic.log; exit 1; }
 
-.PHONY: all netlists rtl layout layout-png check test signoff readback ctrl-powerup crossings standby-long readback-extremes datasheet-runs logic flow clean
+.PHONY: all netlists rtl layout layout-png check test signoff readback ctrl-powerup crossings standby-long readback-extremes datasheet-runs logic model-check flow clean
 
 all: netlists rtl layout
 
@@ -38,7 +38,7 @@ signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-check: all test ctrl-powerup signoff
+check: all test ctrl-powerup model-check signoff
 
 # the macro with its sequencer at one corner, for any code file, on that code's array drawn and extracted
 READBACK := build/readback
@@ -62,6 +62,12 @@ ctrl-powerup:
 # each block's shortest benches at the crossings outside CI, recorded in doc/crossings.rst
 crossings: all
 	$(PYTHON) tools/crossings.py
+
+# the macro model compiles cleanly in Icarus and passes its smoke test
+model-check:
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o build/model/smoke.vvp model/humtrim_model_smoke.sv model/humtrim_model.sv
+	vvp -n build/model/smoke.vvp
 
 # the sequencer's bench and reset test around the model, for every code file
 logic:

@@ -144,3 +144,27 @@ then failed at every corner, because the reads dip VDDV out of the band (to 1.69
 PD rising after word 15 drains the rail. The band is now judged only over the sequencer's wait, from the release to
 the first CLK rise.
 
+
+Model's idle power depended on the word held
+--------------------------------------------
+
+The model bench first took the sense stage's charge from windows that held different words (0x5555 against
+0xFFFF). At ff, 85 C an output held low leaks through its output pfet, so the model's idle power came out at
+11.7 uW against 12.7 uW on the transistors (``signoff sim`` of the model bench at ff, extracted core). The bitline
+bench now reads word 15 and then word 14 three times, the last without a strobe, so every window it compares holds
+the same word, and the idle power agrees within 0.6% at ff.
+
+Model energy missed the sense inverters
+---------------------------------------
+
+With the read energy taken as the plan's sum, a discharged bitline cost only C_bl VDD. Its sense inverter switches
+with it and draws crowbar current on the way down and back, about 4.4 fC a bitline at tt and 11 fC at ff (bitline
+bench of the model bench), which the sum left out. The model has a term Q_bit for it beside each discharged
+bitline's C_bl VDD, set by the same bench.
+
+Idle windows returned charge to the supply
+------------------------------------------
+
+The model bench's first decks used ngspice's trapezoidal rule, and an idle window after a read integrated to a
+charge flowing back into VDD, the same ringing on the stiff rail met in the long power-down run. Every model deck
+now uses Gear integration.

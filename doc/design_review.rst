@@ -146,7 +146,8 @@ covered at every corner of the locked limits unless the row says otherwise.
      - serious
      - The model takes a powered-leakage term, and both sides take read energy as the reads less the idle energy
        of the same run.
-     - not built yet: comes with the model (pending rows ``model`` and ``humtrim:spec:model_energy``)
+     - model bench (``model_energy`` at every corner, with ``model_idle_uw`` and ``spice_idle_uw`` printed
+       apart); ``tests/test_model_bench.py``; power at each corner in ``make datasheet-runs``
    * - P2
      - The kit's Magic generator always draws both diffusion contacts, and a guard ring by default, so a 1 cannot
        keep a floating drain by parameters alone and guarded cells do not fit a memory pitch.

@@ -1,0 +1,81 @@
+* humtrim model bench: one word of cells against the extracted bitlines, and the sense stage behind them
+.include @header@
+.include @netlist@
+.include @root@/benches/rig.sp
+
+* supplies: precharge with the array, sense stage, clamp load, bench drivers
+Vprecharge vprecharge 0 {vdd}
+Vsense vsense 0 {vdd}
+Vload vload 0 {vdd}
+Vdriver vdrv 0 {vdd}
+
+* Reads every 20 ns from 10 ns: word 15, then word 14 three times, the last with no strobe.
+* Read 2 toggles every D, read 3 toggles none, and read 4 only discharges the bitlines, so the differences give
+* each charge apart. Every window from read 2 on holds the same word, because the outputs' leakage depends on it.
+Vprecharge_in pre_in 0 pulse(0 {vdd} 9.7n 0.1n 0.1n 3.2n 20n 4)
+Vword15 word15_in 0 pwl(0 0 10n 0 10.1n {vdd} 12.5n {vdd} 12.6n 0)
+Vword14 word14_in 0 pulse(0 {vdd} 30n 0.1n 0.1n 2.4n 20n 3)
+Vstrobe sae_in 0 pulse(0 {vdd} 11.5n 0.1n 0.1n 1.1n 20n 3)
+Xprecharge_n pre_in 0 0 vdrv vdrv pre_n sky130_fd_sc_hd__buf_2
+Xstrobe sae_in 0 0 vdrv vdrv sae sky130_fd_sc_hd__buf_2
+Xword15_n word15_in 0 0 vdrv vdrv word15_n sky130_fd_sc_hd__inv_1
+Xword14_n word14_in 0 0 vdrv vdrv word14_n sky130_fd_sc_hd__inv_1
+
+* word-line drivers of the decoder, the others holding their lines low
+Xdriver15 word15_n wl15 vdrv 0 humtrim_decoder_driver
+Xdriver14 word14_n wl14 vdrv 0 humtrim_decoder_driver
+Xdriver0 vdrv wl0 vdrv 0 humtrim_decoder_driver
+Xdriver1 vdrv wl1 vdrv 0 humtrim_decoder_driver
+Xdriver2 vdrv wl2 vdrv 0 humtrim_decoder_driver
+Xdriver3 vdrv wl3 vdrv 0 humtrim_decoder_driver
+Xdriver4 vdrv wl4 vdrv 0 humtrim_decoder_driver
+Xdriver5 vdrv wl5 vdrv 0 humtrim_decoder_driver
+Xdriver6 vdrv wl6 vdrv 0 humtrim_decoder_driver
+Xdriver7 vdrv wl7 vdrv 0 humtrim_decoder_driver
+Xdriver8 vdrv wl8 vdrv 0 humtrim_decoder_driver
+Xdriver9 vdrv wl9 vdrv 0 humtrim_decoder_driver
+Xdriver10 vdrv wl10 vdrv 0 humtrim_decoder_driver
+Xdriver11 vdrv wl11 vdrv 0 humtrim_decoder_driver
+Xdriver12 vdrv wl12 vdrv 0 humtrim_decoder_driver
+Xdriver13 vdrv wl13 vdrv 0 humtrim_decoder_driver
+
+Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 0 humtrim_array_alternating
+Xprecharge pre_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 vprecharge vprecharge
++ humtrim_precharge
+Xsense bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ sae d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vsense 0 humtrim_sense
+
+* output loads: the sequencer's input buffers and wire, and the header's clamps
+Xload d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdrv 0 rig_outputs
+Xclamps vload clamp_rail 0 0 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 humtrim_header
+
+* Gear integration, because trapezoidal ringing on the supply currents spoils the charge integrals.
+.option method=gear
+
+.control
+set num_threads=1
+save i(vprecharge) i(vsense) v(vsense) v(sae) v(wl14) v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7)
++ v(bl8) v(bl9) v(bl10) v(bl11) v(bl12) v(bl13) v(bl14) v(bl15) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
++ v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
+tran 5p 110n 0 50p
+meas tran supply avg v(vsense) from=0 to=110n
+
+* charge of each read, and of an idle window as long
+meas tran precharge_read integ i(vprecharge) from=49n to=69n
+meas tran precharge_idle integ i(vprecharge) from=89n to=109n
+meas tran sense_toggled integ i(vsense) from=29n to=49n
+meas tran sense_held integ i(vsense) from=49n to=69n
+meas tran sense_unstrobed integ i(vsense) from=69n to=89n
+meas tran sense_idle integ i(vsense) from=89n to=109n
+echo figures
+print supply precharge_read precharge_idle sense_toggled sense_held sense_unstrobed sense_idle
+
+set wr_singlescale
+set wr_vecnames
+wrdata bitline.txt v(sae) v(wl14) v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7) v(bl8) v(bl9) v(bl10)
++ v(bl11) v(bl12) v(bl13) v(bl14) v(bl15) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11)
++ v(d12) v(d13) v(d14) v(d15)
+.endc
+.end

@@ -1,0 +1,257 @@
+// Real-number model of the humtrim macro, for the sequencer's benches and the model bench, not for synthesis.
+// A CLK rise with PD low reads the word at A from the code file and drives it on D one access time later, and
+// power-down clamps D low. The access time and a read's supply charge are sums of one term for each block, with
+// values from the block benches of one corner (PARAM_FILE) or of the typical corner when no file is given.
+// The supply charge is kept as a real, with leakage while powered and in power-down and the gated rail's charge
+// at each release.
+
+`timescale 1ns / 1ps
+
+module humtrim_model #(
+    parameter string CODE_FILE  = "codes/trim.hex",
+    parameter string PARAM_FILE = ""
+) (
+    input  logic        PD,
+    input  logic        CLK,
+    input  logic [3:0]  A,
+    output logic [15:0] D
+);
+
+    localparam real ADDRESS_SETUP_NS = 5.0;
+    localparam real ADDRESS_HOLD_NS  = 5.0;
+
+    // corner parameters, the typical corner's until PARAM_FILE replaces them
+    real vdd_v       = 1.80;    // supply of the corner
+    real t_ctrl_ns   = 0.46;    // control bench: CLK to WLEN
+    real t_dec_ns    = 0.23;    // decoder bench: WLEN to the dummy word line
+    real c_rbl_ff    = 22.8;    // replica bench: replica bitline, restore charge over its swing
+    real v_trip_v    = 0.96;    // trip bench: trip point of the sense inverter, twin of the detector
+    real i_cell_ua   = 108.0;   // bitline bench: mean cell current, word-line rise to its bitline at the trip point
+    real t_det_ns    = 0.16;    // replica bench: RBL at the trip point to RDONE
+    real t_strobe_ns = 0.07;    // control bench: RDONE to SAE
+    real t_out_ns    = 0.44;    // bitline bench, sense stage: SAE to the last D at VDD/2 into its load
+    real q_ctrl_fc   = 289.0;   // control bench: CLK buffer, flops, PRE_N, WLEN, SAE
+    real q_dec_fc    = 172.0;   // decoder bench: predecode, one word line and the dummy row
+    real c_bl_ff     = 9.5;     // bitline bench: a data bitline, restore charge over its swing
+    real q_bit_fc    = 4.4;     // bitline bench, sense stage: an inverter following its bitline down and back
+    real q_rbl_fc    = 76.0;    // replica bench: replica bitline restore and detector
+    real q_sense_fc  = 199.0;   // bitline bench, sense stage: strobe and sixteen latches, no output changing
+    real q_out_fc    = 14.5;    // bitline bench, sense stage: one output changing into its load
+    real i_on_ua     = 0.038;   // every block bench: idle current of each block, summed
+    real i_pd_na     = 0.008;   // header bench: whole-macro current in power-down
+    real c_vddv_pf   = 8.4;     // header bench: charge of the gated rail at release, over VDD
+    real t_rail_ns   = 64.0;    // header bench: release to the gated rail within 5% of VDD
+
+    // supply charge
+    real    charge      = 0.0;
+    real    read_charge = 0.0;
+    real    leak_charge = 0.0;
+    real    wake_charge = 0.0;
+    real    charge_time = 0.0;
+    int     reads       = 0;
+    real    access_ns   = 0.0;
+    real    read_pj     = 0.0;
+
+    logic [15:0] words [0:15];
+    logic [15:0] latched;
+    logic [15:0] pending;
+    int          sequence_number = 0;
+    real         release_time = -1.0e9;
+    real         address_time = -1.0e9;
+    real         clock_time   = -1.0e9;
+    logic        read_open    = 1'b0;
+    bit          powered      = 1'b0;
+
+    // parameter file
+    localparam int PARAMETERS = 20;
+
+    string parameter_names [PARAMETERS] = '{
+        "vdd_v", "t_ctrl_ns", "t_dec_ns", "c_rbl_ff", "v_trip_v", "i_cell_ua", "t_det_ns", "t_strobe_ns",
+        "t_out_ns", "q_ctrl_fc", "q_dec_fc", "c_bl_ff", "q_bit_fc", "q_rbl_fc", "q_sense_fc", "q_out_fc",
+        "i_on_ua", "i_pd_na", "c_vddv_pf", "t_rail_ns"
+    };
+
+    // Icarus does not compare strings in a case statement, so the names are looked up in a list.
+    function automatic int parameter_index(input string name);
+        for (int i = 0; i < PARAMETERS; i++) if (parameter_names[i] == name) return i;
+        return -1;
+    endfunction
+
+    task automatic set_parameter(input int index, input real value);
+        case (index)
+            0:  vdd_v       = value;
+            1:  t_ctrl_ns   = value;
+            2:  t_dec_ns    = value;
+            3:  c_rbl_ff    = value;
+            4:  v_trip_v    = value;
+            5:  i_cell_ua   = value;
+            6:  t_det_ns    = value;
+            7:  t_strobe_ns = value;
+            8:  t_out_ns    = value;
+            9:  q_ctrl_fc   = value;
+            10: q_dec_fc    = value;
+            11: c_bl_ff     = value;
+            12: q_bit_fc    = value;
+            13: q_rbl_fc    = value;
+            14: q_sense_fc  = value;
+            15: q_out_fc    = value;
+            16: i_on_ua     = value;
+            17: i_pd_na     = value;
+            18: c_vddv_pf   = value;
+            19: t_rail_ns   = value;
+        endcase
+    endtask
+
+    // One "name value" a line; blank lines and lines starting with # are skipped.
+    task automatic read_parameters(input string path);
+        int    fd, count, index;
+        string line, name, extra;
+        real   value;
+        bit    seen [PARAMETERS];
+
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "humtrim_model: cannot open parameter file %s", path);
+        foreach (seen[i]) seen[i] = 1'b0;
+
+        while ($fgets(line, fd) > 0) begin
+            name = "";
+            extra = "";
+            count = $sscanf(line, "%s %f %s", name, value, extra);
+            if (count <= 0 || name.len() == 0 || name.substr(0, 0) == "#") continue;
+            if (count != 2) $fatal(1, "humtrim_model: %s: bad line: %s", path, line);
+            index = parameter_index(name);
+            if (index < 0) $fatal(1, "humtrim_model: %s: unknown parameter %s", path, name);
+            if (seen[index]) $fatal(1, "humtrim_model: %s: %s given twice", path, name);
+            seen[index] = 1'b1;
+            set_parameter(index, value);
+        end
+        $fclose(fd);
+
+        foreach (seen[i])
+            if (!seen[i]) $fatal(1, "humtrim_model: %s: %s missing", path, parameter_names[i]);
+    endtask
+
+    // access time, one term a block (fF V / uA comes out in ns)
+    function automatic real replica_ns();
+        return c_rbl_ff * (vdd_v - v_trip_v) / i_cell_ua + t_det_ns;
+    endfunction
+
+    function automatic real access_time_ns();
+        return t_ctrl_ns + t_dec_ns + replica_ns() + t_strobe_ns + t_out_ns;
+    endfunction
+
+    // supply charge of one read, one term a block
+    // Bitlines swing fully, so a bitline that the word discharges costs C_bl VDD.
+    function automatic real read_charge_c(input int zeros, input int toggles);
+        real q_bl_fc;
+        q_bl_fc = c_bl_ff * vdd_v;
+        return (q_ctrl_fc + q_dec_fc + zeros * (q_bl_fc + q_bit_fc) + q_rbl_fc + q_sense_fc + toggles * q_out_fc)
+            * 1.0e-15;
+    endfunction
+
+    // leakage since the last event
+    function automatic real leakage_current();
+        return powered ? i_on_ua * 1.0e-6 : i_pd_na * 1.0e-9;
+    endfunction
+
+    function automatic real supply_charge();
+        return charge + leakage_current() * ($realtime - charge_time) * 1.0e-9;
+    endfunction
+
+    function automatic real supply_energy();
+        return supply_charge() * vdd_v;
+    endfunction
+
+    task automatic sync_charge();
+        leak_charge += leakage_current() * ($realtime - charge_time) * 1.0e-9;
+        charge = read_charge + leak_charge + wake_charge;
+        charge_time = $realtime;
+    endtask
+
+    function automatic int count_ones(input logic [15:0] bits);
+        int n = 0;
+        for (int i = 0; i < 16; i++) if (bits[i] !== 1'b0) n++;
+        return n;
+    endfunction
+
+    // power-down and release
+    // The rail charges only on a change to powered, so PD low from time 0 counts as one release.
+    task automatic follow_power();
+        bit now_powered;
+        now_powered = (PD === 1'b0);
+        sync_charge();
+        if (now_powered && !powered) begin
+            wake_charge += c_vddv_pf * 1.0e-12 * vdd_v;
+            charge = read_charge + leak_charge + wake_charge;
+            release_time = $realtime;
+        end
+        powered = now_powered;
+        latched = 'x;
+        read_open = 1'b0;
+        sequence_number++;
+    endtask
+
+    initial begin
+        if (PARAM_FILE != "") read_parameters(PARAM_FILE);
+        $readmemh(CODE_FILE, words);
+        for (int w = 0; w < 16; w++)
+            if ($isunknown(words[w])) $fatal(1, "humtrim_model: %s: word %0d missing or not hex", CODE_FILE, w);
+        latched = 'x;
+        #0 follow_power();
+    end
+
+    always @(PD) follow_power();
+
+    // An address change inside the hold window spoils the read in flight.
+    always @(A) begin
+        address_time = $realtime;
+        if (read_open && $realtime - clock_time < ADDRESS_HOLD_NS) pending = 'x;
+    end
+
+    // The word is driven one access time after the edge by a thread of its own, so a later edge or a
+    // power-down cancels it through the sequence number.
+    task automatic finish_read(input int mine, input real delay_ns);
+        fork
+            begin
+                #(delay_ns);
+                if (mine == sequence_number) begin
+                    latched = pending;
+                    read_open = 1'b0;
+                end
+            end
+        join_none
+    endtask
+
+    always @(posedge CLK) begin : read
+        logic [15:0] word, previous;
+        int          zeros, toggles;
+
+        if (PD === 1'b0) begin
+            sync_charge();
+            word = $isunknown(A) ? 16'hxxxx : words[A];
+            if ($realtime - address_time < ADDRESS_SETUP_NS) word = 'x;
+            if ($realtime - release_time < t_rail_ns) word = 'x;
+
+            // An output that the clamp held low counts as changing.
+            previous = $isunknown(latched) ? 16'h0000 : latched;
+            zeros = 16 - count_ones(word);
+            toggles = count_ones(word ^ previous);
+            access_ns = access_time_ns();
+            read_pj = read_charge_c(zeros, toggles) * vdd_v * 1.0e12;
+            read_charge += read_charge_c(zeros, toggles);
+            charge = read_charge + leak_charge + wake_charge;
+            reads++;
+
+            sequence_number++;
+            pending = word;
+            clock_time = $realtime;
+            read_open = 1'b1;
+            finish_read(sequence_number, access_ns);
+        end else if (PD !== 1'b1) begin
+            latched = 'x;
+        end
+    end
+
+    assign D = (PD === 1'b1) ? 16'h0000 : (PD === 1'b0) ? latched : 16'hxxxx;
+
+endmodule

@@ -1,0 +1,80 @@
+// Model side of the model bench: the transistor read's pattern, words 15, 14, 15 at 20 MHz.
+
+`timescale 1ns / 1ps
+
+// Icarus 13 cannot pass a parameter of this module on as a string parameter, so the files come as macros.
+`ifndef MODEL_CODE_FILE
+`define MODEL_CODE_FILE "codes/alternating.hex"
+`endif
+`ifndef MODEL_PARAM_FILE
+`define MODEL_PARAM_FILE ""
+`endif
+
+module humtrim_model_read;
+
+    // CLK rises at 300, 350 and 400 ns, A changes 25 ns ahead, as in the transistor read
+    localparam real FIRST_CLOCK_NS = 300.0;
+    localparam real PERIOD_NS      = 50.0;
+
+    logic        pd = 1'b0;
+    logic        clk = 1'b0;
+    logic [3:0]  a = 4'd15;
+    logic [15:0] d;
+    logic [15:0] words [0:15];
+    logic [3:0]  order [3] = '{4'd15, 4'd14, 4'd15};
+    int          failures = 0;
+    real         clock_time = 0.0;
+    real         last_change = 0.0;
+    real         access_worst = 0.0;
+    real         charge [3];
+
+    humtrim_model #(.CODE_FILE(`MODEL_CODE_FILE), .PARAM_FILE(`MODEL_PARAM_FILE)) dut (.PD(pd), .CLK(clk), .A(a), .D(d));
+
+    always @(d) last_change = $realtime;
+
+    // stimulus
+    initial begin
+        for (int read = 0; read < 3; read++) begin
+            #(FIRST_CLOCK_NS + read * PERIOD_NS - PERIOD_NS / 2 - $realtime) a = order[read];
+            #(PERIOD_NS / 2) clk = 1'b1;
+            clock_time = $realtime;
+            #(PERIOD_NS / 2) clk = 1'b0;
+        end
+    end
+
+    // words and access of reads 2 and 3, taken 1 ns before the next rise
+    initial begin
+        $readmemh(`MODEL_CODE_FILE, words);
+        for (int read = 0; read < 3; read++) begin
+            #(FIRST_CLOCK_NS + (read + 1) * PERIOD_NS - 1.0 - $realtime);
+            if (d !== words[order[read]]) begin
+                $display("model_read: read %0d gave %h, expected %h", read + 1, d, words[order[read]]);
+                failures++;
+            end else if (read > 0) begin
+                if (last_change <= clock_time) begin
+                    $display("model_read: D did not change in read %0d", read + 1);
+                    failures++;
+                end else if (last_change - clock_time > access_worst) begin
+                    access_worst = last_change - clock_time;
+                end
+            end
+        end
+    end
+
+    // supply charge over the two timed reads and as long again idle
+    initial begin
+        for (int edge_index = 0; edge_index < 3; edge_index++) begin
+            #(FIRST_CLOCK_NS + PERIOD_NS - 1.0 + edge_index * 2 * PERIOD_NS - $realtime);
+            charge[edge_index] = dut.supply_charge();
+        end
+        $display("figures");
+        $display("failures = %0d", failures);
+        $display("access_ns = %.6f", access_worst);
+        $display("supply_v = %.6f", dut.vdd_v);
+        $display("charge_reads = %.6e", charge[1] - charge[0]);
+        $display("charge_idle = %.6e", charge[2] - charge[1]);
+        if (failures != 0) $fatal(1, "model_read: %0d failures", failures);
+        $finish;
+    end
+
+endmodule

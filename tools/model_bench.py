@@ -1,0 +1,423 @@
+#!/usr/bin/env python3
+"""Model bench: block benches at one corner, the model's parameters from them, and the model against a transistor read."""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import access  # noqa: E402
+import plainrun  # noqa: E402
+from readback_bench import macro_top  # noqa: E402
+from romcode import CodeError, read_code  # noqa: E402
+from waves import MeasureError, first_crossing, read_wrdata, vector  # noqa: E402
+
+DECKS = ROOT / "benches" / "model"
+MODEL = ROOT / "model" / "humtrim_model.sv"
+MODEL_READ = ROOT / "model" / "humtrim_model_read.sv"
+CODE = ROOT / "codes" / "alternating.hex"
+TOP = "alternating"
+BITS = 16
+
+# the transistor read: words 15, 14, 15 with CLK rising at 300, 350 and 400 ns, the last two timed
+WORDS = (15, 14, 15)
+TIMED_READS = 2
+WINDOW = 100e-9
+
+# the bitline bench: reads every 20 ns from 10 ns, word 15, then word 14 three times, the last with no strobe
+BITLINE_FIRST = 10e-9
+BITLINE_PERIOD = 20e-9
+BITLINE_WORDS = (15, 14, 14, 14)
+SENSE_IDLE = 20e-9
+
+# idle windows of the other benches
+CONTROL_IDLE = 40e-9
+DECODER_IDLE = 40e-9
+REPLICA_IDLE = 20e-9
+HEADER_WAKE = 1e-6
+
+# the model's parameters, in the order the parameter file lists them
+PARAMETERS = (
+    "vdd_v", "t_ctrl_ns", "t_dec_ns", "c_rbl_ff", "v_trip_v", "i_cell_ua", "t_det_ns", "t_strobe_ns", "t_out_ns",
+    "q_ctrl_fc", "q_dec_fc", "c_bl_ff", "q_bit_fc", "q_rbl_fc", "q_sense_fc", "q_out_fc", "i_on_ua", "i_pd_na",
+    "c_vddv_pf", "t_rail_ns",
+)
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+PLACEHOLDER = re.compile(r"@(\w+)@")
+
+
+# ---- deck output -----------------------------------------------------------------------
+
+def read_figures(log, names):
+    """{name: value} printed as "name = value" after the log's "figures" line, for every name asked."""
+    lines = log.split("\n")
+    marks = [index for index, line in enumerate(lines) if line.strip() == "figures"]
+    if len(marks) != 1:
+        raise MeasureError(f"the log has {len(marks)} 'figures' lines, not one")
+    found = {}
+    for line in lines[marks[0] + 1:]:
+        match = FIGURE.match(line)
+        if not match or match.group(1).lower() not in names:
+            continue
+        name = match.group(1).lower()
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{name} is not a number: {match.group(2)}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite: {match.group(2)}")
+        if name in found:
+            raise MeasureError(f"{name} is printed twice")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"no value for {', '.join(missing)}")
+    return found
+
+
+def fill_deck(text, fields):
+    """A template's text with every @name@ replaced; the header and netlist must both be included."""
+    for needed in ("header", "netlist"):
+        if f".include @{needed}@" not in text:
+            raise MeasureError(f"the template does not include @{needed}@")
+
+    def value(match):
+        if match.group(1) not in fields:
+            raise MeasureError(f"no value for @{match.group(1)}@")
+        return str(fields[match.group(1)])
+
+    return PLACEHOLDER.sub(value, text)
+
+
+def run_deck(name, folder, fields, names):
+    """Write benches/model/NAME.sp into folder, run it, and return the figures asked for."""
+    template = DECKS / f"{name}.sp"
+    try:
+        text = fill_deck(template.read_text(), fields)
+    except OSError as error:
+        raise MeasureError(f"{template}: cannot be read ({error})") from None
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or plainrun.ERROR.search(log):
+        raise MeasureError(f"ngspice failed on the {name} bench, see {folder / (name + '.log')}")
+    try:
+        return read_figures(log, names)
+    except MeasureError as error:
+        raise MeasureError(f"{name} bench: {error}") from None
+
+
+# ---- measurements ------------------------------------------------------------------------
+
+def drawn(charge):
+    """Charge drawn from a supply, from ngspice's integral of its source current (negative while it delivers)."""
+    return -charge
+
+
+def per_read(window, idle, reads=1):
+    """Charge of one read, from a window of reads less an idle window as long, both as drawn."""
+    if reads < 1:
+        raise MeasureError("a charge window needs at least one read")
+    if window <= 0:
+        raise MeasureError(f"a read window drew {window:.4g} C; the supply current has the wrong sign")
+    if idle > window:
+        raise MeasureError(f"the idle window drew more ({idle:.4g} C) than the reads ({window:.4g} C)")
+    return (window - idle) / reads
+
+
+def positive_delay(name, start, end):
+    """end - start in ns; a negative or zero delay is a swapped edge."""
+    delay = (end - start) * 1e9
+    if not delay > 0:
+        raise MeasureError(f"{name} is {delay:.4g} ns; an edge is swapped or missing")
+    return delay
+
+
+def idle_current(charge, length):
+    """Mean current of an idle window (A); leakage never flows back into the supply."""
+    if charge < 0:
+        raise MeasureError(f"an idle window returned {-charge:.4g} C to its supply")
+    return charge / length
+
+
+def trip_parameters(figures):
+    trip = figures["trip_v"]
+    if not 0 < trip < figures["supply"]:
+        raise MeasureError(f"trip point {trip:.4g} V lies outside the supply")
+    return {"v_trip_v": trip}
+
+
+def control_parameters(figures):
+    idle = drawn(figures["charge_idle"])
+    return {
+        "t_ctrl_ns": positive_delay("CLK to WLEN", figures["clock_rise"], figures["enable_rise"]),
+        "t_strobe_ns": positive_delay("RDONE to SAE", figures["done_rise"], figures["strobe_rise"]),
+        "q_ctrl_fc": per_read(drawn(figures["charge_reads"]), idle, 2) * 1e15,
+        "i_control_ua": idle_current(idle, CONTROL_IDLE) * 1e6,
+    }
+
+
+def decoder_parameters(figures):
+    idle = drawn(figures["charge_idle"])
+    return {
+        "t_dec_ns": positive_delay("WLEN to DWL", figures["enable_rise"], figures["dummy_rise"]),
+        "q_dec_fc": per_read(drawn(figures["charge_reads"]), idle, 2) * 1e15,
+        "i_decoder_ua": idle_current(idle, DECODER_IDLE) * 1e6,
+    }
+
+
+def replica_parameters(figures):
+    supply = figures["supply"]
+    swing = supply - figures["bitline_low"]
+    if not swing > 0:
+        raise MeasureError("the replica bitline never fell")
+    restore = per_read(drawn(figures["precharge_read"]), drawn(figures["precharge_idle"]))
+    detector = per_read(drawn(figures["replica_read"]), drawn(figures["replica_idle"]))
+    idle = drawn(figures["replica_idle"]) + drawn(figures["precharge_idle"])
+    return {
+        "c_rbl_ff": restore / swing * 1e15,
+        "t_det_ns": positive_delay("RBL at the trip point to RDONE", figures["bitline_trip"], figures["done_rise"]),
+        "q_rbl_fc": (restore + detector) * 1e15,
+        "i_replica_ua": idle_current(idle, REPLICA_IDLE) * 1e6,
+    }
+
+
+def header_parameters(figures):
+    supply = figures["supply"]
+    on, down = drawn(figures["current_on"]), drawn(figures["current_down"])
+    if on < 0 or down < 0:
+        raise MeasureError("the header returned current to its supply")
+    wake = drawn(figures["charge_wake"]) - on * HEADER_WAKE
+    if not wake > 0:
+        raise MeasureError("the gated rail drew no charge at release")
+    return {
+        "i_pd_na": down * 1e9,
+        "t_rail_ns": positive_delay("release to the rail within 5%", figures["release"], figures["rail_up"]),
+        "c_vddv_pf": wake / supply * 1e12,
+        "i_header_ua": on * 1e6,
+    }
+
+
+def zero_bits(word):
+    return [bit for bit in range(BITS) if not (word >> bit) & 1]
+
+
+def read_level(waves, name, at):
+    time = vector(waves, "time")
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"no sample of {name} at {at * 1e9:.1f} ns")
+    return float(np.interp(at, time, vector(waves, name)))
+
+
+def bitline_parameters(figures, waves, code, trip):
+    """Cell, bitline and sense-stage parameters from the bitline bench."""
+    supply = figures["supply"]
+    half = supply / 2
+    time = vector(waves, "time")
+    starts = [BITLINE_FIRST + read * BITLINE_PERIOD for read in range(len(BITLINE_WORDS))]
+    expected = [code[word] for word in BITLINE_WORDS]
+
+    # every read must latch its word
+    for read, (start, word) in enumerate(zip(starts, expected)):
+        for bit in range(BITS):
+            level = read_level(waves, f"v(d{bit})", start + 15e-9)
+            if (level > half) != bool((word >> bit) & 1):
+                raise MeasureError(f"read {read + 1} latched D{bit} at {level:.3f} V, expected word {word:04x}")
+
+    # read 2 toggles every output and discharges the zeros of its word
+    word, previous = expected[1], expected[0]
+    zeros = zero_bits(word)
+    toggles = bin(word ^ previous).count("1")
+    if not zeros or toggles != BITS:
+        raise MeasureError("read 2 must discharge some bitlines and toggle every output")
+    start, end = starts[1] - 1e-9, starts[2] - 1e-9
+
+    word_line = first_crossing(time, vector(waves, "v(wl14)"), half, "rise", start, end)
+    strobe = first_crossing(time, vector(waves, "v(sae)"), half, "rise", start, end)
+    if word_line is None or strobe is None:
+        raise MeasureError("no word-line or strobe rise in read 2")
+    trips = []
+    for bit in zeros:
+        crossing = first_crossing(time, vector(waves, f"v(bl{bit})"), trip, "fall", start, end)
+        if crossing is None:
+            raise MeasureError(f"BL{bit} never falls through the trip point in read 2")
+        trips.append(crossing)
+    outputs = []
+    for bit in range(BITS):
+        edge = "rise" if (word >> bit) & 1 else "fall"
+        crossing = first_crossing(time, vector(waves, f"v(d{bit})"), half, edge, strobe, end)
+        if crossing is None:
+            raise MeasureError(f"D{bit} never {edge}s through VDD/2 after the strobe of read 2")
+        outputs.append(crossing)
+
+    # read 3 discharges the same bitlines: their swing and restore charge
+    keep = (time > starts[2]) & (time < starts[3] - 1e-9)
+    lowest = max(float(vector(waves, f"v(bl{bit})")[keep].min()) for bit in zeros)
+    swing = supply - lowest
+    if not swing > 0:
+        raise MeasureError("the bitlines never fell in read 3")
+    precharge_idle = drawn(figures["precharge_idle"])
+    restore = per_read(drawn(figures["precharge_read"]), precharge_idle, len(zeros))
+    c_bl = restore / swing
+    i_cell = c_bl * (supply - trip) / (positive_delay("word line to the slowest bitline", word_line, max(trips)) * 1e-9)
+
+    # read 3 strobes and discharges, read 4 only discharges
+    sense_idle = drawn(figures["sense_idle"])
+    sense_held = drawn(figures["sense_held"])
+    q_bit = per_read(drawn(figures["sense_unstrobed"]), sense_idle, len(zeros))
+    strobe_charge = per_read(sense_held, sense_idle) - len(zeros) * q_bit
+    if not strobe_charge > 0:
+        raise MeasureError("the strobe drew no charge of its own")
+    return {
+        "c_bl_ff": c_bl * 1e15,
+        "i_cell_ua": i_cell * 1e6,
+        "t_out_ns": positive_delay("SAE to the last D", strobe, max(outputs)),
+        "q_bit_fc": q_bit * 1e15,
+        "q_out_fc": per_read(drawn(figures["sense_toggled"]), sense_held, toggles) * 1e15,
+        "q_sense_fc": strobe_charge * 1e15,
+        "i_precharge_ua": idle_current(precharge_idle, SENSE_IDLE) * 1e6,
+        "i_sense_ua": idle_current(sense_idle, SENSE_IDLE) * 1e6,
+    }
+
+
+IDLE_PARTS = ("i_control_ua", "i_decoder_ua", "i_precharge_ua", "i_sense_ua", "i_replica_ua", "i_header_ua")
+
+
+def model_parameters(supply, parts):
+    """The model's parameter set from the blocks' figures; powered leakage is the sum of the blocks' idle."""
+    found = {"vdd_v": supply, "i_on_ua": sum(parts[name] for name in IDLE_PARTS)}
+    for name in PARAMETERS:
+        if name in found:
+            continue
+        if name not in parts:
+            raise MeasureError(f"no block bench gave {name}")
+        found[name] = parts[name]
+    return found
+
+
+def parameter_text(parameters, corner):
+    lines = [f"# humtrim model parameters at {corner}, written by tools/model_bench.py from its block benches"]
+    for name in PARAMETERS:
+        lines.append(f"{name} {parameters[name]:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def read_energy_pj(charge_reads, charge_idle, supply, reads):
+    """Energy of a read as the power bench takes it: the reads' charge less an idle window as long, times VDD."""
+    return per_read(charge_reads, charge_idle, reads) * supply * 1e12
+
+
+def error_pct(model, reference):
+    if not reference > 0:
+        raise MeasureError(f"the transistor figure is {reference:.4g}; nothing to compare with")
+    return abs(model - reference) / reference * 100
+
+
+# ---- the two reads -----------------------------------------------------------------------
+
+def run_model(parameters, folder):
+    """The model in Icarus on the read pattern: access (ns), energy (pJ) and idle power (uW)."""
+    image = folder / "model_read.vvp"
+    image.unlink(missing_ok=True)
+    compile_run = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(image), f'-DMODEL_CODE_FILE="{CODE}"', f'-DMODEL_PARAM_FILE="{parameters}"',
+         str(MODEL_READ), str(MODEL)], capture_output=True, text=True)
+    (folder / "model_compile.log").write_text(compile_run.stdout + compile_run.stderr)
+    if compile_run.returncode != 0 or compile_run.stdout.strip() or compile_run.stderr.strip():
+        raise MeasureError(f"iverilog failed or warned, see {folder / 'model_compile.log'}")
+    done = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "model_read.log").write_text(log)
+    if done.returncode != 0 or re.search(r"FATAL|ERROR", log):
+        raise MeasureError(f"the model's read failed, see {folder / 'model_read.log'}")
+    figures = read_figures(log, ["failures", "access_ns", "supply_v", "charge_reads", "charge_idle"])
+    if figures["failures"] != 0:
+        raise MeasureError("the model read a wrong word")
+    return {
+        "access_ns": figures["access_ns"],
+        "energy_pj": read_energy_pj(figures["charge_reads"], figures["charge_idle"], figures["supply_v"], TIMED_READS),
+        "idle_uw": idle_current(figures["charge_idle"], WINDOW) * figures["supply_v"] * 1e6,
+    }
+
+
+def spice_read(figures, waves, code):
+    """Access (ns), energy (pJ) and idle power (uW) of the transistor read."""
+    times = access.access_times(waves, [code[word] for word in WORDS])
+    supply = figures["supply"]
+    reads, idle = drawn(figures["charge_reads"]), drawn(figures["charge_idle"])
+    return {
+        "access_ns": float(times.max()) * 1e9,
+        "energy_pj": read_energy_pj(reads, idle, supply, TIMED_READS),
+        "idle_uw": idle_current(idle, WINDOW) * supply * 1e6,
+    }
+
+
+def main():
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        if not os.environ.get(name):
+            print(f"model_bench: {name} is not set; run it through signoff sim", file=sys.stderr)
+            return 1
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    fields = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"], "root": ROOT}
+
+    try:
+        code = read_code(CODE)
+
+        # block benches
+        trip = run_deck("trip", folder, fields, ["supply", "trip_v"])
+        parts = trip_parameters(trip)
+        fields["vtrip"] = f"{parts['v_trip_v']:.6g}"
+        parts |= control_parameters(run_deck("control", folder, fields, [
+            "supply", "clock_rise", "enable_rise", "done_rise", "strobe_rise", "charge_reads", "charge_idle"]))
+        parts |= decoder_parameters(run_deck("decoder", folder, fields, [
+            "supply", "enable_rise", "dummy_rise", "charge_reads", "charge_idle"]))
+        bitline = run_deck("bitline", folder, fields, [
+            "supply", "precharge_read", "precharge_idle", "sense_toggled", "sense_held", "sense_unstrobed",
+            "sense_idle"])
+        parts |= bitline_parameters(bitline, read_wrdata(folder / "bitline.txt"), code, parts["v_trip_v"])
+        parts |= replica_parameters(run_deck("replica", folder, fields, [
+            "supply", "dummy_rise", "bitline_trip", "done_rise", "bitline_low", "replica_read", "replica_idle",
+            "precharge_read", "precharge_idle"]))
+        parts |= header_parameters(run_deck("header", folder, fields, [
+            "supply", "current_down", "release", "rail_up", "charge_wake", "current_on"]))
+
+        parameters = model_parameters(trip["supply"], parts)
+        parameter_file = folder / "humtrim_model.params"
+        parameter_file.write_text(parameter_text(parameters, os.environ["SIGNOFF_CORNER"]))
+
+        # the model and the transistors on the same read
+        model = run_model(parameter_file, folder)
+        fields["top"] = macro_top(TOP, ROOT / "spice" / "generated")
+        read = run_deck("read", folder, fields, ["supply", "charge_reads", "charge_idle"])
+        spice = spice_read(read, read_wrdata(folder / "read.txt"), code)
+
+        access_error = error_pct(model["access_ns"], spice["access_ns"])
+        energy_error = error_pct(model["energy_pj"], spice["energy_pj"])
+    except (MeasureError, CodeError, OSError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"access_err_pct = {access_error:.3f}")
+    print(f"energy_err_pct = {energy_error:.3f}")
+    print(f"model_access_ns = {model['access_ns']:.4f}")
+    print(f"spice_access_ns = {spice['access_ns']:.4f}")
+    print(f"model_energy_pj = {model['energy_pj']:.4f}")
+    print(f"spice_energy_pj = {spice['energy_pj']:.4f}")
+    print(f"model_idle_uw = {model['idle_uw']:.4f}")
+    print(f"spice_idle_uw = {spice['idle_uw']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
