@@ -39,7 +39,7 @@ class DatasheetError(Exception):
 
 def command(name, bench, corners, extra, out):
     return (["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners)] + extra
-            + ["-j", "2", "--out", str(out / name)])
+            + ["-j", "4", "--out", str(out / name)])
 
 
 def run_all(out):
