@@ -59,13 +59,14 @@ The core is about a seventh of the estimate.
 
 ## Results
 
-Worst value over the corners of each row, from `signoff run` in the `.ci/run` of commit 1d5a0c7 in a fresh clone
-(2026-12-25). The array, precharge row and replica column were simulated from their extraction (C only) in every
-macro bench, and the decoder, control, sense and header from their schematics with estimated wire loads. signoff
-labels such a row "met on the schematic", because part of the circuit is schematic; the table says "extracted core"
-for it. signoff's verdict on `signoff/humtrim.toml` was SIGNOFF OPEN: every row with a bench was met, and the open
-items are the parts not built yet, listed in `signoff/pending`. On `signoff/humtrim_core.toml` it was SIGNOFF PASS:
-every drawn cell had zero DRC errors in Magic and KLayout, an LVS match, and its own row met.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its margin, the main curves and the
+model. The table below is the short form. Each figure is the worst value over the corners of its row, from
+`signoff run` in the `.ci/run` of commit 91a71e7 in a fresh clone (2026-12-25). The array, precharge row and replica
+column were simulated from their extraction (C only) in every macro bench, and the decoder, control, sense and
+header from their schematics with estimated wire loads. signoff labels such a row "met on the schematic", because
+part of the circuit is schematic; the table says "extracted core" for it. signoff's verdict was SIGNOFF PASS on
+both configurations. On `signoff/humtrim_core.toml` every drawn cell had zero DRC errors in Magic and KLayout, an
+LVS match, and its own row met.
 
 The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf (fast nfet, slow pfet, 1.62 V, -40 C)
 and fs (slow nfet, fast pfet, 1.98 V, 85 C). Rows that ask for the worst temperature also run at 85 C and -40 C.
@@ -85,8 +86,12 @@ this design. The wiring spread is covered by the wire crossings below.
 | Stretch: access time at ss | at most 12 | 2.58 | ns | ss, -40 C | met, extracted core |
 | Stretch: power-down current at tt | at most 10 | 0.0079 | nA | tt | met, extracted core |
 | Stretch: energy per word read | at most 3 | 2.00 | pJ | tt | met, extracted core |
-| Model against transistors, access time and read energy | at most 15 | | % | | not built (pending) |
-| Sequencer bench, reset test, routing and slack | | | | | not built (pending) |
+| Model against transistors, access time | at most 15 | 2.66 | % | ff | met, model against extracted core |
+| Model against transistors, read energy | at most 15 | 7.46 | % | ff | met, model against extracted core |
+| Sequencer bench around the model, every code file | 0 failures | 0 | failures | Icarus | met, RTL |
+| Sequencer outputs unknown after reset | 0 | 0 | outputs | Icarus | met, RTL |
+| Sequencer routed by the stock flow | 0 violations | 0 | | sky130hd | met, routed |
+| Sequencer setup and hold slack, 5% derate | at least 0 | 18.5 / 0.214 | ns | fast Liberty for hold | met, routed |
 | Own row: VDDV dip through 19 reads at 20 MHz | at most 10 | 5.59 | % | ff, 85 C | met, extracted core |
 | Own row: words read wrong after power-down release | 0 | 0 | words | all | met, extracted core |
 | Own row: sense margin at tt without mismatch | at least 150 | 860 | mV | tt | met, extracted core |
@@ -94,9 +99,12 @@ this design. The wiring spread is covered by the wire crossings below.
 | Drawn precharge, bitline restore (core configuration) | at most 10 | 0.82 | ns | sf, -40 C | met, extracted |
 | Drawn replica, dummy word line to RDONE (core configuration) | at most 3 | 0.47 | ns | ss, -40 C | met, extracted |
 
-Both planted faults were caught: the strobe taken from the word line instead of RDONE
-(`tests/faults/strobe_from_word_line.patch`) gave a margin of -221 mV at tt on the extracted core, and the code's bit
-order mirrored in the layout script (`tests/faults/mirrored_bit_order.patch`) failed LVS of the drawn trim array.
+The four planted faults were caught. The strobe taken from the word line instead of RDONE
+(`tests/faults/strobe_from_word_line.patch`) gave a margin of -221 mV at tt on the extracted core. The header drawn
+at the minimum channel length (`tests/faults/header_minimum_length.patch`), which moves the model's power-down term,
+gave 286 nA of power-down current at ff. The code's bit order mirrored in the layout script
+(`tests/faults/mirrored_bit_order.patch`) failed LVS of the drawn trim array, and a sequence started on wake's level
+alone (`tests/faults/start_on_wake_level.patch`) gave 162 failures in the sequencer's bench.
 
 The column bench also prints how much slower the replica bitline reaches the trip point than the slowest data
 bitline (replica_ratio). On the extracted core it was 1.59 (ss) to 1.85 (sf) at the five corners of this run and
@@ -148,23 +156,28 @@ The extreme codes, every cell programmed and none, read back with 0 errors at ss
 ## Set-up
 
 The project needs these tools on PATH, none of which it installs: ngspice 45 with XSPICE and d_cosim, Icarus Verilog
-13, Magic, Netgen and KLayout with the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command of this
-machine. `signoff` judges every row against the locked limits, and only its last line SIGNOFF PASS means signed off.
+13, Magic, Netgen and KLayout with the sky130A kit under `PDK_ROOT`, OpenROAD and Yosys with OpenROAD-flow-scripts
+under `FLOW_HOME`, and `signoff`, the sign-off command of this machine. `signoff` judges every row against the locked limits, and only its last line SIGNOFF PASS means signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. Python 3.11 with numpy and pytest runs
-the measurements and their tests, and `$PYTHON_EXE` with its klayout module draws the layout picture.
+the measurements and their tests, matplotlib draws the datasheet's plots, and `$PYTHON_EXE` with its klayout
+module draws the layout picture.
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: builds the netlists, the co-simulation sequencer and every drawn cell, runs pytest and the control's power-up run, then `signoff run` on every configuration in `signoff/`, printing `signoff/pending` |
+| `make check` | the test command: builds the netlists, the co-simulation sequencer and every drawn cell, runs pytest, the control's power-up run and the model's smoke test, then `signoff run` on every configuration in `signoff/`, printing `signoff/pending` |
 | `make readback CODE=codes/NAME.hex CORNER=ss` | generates the netlists for any code file, draws and extracts its array, runs the whole macro with the sequencer at the corner, and prints the shadow register beside the code file and `errors = N` |
 | `make layout` | draws every code's array, the precharge row and the replica column into `build/layout/` |
 | `make layout-png` | redraws `doc/layout.png` from the GDS |
 | `make crossings` | the crossings above, writing `doc/crossings.rst` |
 | `make standby-long` | the power-down entry from a powered rail at fs, 85 C, writing `doc/records/standby_long.rst` |
 | `make readback-extremes` | the extreme codes at ss and fs, writing `doc/records/readback_extremes.rst` |
+| `make datasheet-runs` | the runs behind the datasheet's curves, writing `doc/records/datasheet_runs.rst` and the plots in `doc/plots/` |
+| `make logic` | the sequencer's self-checking testbench and reset test around the model, for every code file |
+| `make model-check` | compiles the model and runs its smoke test in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow for sky130hd into `build/flow/`, printing routing violations and slack |
 
-`bash .ci/run` installs the Python packages and runs `make check`. In the run above it took 11.0 minutes of wall
-time on 8 cores and 72 CPU minutes.
+`bash .ci/run` installs the Python packages and runs `make check`. In the run above it took 13.7 minutes of wall
+time on 8 cores and 90 CPU minutes. The sequencer's flow takes about 2.5 minutes of wall time when run alone (`make flow`).
 
 ## Code files
 
@@ -192,7 +205,10 @@ checks that they match it. A bad file stops the generator with its line and the 
 | `layout/` | the Magic script of the drawn core |
 | `benches/` | the ngspice benches that sign-off runs, `core/` for the drawn blocks alone and `blocks/` for the block benches used while designing |
 | `rtl/` | the sequencer and its co-simulation wrapper |
+| `model/` | the real-number model of the macro, its read bench and smoke test |
+| `tb/` | the sequencer's self-checking testbench and reset test |
+| `flow/` | the sequencer's settings, constraints and script for the stock OpenROAD flow |
 | `tools/` | the code-file generator, the measurements and the record writers |
 | `tests/` | pytest, `cases/` for our own inputs, `faults/` for the planted faults |
 | `signoff/` | the two configurations, the locked limits copies and the pending list |
-| `doc/` | the design review, design notes, crossings, `records/` of the make targets, and the layout picture |
+| `doc/` | the datasheet, the design review, design notes, crossings, `records/` of the make targets, the plots and the layout picture |
