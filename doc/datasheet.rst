@@ -539,7 +539,10 @@ Sequencer
 and no sequence has completed since reset, waits 8 cycles, reads the 16 words into ``shadow`` and raises ``done``,
 which stays high, and sets PD again. After ``done`` only a new rising edge of wake starts another sequence, and wake
 falling during a sequence sets PD at the next capture edge and leaves ``done`` as it was. The figures below come
-from the CI run above.
+from the CI run above. The macro's CLK is the 20 MHz clock gated by an AND whose enable comes from a flop on
+the falling edge, so the enable changes only while the clock is low. The flow's timing infers no gating check on
+that AND. Read by hand from the fast corner's report, the enable settles about 0.36 ns after the falling edge, half a
+cycle before the gate opens, and this is not a checked figure.
 
 .. list-table::
    :header-rows: 1
