@@ -177,7 +177,9 @@ module draws the layout picture.
 | `make flow` | the sequencer through the stock OpenROAD flow for sky130hd into `build/flow/`, printing routing violations and slack |
 
 `bash .ci/run` installs the Python packages and runs `make check`. In the run above it took 13.7 minutes of wall
-time on 8 cores and 90 CPU minutes. The sequencer's flow takes about 2.5 minutes of wall time when run alone (`make flow`).
+time on 8 cores and 90 CPU minutes. The sequencer's flow takes about 2.5 minutes of wall time when run alone (`make flow`). A later clean-clone
+run on commit 5382848, which changed only documents, gave SIGNOFF PASS on both configurations again in 11.6
+minutes and 74 CPU minutes.
 
 ## Code files
 
