@@ -80,6 +80,19 @@ def shown(value, digits=4):
     return "--" if value is None else f"{value:.{digits}g}"
 
 
+def provenance(command, netlists, date):
+    """The lines of a record that say how its run was made and which netlists it simulated."""
+    return [
+        f"Run on {date} with::",
+        "",
+        f"    {command}",
+        "",
+        f"Netlists, as signoff printed them: {netlists}. signoff names the cells it simulated from their schematics,",
+        "and any other cell of the run came from its extraction.",
+        "",
+    ]
+
+
 def standby_long(runs, rows, netlists, command, date):
     """(record text, came down)."""
     names = [
@@ -130,13 +143,7 @@ def standby_long(runs, rows, netlists, command, date):
         "bench's start is the worst case. D is judged from 1 us after PD rises, because until the gated rail has",
         "fallen the output drivers of the bits read as 1 still hold D up against the clamps.",
         "",
-        f"Run on {date} with::",
-        "",
-        f"    {command}",
-        "",
-        f"Netlists, as signoff printed them: {netlists}. signoff names the cells it simulated from their schematics,",
-        "and any other cell of the run came from its extraction.",
-        "",
+        *provenance(command, netlists, date),
         table(("figure", "value", "unit", "what"), lines),
         "",
         verdict,
@@ -174,13 +181,7 @@ def readback_extremes(runs, rows, netlists, command, date, corners=("ss", "fs"))
         "(``codes/none_programmed.hex``, every word 0xFFFF, only the replica discharging). Each macro has a run of",
         "its own, and a bit that differs from the code file is an error.",
         "",
-        f"Run on {date} with::",
-        "",
-        f"    {command}",
-        "",
-        f"Netlists, as signoff printed them: {netlists}. signoff names the cells it simulated from their schematics,",
-        "and any other cell of the run came from its extraction.",
-        "",
+        *provenance(command, netlists, date),
         table(("corner", "code", "errors", "status"), lines),
         "",
         "Note that 0x0000 is also the level of D clamped in power-down, so the all-programmed read alone would pass",
