@@ -41,9 +41,10 @@ Vlow low 0 0
 Xclock clock_in 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 Xaddress vdrv 0 0 vdrv vdrv address sky130_fd_sc_hd__buf_2
 Xpd low 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
+Xmargin low 0 0 vdrv vdrv margin sky130_fd_sc_hd__buf_2
 
 * control
-Xctrl clk address address address address pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen pre_n sae vddv 0 humtrim_ctrl
+Xctrl clk address address address address margin pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen pre_n sae keep_n vddv 0 humtrim_ctrl
 
 * word 15 and the dummy row, with the three idle low-predecode gates on WLEN
 Xword wlen wl15 vddv 0 column_row
@@ -71,7 +72,7 @@ Xhold14 vddv wl14 vddv 0 humtrim_decoder_driver
 
 * core
 Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 0 humtrim_array_column
-Xprecharge pre_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vddv humtrim_precharge
+Xprecharge pre_n keep_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vddv humtrim_precharge
 Xreplica dwl rbl rdone vddv 0 humtrim_replica
 
 * strobe line as in humtrim_sense: input stage, driver, wire, 16 bits

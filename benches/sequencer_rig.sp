@@ -1,6 +1,6 @@
 * always-on side of the sequencer benches: the sequencer in Icarus, its pin buffers and D input buffers
 
-.subckt sequencer_rig VDRV VSS PD CLK A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
+.subckt sequencer_rig VDRV VSS PD CLK A0 A1 A2 A3 MR D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 
 * 20 MHz clock, reset released at 100 ns, wake rising at 200 ns
 Vclock clock_in VSS pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
@@ -27,12 +27,14 @@ Xa3 a3_u VSS VSS VDRV VDRV A3 sky130_fd_sc_hd__buf_2
 Xa2 a2_u VSS VSS VDRV VDRV A2 sky130_fd_sc_hd__buf_2
 Xa1 a1_u VSS VSS VDRV VDRV A1 sky130_fd_sc_hd__buf_2
 Xa0 a0_u VSS VSS VDRV VDRV A0 sky130_fd_sc_hd__buf_2
+Xmr VSS VSS VSS VDRV VDRV MR sky130_fd_sc_hd__buf_2
 Cpd PD VSS 20f
 Cclk CLK VSS 10f
 Ca3 A3 VSS 10f
 Ca2 A2 VSS 10f
 Ca1 A1 VSS 10f
 Ca0 A0 VSS 10f
+Cmr MR VSS 10f
 Cdone done_u VSS 1f
 
 * D input buffers

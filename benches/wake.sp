@@ -8,8 +8,8 @@
 Vmacro vdd 0 {vdd}
 Vdriver vdrv 0 {vdd}
 
-Xrig vdrv 0 pd clk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sequencer_rig
-Xdut vdd 0 pd clk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 humtrim_trim
+Xrig vdrv 0 pd clk a0 a1 a2 a3 mr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sequencer_rig
+Xdut vdd 0 pd clk a0 a1 a2 a3 mr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 humtrim_trim
 
 * power-on: the gated rail starts discharged
 .ic v(xdut.vddv)=0

@@ -14,6 +14,7 @@ module humtrim_model #(
     input  logic        PD,
     input  logic        CLK,
     input  logic [3:0]  A,
+    input  logic        MR,
     output logic [15:0] D
 );
 

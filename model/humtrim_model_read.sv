@@ -28,7 +28,7 @@ module humtrim_model_read;
     real         access_worst = 0.0;
     real         charge [3];
 
-    humtrim_model #(.CODE_FILE(`MODEL_CODE_FILE), .PARAM_FILE(`MODEL_PARAM_FILE)) dut (.PD(pd), .CLK(clk), .A(a), .D(d));
+    humtrim_model #(.CODE_FILE(`MODEL_CODE_FILE), .PARAM_FILE(`MODEL_PARAM_FILE)) dut (.PD(pd), .CLK(clk), .A(a), .MR(1'b0), .D(d));
 
     always @(d) last_change = $realtime;
 

@@ -10,7 +10,7 @@ module humtrim_model_smoke;
     logic [15:0] d;
     int          failures = 0;
 
-    humtrim_model #(.CODE_FILE("codes/alternating.hex")) dut (.PD(pd), .CLK(clk), .A(a), .D(d));
+    humtrim_model #(.CODE_FILE("codes/alternating.hex")) dut (.PD(pd), .CLK(clk), .A(a), .MR(1'b0), .D(d));
 
     task automatic read_word(input logic [3:0] word, input logic [15:0] expected);
         a = word;

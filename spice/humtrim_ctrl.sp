@@ -55,9 +55,9 @@ Xslave_back Q slave_hold VDDV VSS humtrim_ctrl_inv
 Xslave_keep slave_hold slave CKB CK VDDV VSS humtrim_ctrl_pass
 .ends humtrim_ctrl_rdflop
 
-.subckt humtrim_ctrl CLK A0 A1 A2 A3 PD RDONE DWL AT0 AT1 AT2 AT3 AB0 AB1 AB2 AB3 WLEN PRE_N SAE VDDV VSS
+.subckt humtrim_ctrl CLK A0 A1 A2 A3 MR PD RDONE DWL AT0 AT1 AT2 AT3 AB0 AB1 AB2 AB3 WLEN PRE_N SAE KEEP_N VDDV VSS
 
-* clock buffer, sized for the pass gates of five flops
+* clock buffer, sized for the pass gates of six flops
 Xclock_bar CLK ckb VDDV VSS humtrim_ctrl_inv2
 Xclock ckb ck VDDV VSS humtrim_ctrl_inv2
 
@@ -66,6 +66,11 @@ Xaddress0 A0 ck ckb AT0 AB0 VDDV VSS humtrim_ctrl_flop
 Xaddress1 A1 ck ckb AT1 AB1 VDDV VSS humtrim_ctrl_flop
 Xaddress2 A2 ck ckb AT2 AB2 VDDV VSS humtrim_ctrl_flop
 Xaddress3 A3 ck ckb AT3 AB3 VDDV VSS humtrim_ctrl_flop
+
+* margin-read flop
+* MR is taken on the CLK rise like A, so it cannot change while a latch is still open (the keepers would then
+* turn off with the strobe up and a weak cell would escape).
+Xmargin MR ck ckb margin margin_bar VDDV VSS humtrim_ctrl_flop
 
 * RD clear from RDONE or PD, series pfets doubled
 * PD holds RD clear while the rail is still up after power-down, so a late CLK cannot start a read.
@@ -106,5 +111,17 @@ Xstrobe_nb strobe_mid DWL VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365
 * driver for 16 latches and 30 fF of wire, about 60 fF
 Xstrobe_n SAE strobe_bar VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xstrobe_p SAE strobe_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+
+* KEEP_N = not (MR and WLEN), straight from the gate to the 16 keepers
+* One gate after WLEN falls the keepers are off, three gates before the word line, so a discharged bitline
+* floats while the latch is open. WLEN sits next to the output for the fast turn-off.
+* pfets for about 60 fF of keeper gates and wire
+Xkeep_pa KEEP_N WLEN VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xkeep_pb KEEP_N margin VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xkeep_na KEEP_N WLEN keep_mid VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xkeep_nb keep_mid margin VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* route from the control to the precharge row; the row's own wire comes with its extraction
+CKEEP_N KEEP_N VSS 10f
 
 .ends humtrim_ctrl

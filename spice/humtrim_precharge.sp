@@ -1,6 +1,6 @@
 * humtrim bitline precharge
 
-.subckt humtrim_precharge PRE_N BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 RBL VDDV
+.subckt humtrim_precharge PRE_N KEEP_N BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 RBL VDDV
 
 * data bitlines, minimum pfet
 * A 25 fF bitline is back within 50 mV of VDDV in under 2 ns at sf, -40 C,
@@ -25,4 +25,24 @@ XP15 BL15 PRE_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * replica bitline, two of the same pfet for twice the load
 XPR0 RBL PRE_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPR1 RBL PRE_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* margin-read keepers, on while KEEP_N is low
+* A long channel sets I_k at about 18 uA at tt with the bitline at the trip point, so a 0 must sink that much
+* to read right, and the spread of I_k stays small against the cell's. The replica bitline has none.
+XK0 BL0 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK1 BL1 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK2 BL2 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK3 BL3 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK4 BL4 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK5 BL5 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK6 BL6 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK7 BL7 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK8 BL8 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK9 BL9 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK10 BL10 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK11 BL11 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK12 BL12 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK13 BL13 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK14 BL14 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK15 BL15 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends humtrim_precharge

@@ -38,6 +38,7 @@ module humtrim_seq_reset_tb;
         .PD  (pd),
         .CLK (mclk),
         .A   (addr),
+        .MR  (1'b0),
         .D   (d)
     );
 

@@ -48,6 +48,7 @@ module humtrim_seq_tb;
         .PD  (pd),
         .CLK (mclk),
         .A   (addr),
+        .MR  (1'b0),
         .D   (d)
     );
 

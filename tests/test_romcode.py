@@ -123,7 +123,7 @@ def test_top_uses_its_own_array(tmp_path):
     shutil.copy(ROOT / "codes" / "trim.hex", code)
     _, top = romcode.generate(code, tmp_path)
     text = top.read_text()
-    assert ".subckt humtrim_other VDD VSS PD CLK A0 A1 A2 A3 D0 " in text
+    assert ".subckt humtrim_other VDD VSS PD CLK A0 A1 A2 A3 MR D0 " in text
     assert re.search(r"(?m)^Xarray .* humtrim_array_other$", text)
     assert ".include humtrim_array_other.sp" in text
 

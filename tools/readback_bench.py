@@ -27,8 +27,8 @@ BODY = f"""
 Vmacro vdd 0 {{vdd}}
 Vdriver vdrv 0 {{vdd}}
 
-Xrig vdrv 0 pd clk a0 a1 a2 a3 {DATA} sequencer_rig
-Xdut vdd 0 pd clk a0 a1 a2 a3 {DATA} humtrim_NAME
+Xrig vdrv 0 pd clk a0 a1 a2 a3 mr {DATA} sequencer_rig
+Xdut vdd 0 pd clk a0 a1 a2 a3 mr {DATA} humtrim_NAME
 
 * power-on: the gated rail starts discharged
 .ic v(xdut.vddv)=0

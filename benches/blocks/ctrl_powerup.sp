@@ -7,7 +7,7 @@
 
 * control with its loads and a replica-loop stand-in
 .subckt powerup_rig CLK PD VDDV
-Xdut CLK 0 0 0 0 PD RDONE DWL at0 at1 at2 at3 ab0 ab1 ab2 ab3 WLEN PRE_N SAE VDDV 0 humtrim_ctrl
+Xdut CLK 0 0 0 0 0 PD RDONE DWL at0 at1 at2 at3 ab0 ab1 ab2 ab3 WLEN PRE_N SAE KEEP_N VDDV 0 humtrim_ctrl
 
 * WLEN loads, one of them starting the dummy row
 Xwlen0 WLEN VDDV VDDV 0 0 VDDV VDDV row_bar sky130_fd_sc_hd__nand3_1

@@ -20,8 +20,9 @@ Xaddress1 address1_in 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
 Xaddress2 address0_in 0 0 vdrv vdrv a2 sky130_fd_sc_hd__buf_2
 Xaddress3 address1_in 0 0 vdrv vdrv a3 sky130_fd_sc_hd__buf_2
 Xpd 0 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
+Xmr 0 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
 
-Xdut clk a0 a1 a2 a3 pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen pre_n sae vddv 0 humtrim_ctrl
+Xdut clk a0 a1 a2 a3 mr pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen pre_n sae keep_n vddv 0 humtrim_ctrl
 
 * WLEN into five predecoder NAND3 inputs
 Xwlen0 wlen vddv vddv 0 0 vddv vddv row_bar sky130_fd_sc_hd__nand3_1

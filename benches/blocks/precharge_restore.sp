@@ -14,7 +14,7 @@ VTOP top 0 {vdd - 0.05}
 VPRE pre_in 0 pwl(0 0 2n 0 2.1n {vdd})
 XDPRE pre_in 0 0 vdrv vdrv pre_n sky130_fd_sc_hd__inv_2
 
-Xdut pre_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vddv humtrim_precharge
+Xdut pre_n vddv bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vddv humtrim_precharge
 
 * bitline loads, every line fully discharged at the start
 CBL0 bl0 0 25f

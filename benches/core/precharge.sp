@@ -20,7 +20,7 @@ Vdriver vdrv 0 {vdd}
 Vprecharge precharge_in 0 pwl(0 0 1n 0 1.1n {vdd})
 Xinput precharge_in 0 0 vdrv vdrv pre_n sky130_fd_sc_hd__inv_2
 
-Xprecharge pre_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vddv humtrim_precharge
+Xprecharge pre_n vddv bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vddv humtrim_precharge
 
 * bitline loads: the array column code with every word line held low, the replica column with its dummy row low,
 * and a sense inverter on each data bitline

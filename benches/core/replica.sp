@@ -18,7 +18,7 @@ Xreplica dwl rbl rdone vddv 0 humtrim_replica
 * RDONE and the far end of DWL into the control, idle between reads
 Vlow low 0 0
 Xidle low 0 0 vdrv vdrv idle sky130_fd_sc_hd__buf_2
-Xctrl idle idle idle idle idle idle rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen pre_n sae vddv 0 humtrim_ctrl
+Xctrl idle idle idle idle idle idle idle rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen pre_n sae keep_n vddv 0 humtrim_ctrl
 
 * replica bitline precharged
 .ic v(rbl)={vdd}

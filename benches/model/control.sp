@@ -19,15 +19,16 @@ Xa1 vdrv 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
 Xa2 vdrv 0 0 vdrv vdrv a2 sky130_fd_sc_hd__buf_2
 Xa3 vdrv 0 0 vdrv vdrv a3 sky130_fd_sc_hd__buf_2
 Xpd 0 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
+Xmr 0 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
 Xdummy dwl_in 0 0 vdrv vdrv dwl sky130_fd_sc_hd__buf_2
 Xdone rdone_in 0 0 vdrv vdrv rdone sky130_fd_sc_hd__buf_2
 
-Xdut clk a0 a1 a2 a3 pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen pre_n sae vblock 0 humtrim_ctrl
+Xdut clk a0 a1 a2 a3 mr pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen pre_n sae keep_n vblock 0 humtrim_ctrl
 
 * loads: decoder on AT, AB and WLEN, precharge on PRE_N, sense stage on SAE
 Xdecoder at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + dwl_out vload 0 humtrim_decoder
-Xprecharge pre_n vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
+Xprecharge pre_n keep_n vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
 + vload vload humtrim_precharge
 Xsense vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
 + sae d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vload 0 humtrim_sense

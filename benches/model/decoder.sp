@@ -30,9 +30,9 @@ Xdut at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl
 * loads: the array on the word lines, the replica and the control on DWL
 Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 0 humtrim_array_alternating
-Xprecharge pre_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vload humtrim_precharge
+Xprecharge pre_n vload bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vload humtrim_precharge
 Xreplica dwl rbl rdone vload 0 humtrim_replica
-Xcontrol 0 0 0 0 0 0 rdone dwl c_at0 c_at1 c_at2 c_at3 c_ab0 c_ab1 c_ab2 c_ab3 c_wlen c_pre_n c_sae vload 0
+Xcontrol 0 0 0 0 0 0 0 rdone dwl c_at0 c_at1 c_at2 c_at3 c_ab0 c_ab1 c_ab2 c_ab3 c_wlen c_pre_n c_sae c_keep_n vload 0
 + humtrim_ctrl
 
 * Gear integration, because trapezoidal ringing on the supply currents spoils the charge integrals.

@@ -16,12 +16,12 @@ Xdummy_n dummy_in 0 0 vdrv vdrv dummy_n sky130_fd_sc_hd__inv_1
 Xdriver dummy_n dwl vdrv 0 humtrim_decoder_driver
 
 Xdut dwl rbl rdone vblock 0 humtrim_replica
-Xprecharge pre_n vprecharge vprecharge vprecharge vprecharge vprecharge vprecharge vprecharge vprecharge
+Xprecharge pre_n vprecharge vprecharge vprecharge vprecharge vprecharge vprecharge vprecharge vprecharge vprecharge
 + vprecharge vprecharge vprecharge vprecharge vprecharge vprecharge vprecharge vprecharge rbl vprecharge
 + humtrim_precharge
 
 * RDONE and DWL into the control
-Xcontrol 0 0 0 0 0 0 rdone dwl c_at0 c_at1 c_at2 c_at3 c_ab0 c_ab1 c_ab2 c_ab3 c_wlen c_pre_n c_sae vload 0
+Xcontrol 0 0 0 0 0 0 0 rdone dwl c_at0 c_at1 c_at2 c_at3 c_ab0 c_ab1 c_ab2 c_ab3 c_wlen c_pre_n c_sae c_keep_n vload 0
 + humtrim_ctrl
 
 * Gear integration, because trapezoidal ringing on the supply currents spoils the charge integrals.
