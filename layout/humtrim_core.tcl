@@ -1,4 +1,4 @@
-# humtrim core layout: an array for each code file, the precharge row and the replica column
+# humtrim core layout: an array for each code file, the precharge row with its keepers and the replica column
 #
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/humtrim_core.tcl
 # with HUMTRIM_CODES (code files) and HUMTRIM_OUT (output folder) in the environment.
@@ -30,7 +30,10 @@ set load_tie 16.1
 
 # precharge row
 set precharge_y 11.945
-set vddv_tap_y 12.805
+
+# Margin-read keeper gate length. The keeper stays one finger of 0.42 um to fit the column pitch, and the row
+# grows upwards with its length.
+set keeper_length 1
 
 # detector: gate x of each inverter, rails and input contact height
 set detector_gates {18.0 19.5 21.0}
@@ -129,12 +132,20 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [um $x] [um $y]
 }
 
-proc ptap {x y} {
-    square psubdiff $x $y 0.205
-    square psubdiffcont $x $y 0.085
+proc tap {diffusion contact x y} {
+    square $diffusion $x $y 0.205
+    square $contact $x $y 0.085
     paint_box locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
     square mcon $x $y 0.085
     square metal1 $x $y 0.145
+}
+
+proc ptap {x y} {
+    tap psubdiff psubdiffcont $x $y
+}
+
+proc ntap {x y} {
+    tap nsubdiff nsubdiffcont $x $y
 }
 
 # poly pad with its contact, li and a metal 1 pad
@@ -282,51 +293,65 @@ proc array_cell {name words nfet out} {
     return [write_cell $cell $out]
 }
 
-proc precharge_cell {pfet out} {
-    global columns array_top precharge_y vddv_tap_y contact_even
+# Each keeper stands on its column's precharge pfet and shares its source diffusion. The well is tapped at both
+# ends of the row, left of column 0 and above the replica pair, which has no keepers.
+proc precharge_cell {pfet keeper out} {
+    global columns array_top precharge_y keeper_length contact_even strap_left
     set cell humtrim_precharge
     set bitlines [expr {$columns + 2}]
     set drain [expr {$precharge_y - 0.22}]
     set source [expr {$precharge_y + 0.22}]
+    # diffusion contacts are 0.145 from the gate edge
+    set keeper_y [expr {$source + $keeper_length / 2.0 + 0.145}]
+    set keeper_drain [expr {$keeper_y + $keeper_length / 2.0 + 0.145}]
     set right [column_x [expr {$bitlines - 1}]]
+    set replica [column_x $columns]
 
     load ${cell}_tiles
     for {set column 0} {$column < $bitlines} {incr column} {
         place_row $pfet [column_x $column] $precharge_y 0
     }
+    for {set column 0} {$column < $columns} {incr column} {
+        place_row $keeper [column_x $column] $keeper_y 1
+    }
     flatten $cell
     load $cell
 
-    paint_box nwell -0.6 11.4 [expr {$right + 0.6}] 13.2
+    paint_box nwell [expr {$strap_left - 0.4}] 11.4 [expr {$right + 0.6}] [expr {$keeper_drain + 0.385}]
 
     word_line $precharge_y $contact_even 0 [expr {$bitlines - 1}]
     pin PRE_N metal1 [expr {$contact_even - 0.145}] [expr {$precharge_y - 0.145}] \
         [expr {$contact_even + 0.145}] [expr {$precharge_y + 0.145}]
+    word_line $keeper_y $contact_even 0 [expr {$columns - 1}]
+    pin KEEP_N metal1 [expr {$contact_even - 0.145}] [expr {$keeper_y - 0.145}] \
+        [expr {$contact_even + 0.145}] [expr {$keeper_y + 0.145}]
 
     # drains up to the bitlines, the replica pair joined on metal 1
     for {set column 0} {$column < $bitlines} {incr column} {
         set x [column_x $column]
         drain_to_bitline $x $drain
-        paint_box metal2 [expr {$x - 0.13}] $array_top [expr {$x + 0.13}] [expr {$drain + 0.16}]
         if {$column < $columns} {
+            drain_to_bitline $x $keeper_drain
+            paint_box metal2 [expr {$x - 0.13}] $array_top [expr {$x + 0.13}] [expr {$keeper_drain + 0.16}]
             pin BL$column metal2 [expr {$x - 0.13}] $array_top [expr {$x + 0.13}] [expr {$array_top + 0.26}]
+        } else {
+            paint_box metal2 [expr {$x - 0.13}] $array_top [expr {$x + 0.13}] [expr {$drain + 0.16}]
         }
     }
-    paint_box metal1 [expr {[column_x $columns] - 0.17}] [expr {$drain - 0.13}] [expr {$right + 0.17}] [expr {$drain + 0.13}]
-    set x [column_x $columns]
-    pin RBL metal2 [expr {$x - 0.13}] $array_top [expr {$x + 0.13}] [expr {$array_top + 0.26}]
+    paint_box metal1 [expr {$replica - 0.17}] [expr {$drain - 0.13}] [expr {$right + 0.17}] [expr {$drain + 0.13}]
+    pin RBL metal2 [expr {$replica - 0.13}] $array_top [expr {$replica + 0.13}] [expr {$array_top + 0.26}]
 
-    # sources and well tap on one VDDV rail
-    paint_box nsubdiff -0.4 [expr {$vddv_tap_y - 0.205}] [expr {$right + 0.4}] [expr {$vddv_tap_y + 0.205}]
-    paint_box locali -0.4 [expr {$vddv_tap_y - 0.085}] [expr {$right + 0.4}] [expr {$vddv_tap_y + 0.085}]
+    # sources on one VDDV rail, with the well taps at the keepers' drain height
     for {set column 0} {$column < $bitlines} {incr column} {
-        set x [column_x $column]
-        square mcon $x $source 0.085
-        square nsubdiffcont $x $vddv_tap_y 0.085
-        square mcon $x $vddv_tap_y 0.085
+        square mcon [column_x $column] $source 0.085
     }
-    paint_box metal1 -0.4 [expr {$source - 0.145}] [expr {$right + 0.4}] [expr {$vddv_tap_y + 0.205}]
-    pin VDDV metal1 -0.4 [expr {$vddv_tap_y - 0.2}] 0.4 [expr {$vddv_tap_y + 0.2}]
+    paint_box metal1 [expr {$strap_left - 0.145}] [expr {$source - 0.145}] [expr {$right + 0.4}] [expr {$source + 0.145}]
+    ntap $strap_left $keeper_drain
+    paint_box metal1 [expr {$strap_left - 0.145}] $source [expr {$strap_left + 0.145}] $keeper_drain
+    ntap $replica $keeper_drain
+    ntap $right $keeper_drain
+    paint_box metal1 [expr {$replica - 0.145}] $source [expr {$right + 0.145}] [expr {$keeper_drain + 0.145}]
+    pin VDDV metal1 -0.4 [expr {$source - 0.145}] 0.4 [expr {$source + 0.145}]
 
     return [write_cell $cell $out]
 }
@@ -464,7 +489,7 @@ proc replica_cell {nfet detector_cells out} {
 }
 
 proc main {} {
-    global env
+    global env keeper_length
     set out $env(HUMTRIM_OUT)
     file mkdir $out
     drc off
@@ -473,6 +498,7 @@ proc main {} {
     set common {nf 1 guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0}
     set nfet [device_cell humtrim_scratch sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 {*}$common]
     set pfet [device_cell humtrim_scratch sky130_fd_pr__pfet_01v8 w 0.42 l 0.15 {*}$common]
+    set keeper [device_cell humtrim_scratch sky130_fd_pr__pfet_01v8 w 0.42 l $keeper_length {*}$common]
     set detector {}
     foreach {type w l} {
         nfet_01v8 0.42 0.5  pfet_01v8 1.68 0.15
@@ -487,7 +513,7 @@ proc main {} {
         set name [file rootname [file tail $path]]
         incr errors [array_cell $name [read_code $path] $nfet $out]
     }
-    incr errors [precharge_cell $pfet $out]
+    incr errors [precharge_cell $pfet $keeper $out]
     incr errors [replica_cell $nfet $detector $out]
     if {$errors} {
         error "$errors drc errors"
