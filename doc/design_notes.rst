@@ -168,3 +168,26 @@ Idle windows returned charge to the supply
 The model bench's first decks used ngspice's trapezoidal rule, and an idle window after a read integrated to a
 charge flowing back into VDD, the same ringing on the stiff rail met in the long power-down run. Every model deck
 now uses Gear integration.
+
+Idle window held the rail's recovery
+------------------------------------
+
+The transistor read of the model bench showed an idle power of 0.089 uW at ss against the model's 0.013 uW. The
+rail was not still settling from the power-on start, as first guessed: VDDV sat within 2 uV of its final value
+before the first timed read. After the last read, though, the header refills the decap for tens of nanoseconds at
+the slow corners, and VDDV rose by 0.44 mV through the 100 ns idle window (a plain run of the bench's read deck at
+ss, schematic). On about 10 pF that is 4.4 fC of the window's 5.5 fC, charge that belongs to the reads. We fixed
+the bench's window, not the model: the reads' window now runs 200 ns from 1 ns before the second timed read, so it
+holds the recovery, and the idle window is as long after it. The idle power at ss came down to 0.004 uW against the
+model's 0.013 uW, and the energy error at ss moved from 4.2% to 3.6% (``signoff sim`` of the model bench at tt and
+ss, schematic).
+
+Margin read's energy is mostly the KEEP_N line
+----------------------------------------------
+
+The model's first margin-read term was the keepers' current over the time they conduct, 11.6 uA for about 0.5 ns
+on each of the eight discharging bitlines, 0.08 pJ a read at tt. The transistors spent 0.22 pJ more on a margin read
+than on a normal one (model bench at tt, schematic). The rest is KEEP_N itself, which stays high through a normal
+read but swings once a margin read across the sixteen keeper gates of 0.42 x 1 um and their wire. The control's
+bench now runs in both modes and gives the model the difference as Q_margin, and the model's margin-read energy
+came within 4.3% at tt and 3.9% at ss of the transistors (same runs).

@@ -1,6 +1,7 @@
 // Real-number model of the humtrim macro, for the sequencer's benches and the model bench, not for synthesis.
 // A CLK rise with PD low reads the word at A from the code file and drives it on D one access time later, and
-// power-down clamps D low. The access time and a read's supply charge are sums of one term for each block, with
+// power-down clamps D low. MR, taken with A, selects the margin read, in which every discharging bitline also
+// carries its keeper's current. The access time and a read's supply charge are sums of one term for each block, with
 // values from the block benches of one corner (PARAM_FILE) or of the typical corner when no file is given.
 // The supply charge is kept as a real, with leakage while powered and in power-down and the gated rail's charge
 // at each release.
@@ -42,6 +43,9 @@ module humtrim_model #(
     real i_pd_na     = 0.008;   // header bench: whole-macro current in power-down
     real c_vddv_pf   = 8.4;     // header bench: charge of the gated rail at release, over VDD
     real t_rail_ns   = 64.0;    // header bench: release to the gated rail within 5% of VDD
+    real i_keep_ua   = 18.0;    // keeper bench: a keeper's current into a discharged bitline
+    real t_release_ns = 0.5;    // control bench: RDONE to WLEN falling, which turns the keepers off
+    real q_margin_fc = 130.0;   // control bench: KEEP_N and the keepers' gates, charged once a margin read
 
     // supply charge
     real    charge      = 0.0;
@@ -64,12 +68,13 @@ module humtrim_model #(
     bit          powered      = 1'b0;
 
     // parameter file
-    localparam int PARAMETERS = 20;
+    localparam int PARAMETERS = 23;
 
     string parameter_names [PARAMETERS] = '{
         "vdd_v", "t_ctrl_ns", "t_dec_ns", "c_rbl_ff", "v_trip_v", "i_cell_ua", "t_det_ns", "t_strobe_ns",
         "t_out_ns", "q_ctrl_fc", "q_dec_fc", "c_bl_ff", "q_bit_fc", "q_rbl_fc", "q_sense_fc", "q_out_fc",
-        "i_on_ua", "i_pd_na", "c_vddv_pf", "t_rail_ns"
+        "i_on_ua", "i_pd_na", "c_vddv_pf", "t_rail_ns", "i_keep_ua", "t_release_ns",
+        "q_margin_fc"
     };
 
     // Icarus does not compare strings in a case statement, so the names are looked up in a list.
@@ -100,6 +105,9 @@ module humtrim_model #(
             17: i_pd_na     = value;
             18: c_vddv_pf   = value;
             19: t_rail_ns   = value;
+            20: i_keep_ua   = value;
+            21: t_release_ns = value;
+            22: q_margin_fc = value;
         endcase
     endtask
 
@@ -141,13 +149,32 @@ module humtrim_model #(
         return t_ctrl_ns + t_dec_ns + replica_ns() + t_strobe_ns + t_out_ns;
     endfunction
 
+    // Margin read: a discharging bitline is pulled down by I_cell - I_k, and the strobe, timed by the
+    // replica without a keeper, does not wait for it. A bitline still above the trip point at the strobe
+    // reads 1.
+    function automatic bit bitline_in_time(input bit margin);
+        real current_ua;
+        current_ua = i_cell_ua - (margin ? i_keep_ua : 0.0);
+        if (current_ua <= 0.0) return 1'b0;
+        return c_bl_ff * (vdd_v - v_trip_v) / current_ua < replica_ns() + t_strobe_ns;
+    endfunction
+
+    // The keepers conduct from the word line's rise until WLEN falls.
+    function automatic real keeper_ns();
+        return replica_ns() + t_release_ns;
+    endfunction
+
     // supply charge of one read, one term a block
     // Bitlines swing fully, so a bitline that the word discharges costs C_bl VDD.
-    function automatic real read_charge_c(input int zeros, input int toggles);
-        real q_bl_fc;
+    // A margin read swings KEEP_N once and adds I_k over the keepers' on time for every bitline that the
+    // word discharges.
+    function automatic real read_charge_c(input int zeros, input int toggles, input bit margin);
+        real q_bl_fc, q_keep_fc, q_ctrl_read_fc;
         q_bl_fc = c_bl_ff * vdd_v;
-        return (q_ctrl_fc + q_dec_fc + zeros * (q_bl_fc + q_bit_fc) + q_rbl_fc + q_sense_fc + toggles * q_out_fc)
-            * 1.0e-15;
+        q_keep_fc = margin ? i_keep_ua * keeper_ns() : 0.0;
+        q_ctrl_read_fc = q_ctrl_fc + (margin ? q_margin_fc : 0.0);
+        return (q_ctrl_read_fc + q_dec_fc + zeros * (q_bl_fc + q_bit_fc + q_keep_fc) + q_rbl_fc + q_sense_fc
+            + toggles * q_out_fc) * 1.0e-15;
     endfunction
 
     // leakage since the last event
@@ -203,8 +230,8 @@ module humtrim_model #(
 
     always @(PD) follow_power();
 
-    // An address change inside the hold window spoils the read in flight.
-    always @(A) begin
+    // An address or MR change inside the hold window spoils the read in flight.
+    always @(A or MR) begin
         address_time = $realtime;
         if (read_open && $realtime - clock_time < ADDRESS_HOLD_NS) pending = 'x;
     end
@@ -226,20 +253,24 @@ module humtrim_model #(
     always @(posedge CLK) begin : read
         logic [15:0] word, previous;
         int          zeros, toggles;
+        bit          margin;
 
         if (PD === 1'b0) begin
             sync_charge();
+            margin = (MR === 1'b1);
             word = $isunknown(A) ? 16'hxxxx : words[A];
+            if ($isunknown(MR)) word = 'x;
             if ($realtime - address_time < ADDRESS_SETUP_NS) word = 'x;
             if ($realtime - release_time < t_rail_ns) word = 'x;
+            if (!bitline_in_time(margin)) word = 'x;
 
             // An output that the clamp held low counts as changing.
             previous = $isunknown(latched) ? 16'h0000 : latched;
             zeros = 16 - count_ones(word);
             toggles = count_ones(word ^ previous);
             access_ns = access_time_ns();
-            read_pj = read_charge_c(zeros, toggles) * vdd_v * 1.0e12;
-            read_charge += read_charge_c(zeros, toggles);
+            read_pj = read_charge_c(zeros, toggles, margin) * vdd_v * 1.0e12;
+            read_charge += read_charge_c(zeros, toggles, margin);
             charge = read_charge + leak_charge + wake_charge;
             reads++;
 

@@ -9,6 +9,9 @@
 `ifndef MODEL_PARAM_FILE
 `define MODEL_PARAM_FILE ""
 `endif
+`ifndef MODEL_MARGIN
+`define MODEL_MARGIN 1'b0
+`endif
 
 module humtrim_model_read;
 
@@ -28,7 +31,7 @@ module humtrim_model_read;
     real         access_worst = 0.0;
     real         charge [3];
 
-    humtrim_model #(.CODE_FILE(`MODEL_CODE_FILE), .PARAM_FILE(`MODEL_PARAM_FILE)) dut (.PD(pd), .CLK(clk), .A(a), .MR(1'b0), .D(d));
+    humtrim_model #(.CODE_FILE(`MODEL_CODE_FILE), .PARAM_FILE(`MODEL_PARAM_FILE)) dut (.PD(pd), .CLK(clk), .A(a), .MR(`MODEL_MARGIN), .D(d));
 
     always @(d) last_change = $realtime;
 
@@ -61,10 +64,10 @@ module humtrim_model_read;
         end
     end
 
-    // supply charge over the two timed reads and as long again idle
+    // supply charge over the two timed reads with 100 ns after them, and as long again idle
     initial begin
         for (int edge_index = 0; edge_index < 3; edge_index++) begin
-            #(FIRST_CLOCK_NS + PERIOD_NS - 1.0 + edge_index * 2 * PERIOD_NS - $realtime);
+            #(FIRST_CLOCK_NS + PERIOD_NS - 1.0 + edge_index * 4 * PERIOD_NS - $realtime);
             charge[edge_index] = dut.supply_charge();
         end
         $display("figures");

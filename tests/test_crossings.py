@@ -43,3 +43,9 @@ def test_a_failed_run_is_recorded_as_failed():
     assert entry["error"] == "" and len(entry["rows"]) == 2
     entry = crossings.record("x", "about", "c.toml", ["signoff"], 0, OUTPUT.replace("Not a sign-off.", "Done."))
     assert "did not say" in entry["error"]
+
+
+def test_run_folders_are_named_from_the_project():
+    assert crossings.project_path(ROOT / "build" / "crossings" / "fs_cold") == "build/crossings/fs_cold"
+    with pytest.raises(crossings.CrossingError):
+        crossings.project_path("/")

@@ -102,8 +102,14 @@ def test_load_needs_the_stamp(tmp_path):
     assert netlists.startswith("Schematic of")
 
 
-def test_commands_name_the_bench_and_corners(tmp_path):
-    line = datasheet_runs.command("margin", "column", ["sf"], ["--samples", "30"], tmp_path)
+def test_commands_name_the_bench_and_corners():
+    line = datasheet_runs.command("margin", "column", ["sf"], ["--samples", "30"], datasheet_runs.ROOT / "build" / "x")
     assert line[:4] == ["signoff", "sim", "signoff/humtrim.toml", "column"]
     assert line[line.index("--corner") + 1] == "sf"
     assert line[line.index("--samples") + 1] == "30"
+    assert line[line.index("--out") + 1] == "build/x/margin"
+
+
+def test_commands_outside_the_project_fail(tmp_path):
+    with pytest.raises(datasheet_runs.DatasheetError):
+        datasheet_runs.command("margin", "column", ["sf"], [], tmp_path)

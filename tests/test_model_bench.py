@@ -12,14 +12,15 @@ import model_bench  # noqa: E402
 from waves import MeasureError  # noqa: E402
 
 VDD = 1.8
-CONTROL_NAMES = ["supply", "clock_rise", "enable_rise", "done_rise", "strobe_rise", "charge_reads", "charge_idle"]
+CONTROL_NAMES = ["supply", "clock_rise", "enable_rise", "done_rise", "strobe_rise", "enable_fall", "charge_reads",
+                 "charge_idle"]
 
 
 # ---- deck output -----------------------------------------------------------------------
 
 def test_figures_after_the_marker():
     found = model_bench.read_figures((CASES / "model_bench_control.log").read_text(), CONTROL_NAMES)
-    assert found["enable_rise"] == pytest.approx(3.065264e-08)
+    assert found["enable_rise"] == pytest.approx(3.065981e-08)
     assert found["charge_reads"] == pytest.approx(-5.78067e-13)
     assert found["supply"] == 1.8
 
@@ -53,7 +54,8 @@ def test_every_template_has_a_title_and_both_includes():
     for deck in sorted((ROOT / "benches" / "model").glob("*.sp")):
         text = deck.read_text()
         assert text.startswith("* humtrim model bench"), deck
-        model_bench.fill_deck(text, {"header": "h", "netlist": "n", "root": ".", "vtrip": "1", "top": ""})
+        model_bench.fill_deck(text, {"header": "h", "netlist": "n", "root": ".", "vtrip": "1", "top": "",
+                                     "margin": "0", "wave": "read"})
 
 
 # ---- charges, energy and the comparison --------------------------------------------------
@@ -96,8 +98,8 @@ def test_spice_read_energy_and_idle(monkeypatch):
     found = model_bench.spice_read({"supply": VDD, "charge_reads": -2.4e-12, "charge_idle": -0.2e-12}, {}, [0] * 16)
     assert found["access_ns"] == pytest.approx(1.5)
     assert found["energy_pj"] == pytest.approx(1.98)
-    # 0.2 pC in 100 ns at 1.8 V
-    assert found["idle_uw"] == pytest.approx(3.6)
+    # 0.2 pC in 200 ns at 1.8 V
+    assert found["idle_uw"] == pytest.approx(1.8)
 
 
 # ---- block parameters -------------------------------------------------------------------
@@ -105,17 +107,43 @@ def test_spice_read_energy_and_idle(monkeypatch):
 def test_control_parameters():
     found = model_bench.read_figures((CASES / "model_bench_control.log").read_text(), CONTROL_NAMES)
     parameters = model_bench.control_parameters(found)
-    assert parameters["t_ctrl_ns"] == pytest.approx(0.46268, abs=1e-5)
+    assert parameters["t_ctrl_ns"] == pytest.approx(0.46986, abs=1e-5)
     assert parameters["t_strobe_ns"] == pytest.approx(0.06921, abs=1e-5)
-    assert parameters["q_ctrl_fc"] == pytest.approx((5.78067e-13 - 4.17865e-16) / 2 * 1e15)
-    assert parameters["i_control_ua"] == pytest.approx(4.17865e-16 / 40e-9 * 1e6)
+    assert parameters["t_release_ns"] == pytest.approx(0.24938, abs=1e-5)
+    assert parameters["q_ctrl_fc"] == pytest.approx((5.88029e-13 - 4.53801e-16) / 2 * 1e15)
+    assert parameters["i_control_ua"] == pytest.approx(4.53801e-16 / 40e-9 * 1e6)
 
 
 def test_swapped_edge_fails():
     figures = {"clock_rise": 30.6e-9, "enable_rise": 30.2e-9, "done_rise": 32.7e-9, "strobe_rise": 32.8e-9,
-               "charge_reads": -5e-13, "charge_idle": -1e-16}
+               "enable_fall": 33.2e-9, "charge_reads": -5e-13, "charge_idle": -1e-16}
     with pytest.raises(MeasureError, match="swapped"):
         model_bench.control_parameters(figures)
+    figures |= {"clock_rise": 30.0e-9, "enable_fall": 32.6e-9}
+    with pytest.raises(MeasureError, match="WLEN falling"):
+        model_bench.control_parameters(figures)
+
+
+def test_margin_control_charge_known_answer():
+    normal = {"charge_reads": -500e-15, "charge_idle": -2e-15}
+    margin = {"charge_reads": -760e-15, "charge_idle": -2e-15}
+    # 260 fC more over two reads
+    assert model_bench.margin_control_parameters(normal, margin)["q_margin_fc"] == pytest.approx(130.0)
+    with pytest.raises(MeasureError):
+        model_bench.margin_control_parameters(margin, normal)
+
+
+def test_keeper_current_known_answer():
+    # 16 keepers drawing 320 uA more when on than the 1 nA of leakage when off
+    found = model_bench.keeper_parameters({"supply": VDD, "current_off": -1e-9, "current_on": -320.001e-6,
+                                           "bitline_low": 0.01})
+    assert found["i_keep_ua"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("on, off, low", [(-1e-9, -320e-6, 0.01), (-320e-6, 1e-9, 0.01), (-320e-6, -1e-9, 0.9)])
+def test_keeper_current_swapped_or_not_discharged_fails(on, off, low):
+    with pytest.raises(MeasureError):
+        model_bench.keeper_parameters({"supply": VDD, "current_off": off, "current_on": on, "bitline_low": low})
 
 
 def test_decoder_parameters():

@@ -37,9 +37,17 @@ class DatasheetError(Exception):
     pass
 
 
+def project_path(path):
+    """A folder as the record names it, relative to the project, since the runs start in its root."""
+    try:
+        return pathlib.Path(path).resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        raise DatasheetError(f"{path} lies outside the project, so the record could not name it") from None
+
+
 def command(name, bench, corners, extra, out):
     return (["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners)] + extra
-            + ["-j", "4", "--out", str(out / name)])
+            + ["-j", "4", "--out", project_path(out / name)])
 
 
 def run_all(out):

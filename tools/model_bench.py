@@ -25,10 +25,11 @@ CODE = ROOT / "codes" / "alternating.hex"
 TOP = "alternating"
 BITS = 16
 
-# the transistor read: words 15, 14, 15 with CLK rising at 300, 350 and 400 ns, the last two timed
+# the transistor read: words 15, 14, 15 with CLK rising at 300, 350 and 400 ns, the last two timed, and the
+# rail's recovery after them inside the reads' window
 WORDS = (15, 14, 15)
 TIMED_READS = 2
-WINDOW = 100e-9
+WINDOW = 200e-9
 
 # the bitline bench: reads every 20 ns from 10 ns, word 15, then word 14 three times, the last with no strobe
 BITLINE_FIRST = 10e-9
@@ -41,12 +42,13 @@ CONTROL_IDLE = 40e-9
 DECODER_IDLE = 40e-9
 REPLICA_IDLE = 20e-9
 HEADER_WAKE = 1e-6
+KEEPERS = 16
 
 # the model's parameters, in the order the parameter file lists them
 PARAMETERS = (
     "vdd_v", "t_ctrl_ns", "t_dec_ns", "c_rbl_ff", "v_trip_v", "i_cell_ua", "t_det_ns", "t_strobe_ns", "t_out_ns",
     "q_ctrl_fc", "q_dec_fc", "c_bl_ff", "q_bit_fc", "q_rbl_fc", "q_sense_fc", "q_out_fc", "i_on_ua", "i_pd_na",
-    "c_vddv_pf", "t_rail_ns",
+    "c_vddv_pf", "t_rail_ns", "i_keep_ua", "t_release_ns", "q_margin_fc",
 )
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -96,13 +98,14 @@ def fill_deck(text, fields):
     return PLACEHOLDER.sub(value, text)
 
 
-def run_deck(name, folder, fields, names):
-    """Write benches/model/NAME.sp into folder, run it, and return the figures asked for."""
+def run_deck(name, folder, fields, names, run_name=None):
+    """Write benches/model/NAME.sp into folder as RUN_NAME.sp, run it, and return the figures asked for."""
     template = DECKS / f"{name}.sp"
     try:
         text = fill_deck(template.read_text(), fields)
     except OSError as error:
         raise MeasureError(f"{template}: cannot be read ({error})") from None
+    name = run_name or name
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
@@ -161,6 +164,7 @@ def control_parameters(figures):
     return {
         "t_ctrl_ns": positive_delay("CLK to WLEN", figures["clock_rise"], figures["enable_rise"]),
         "t_strobe_ns": positive_delay("RDONE to SAE", figures["done_rise"], figures["strobe_rise"]),
+        "t_release_ns": positive_delay("RDONE to WLEN falling", figures["done_rise"], figures["enable_fall"]),
         "q_ctrl_fc": per_read(drawn(figures["charge_reads"]), idle, 2) * 1e15,
         "i_control_ua": idle_current(idle, CONTROL_IDLE) * 1e6,
     }
@@ -189,6 +193,25 @@ def replica_parameters(figures):
         "q_rbl_fc": (restore + detector) * 1e15,
         "i_replica_ua": idle_current(idle, REPLICA_IDLE) * 1e6,
     }
+
+
+def margin_control_parameters(normal, margin):
+    """The control's extra charge of a margin read (KEEP_N and the keepers' gates), from its bench in both modes."""
+    extra = (per_read(drawn(margin["charge_reads"]), drawn(margin["charge_idle"]), 2)
+             - per_read(drawn(normal["charge_reads"]), drawn(normal["charge_idle"]), 2))
+    if not extra > 0:
+        raise MeasureError(f"a margin read cost the control {extra * 1e15:.4g} fC more than a normal read")
+    return {"q_margin_fc": extra * 1e15}
+
+
+def keeper_parameters(figures):
+    """A keeper's current into a discharged bitline, from the precharge row's supply with the keepers on and off."""
+    on, off = -figures["current_on"], -figures["current_off"]
+    if off < 0 or not on > off:
+        raise MeasureError(f"the keepers drew {on:.4g} A on and {off:.4g} A off")
+    if not 0 <= figures["bitline_low"] < figures["supply"] / 10:
+        raise MeasureError(f"the bitlines sat at {figures['bitline_low']:.4g} V, not discharged")
+    return {"i_keep_ua": (on - off) / KEEPERS * 1e6}
 
 
 def header_parameters(figures):
@@ -324,21 +347,22 @@ def error_pct(model, reference):
 
 # ---- the two reads -----------------------------------------------------------------------
 
-def run_model(parameters, folder):
+def run_model(parameters, folder, margin=False):
     """The model in Icarus on the read pattern: access (ns), energy (pJ) and idle power (uW)."""
-    image = folder / "model_read.vvp"
+    name = "model_read_margin" if margin else "model_read"
+    image = folder / f"{name}.vvp"
     image.unlink(missing_ok=True)
     compile_run = subprocess.run(
         ["iverilog", "-g2012", "-o", str(image), f'-DMODEL_CODE_FILE="{CODE}"', f'-DMODEL_PARAM_FILE="{parameters}"',
-         str(MODEL_READ), str(MODEL)], capture_output=True, text=True)
-    (folder / "model_compile.log").write_text(compile_run.stdout + compile_run.stderr)
+         f"-DMODEL_MARGIN=1'b{int(margin)}", str(MODEL_READ), str(MODEL)], capture_output=True, text=True)
+    (folder / f"{name}_compile.log").write_text(compile_run.stdout + compile_run.stderr)
     if compile_run.returncode != 0 or compile_run.stdout.strip() or compile_run.stderr.strip():
-        raise MeasureError(f"iverilog failed or warned, see {folder / 'model_compile.log'}")
+        raise MeasureError(f"iverilog failed or warned, see {folder / (name + '_compile.log')}")
     done = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    (folder / "model_read.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"FATAL|ERROR", log):
-        raise MeasureError(f"the model's read failed, see {folder / 'model_read.log'}")
+        raise MeasureError(f"the model's read failed, see {folder / (name + '.log')}")
     figures = read_figures(log, ["failures", "access_ns", "supply_v", "charge_reads", "charge_idle"])
     if figures["failures"] != 0:
         raise MeasureError("the model read a wrong word")
@@ -378,8 +402,12 @@ def main():
         trip = run_deck("trip", folder, fields, ["supply", "trip_v"])
         parts = trip_parameters(trip)
         fields["vtrip"] = f"{parts['v_trip_v']:.6g}"
-        parts |= control_parameters(run_deck("control", folder, fields, [
-            "supply", "clock_rise", "enable_rise", "done_rise", "strobe_rise", "charge_reads", "charge_idle"]))
+        control_names = ["supply", "clock_rise", "enable_rise", "done_rise", "strobe_rise", "enable_fall",
+                         "charge_reads", "charge_idle"]
+        control = run_deck("control", folder, fields | {"margin": "0"}, control_names)
+        parts |= control_parameters(control)
+        parts |= margin_control_parameters(control, run_deck("control", folder, fields | {"margin": "vdrv"},
+                                                             control_names, "control_margin"))
         parts |= decoder_parameters(run_deck("decoder", folder, fields, [
             "supply", "enable_rise", "dummy_rise", "charge_reads", "charge_idle"]))
         bitline = run_deck("bitline", folder, fields, [
@@ -391,31 +419,35 @@ def main():
             "precharge_read", "precharge_idle"]))
         parts |= header_parameters(run_deck("header", folder, fields, [
             "supply", "current_down", "release", "rail_up", "charge_wake", "current_on"]))
+        parts |= keeper_parameters(run_deck("keeper", folder, fields, [
+            "supply", "current_off", "current_on", "bitline_low"]))
 
         parameters = model_parameters(trip["supply"], parts)
         parameter_file = folder / "humtrim_model.params"
         parameter_file.write_text(parameter_text(parameters, os.environ["SIGNOFF_CORNER"]))
 
-        # the model and the transistors on the same read
-        model = run_model(parameter_file, folder)
+        # the model and the transistors on the same reads, normal and margin
         fields["top"] = macro_top(TOP, ROOT / "spice" / "generated")
-        read = run_deck("read", folder, fields, ["supply", "charge_reads", "charge_idle"])
-        spice = spice_read(read, read_wrdata(folder / "read.txt"), code)
-
-        access_error = error_pct(model["access_ns"], spice["access_ns"])
-        energy_error = error_pct(model["energy_pj"], spice["energy_pj"])
+        compared = {}
+        for mode, margin in (("", False), ("_margin", True)):
+            model = run_model(parameter_file, folder, margin)
+            run_fields = fields | {"margin": "vdrv" if margin else "0", "wave": f"read{mode}"}
+            read = run_deck("read", folder, run_fields, ["supply", "charge_reads", "charge_idle"], f"read{mode}")
+            spice = spice_read(read, read_wrdata(folder / f"read{mode}.txt"), code)
+            compared[mode] = (model, spice)
+        errors = [(f"{figure}{mode}_err_pct", error_pct(model[f"{figure}_{unit}"], spice[f"{figure}_{unit}"]))
+                  for mode, (model, spice) in compared.items() for figure, unit in (("access", "ns"), ("energy", "pj"))]
     except (MeasureError, CodeError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"access_err_pct = {access_error:.3f}")
-    print(f"energy_err_pct = {energy_error:.3f}")
-    print(f"model_access_ns = {model['access_ns']:.4f}")
-    print(f"spice_access_ns = {spice['access_ns']:.4f}")
-    print(f"model_energy_pj = {model['energy_pj']:.4f}")
-    print(f"spice_energy_pj = {spice['energy_pj']:.4f}")
-    print(f"model_idle_uw = {model['idle_uw']:.4f}")
-    print(f"spice_idle_uw = {spice['idle_uw']:.4f}")
+    for name, value in errors:
+        print(f"{name} = {value:.3f}")
+    for mode, (model, spice) in compared.items():
+        for side, figures in (("model", model), ("spice", spice)):
+            print(f"{side}_access{mode}_ns = {figures['access_ns']:.4f}")
+            print(f"{side}_energy{mode}_pj = {figures['energy_pj']:.4f}")
+            print(f"{side}_idle{mode}_uw = {figures['idle_uw']:.4f}")
     return 0
 
 

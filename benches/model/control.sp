@@ -1,4 +1,4 @@
-* humtrim model bench: control, CLK to WLEN and RDONE to SAE, charge of a read
+* humtrim model bench: control, CLK to WLEN, RDONE to SAE and to WLEN falling, charge of a read, MR from @margin@
 .include @header@
 .include @netlist@
 
@@ -19,7 +19,7 @@ Xa1 vdrv 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
 Xa2 vdrv 0 0 vdrv vdrv a2 sky130_fd_sc_hd__buf_2
 Xa3 vdrv 0 0 vdrv vdrv a3 sky130_fd_sc_hd__buf_2
 Xpd 0 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
-Xmr 0 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
+Xmr @margin@ 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
 Xdummy dwl_in 0 0 vdrv vdrv dwl sky130_fd_sc_hd__buf_2
 Xdone rdone_in 0 0 vdrv vdrv rdone sky130_fd_sc_hd__buf_2
 
@@ -48,11 +48,12 @@ meas tran clock_rise when v(clk)=$&half rise=1 td=29n
 meas tran enable_rise when v(wlen)=$&half rise=1 td=29n
 meas tran done_rise when v(rdone)=$&half rise=1 td=29n
 meas tran strobe_rise when v(sae)=$&half rise=1 td=29n
+meas tran enable_fall when v(wlen)=$&half fall=1 td=29n
 
 * reads 2 and 3, then as long again idle
 meas tran charge_reads integ i(vblock) from=29n to=69n
 meas tran charge_idle integ i(vblock) from=69n to=109n
 echo figures
-print supply clock_rise enable_rise done_rise strobe_rise charge_reads charge_idle
+print supply clock_rise enable_rise done_rise strobe_rise enable_fall charge_reads charge_idle
 .endc
 .end

@@ -1,4 +1,4 @@
-* humtrim model bench: transistor read of words 15, 14, 15 at 20 MHz
+* humtrim model bench: transistor read of words 15, 14, 15 at 20 MHz, MR from @margin@
 .include @header@
 .include @netlist@
 @top@
@@ -18,7 +18,7 @@ Xa0 a0_in 0 0 vdrv vdrv a0 sky130_fd_sc_hd__buf_2
 Xa1 vdrv 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
 Xa2 vdrv 0 0 vdrv vdrv a2 sky130_fd_sc_hd__buf_2
 Xa3 vdrv 0 0 vdrv vdrv a3 sky130_fd_sc_hd__buf_2
-Xmr 0 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
+Xmr @margin@ 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
 Xpd pd_in 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
 
 Xdut vdd 0 pd clk a0 a1 a2 a3 mr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 humtrim_alternating
@@ -35,18 +35,19 @@ Xload d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 set num_threads=1
 save v(clk) v(vdd) i(vmacro) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12)
 + v(d13) v(d14) v(d15)
-tran 0.1n 550n 0 1n
+tran 0.1n 750n 0 1n
 
-* reads 14 and 15, then as long again idle
-meas tran charge_reads integ i(vmacro) from=349n to=449n
-meas tran charge_idle integ i(vmacro) from=449n to=549n
-meas tran supply avg v(vdd) from=349n to=549n
+* reads 14 and 15 with the rail's recovery after them, then as long again idle
+* The header refills the decap for tens of nanoseconds after a read, so the reads' window runs 200 ns.
+meas tran charge_reads integ i(vmacro) from=349n to=549n
+meas tran charge_idle integ i(vmacro) from=549n to=749n
+meas tran supply avg v(vdd) from=349n to=749n
 echo figures
 print charge_reads charge_idle supply
 
 set wr_singlescale
 set wr_vecnames
-wrdata read.txt v(clk) v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13)
+wrdata @wave@.txt v(clk) v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13)
 + v(d14) v(d15)
 .endc
 .end
