@@ -6,6 +6,7 @@ export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(HUMTRIM_ROOT)/rtl/humtrim_seq.sv
 export SDC_FILE = $(HUMTRIM_ROOT)/flow/constraint.sdc
+export PRE_FLOORPLAN_TCL = $(HUMTRIM_ROOT)/flow/keep.tcl
 export SYNTH_HDL_FRONTEND = slang
 
 # slow and fast Liberty, as signoff's sky130hd corners

@@ -2,8 +2,9 @@
 
 create_clock -name clk -period 50 [get_ports clk]
 
-# The macro's CLK is clk gated by the falling-edge enable. Its latency is traced
-# through the gate only, never through the enable's register.
+# The macro's CLK is clk through the kit's clock gate and a buffer. Its latency is
+# traced through the gate's clock arc only, never through the enable's register.
+# The gate's enable is timed by the cell's own setup and hold to the CLK rise.
 create_generated_clock -name mclk -source [get_ports clk] -combinational [get_ports mclk]
 
 set_timing_derate -early 0.95
@@ -19,15 +20,15 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock mclk -max 25 [get_ports {d[*]}]
 set_input_delay -clock mclk -min 1.085 [get_ports {d[*]}]
 
-# The macro holds A from 5 ns before to 5 ns after its CLK rise.
-set_output_delay -clock mclk -max 5 [get_ports {addr[*]}]
-set_output_delay -clock mclk -min -5 [get_ports {addr[*]}]
+# The macro takes A and MR from 5 ns before to 5 ns after its CLK rise.
+set_output_delay -clock mclk -max 5 [get_ports {addr[*] mr}]
+set_output_delay -clock mclk -min -5 [get_ports {addr[*] mr}]
 
-# shadow register, done and the header's pd, to logic on clk
-set_output_delay -clock clk -max 25 [get_ports {shadow[*] done pd}]
-set_output_delay -clock clk -min 0 [get_ports {shadow[*] done pd}]
+# shadow register, done, check_ok and the header's pd, to logic on clk
+set_output_delay -clock clk -max 25 [get_ports {shadow[*] done check_ok pd}]
+set_output_delay -clock clk -min 0 [get_ports {shadow[*] done check_ok pd}]
 
-# wake passes a two-flop synchroniser. On the first edge after rst_n rises every
-# register but the synchroniser's first stage keeps its reset value, so the release
-# needs no timed edge either.
-set_false_path -from [get_ports {wake rst_n}]
+# wake and margin pass two-flop synchronisers. On the first edge after rst_n rises
+# every register but the synchronisers' first stages keeps its reset value, so the
+# release needs no timed edge either.
+set_false_path -from [get_ports {wake margin rst_n}]

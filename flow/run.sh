@@ -3,7 +3,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$root/build/flow
+work=${SIGNOFF_DIR:-$root/build}/flow
 : "${FLOW_HOME:?FLOW_HOME must point at the OpenROAD flow scripts}"
 : "${PDK_ROOT:?PDK_ROOT must point at the PDK}"
 
@@ -19,6 +19,7 @@ mkdir -p "$work"
 # latency mixes them.
 for corner in slow fast; do
     HUMTRIM_CORNER=$corner HUMTRIM_SDC=$root/flow/constraint.sdc HUMTRIM_REPORT=$work/timing_$corner.rpt \
+        HUMTRIM_GATE_REPORT=$work/clock_gate_$corner.rpt \
         "${flow[@]}" run RUN_SCRIPT="$root/flow/timing.tcl" RUN_LOG_NAME_STEM=timing_$corner \
         > "$work/timing_$corner.log" 2>&1 || { tail -20 "$work/timing_$corner.log" >&2; echo "$corner timing failed" >&2; exit 1; }
 done

@@ -1,25 +1,28 @@
 // Power-up sequencer for the humtrim trim ROM.
 //
-// When wake is seen high we release pd, give the gated rail WAKE_CYCLES clock
-// cycles, then read words 0 to 15 into the shadow register and set pd again with
-// done raised. Each address and the mclk enable change on a falling edge, so the
-// macro clock rises on the next rising edge and the word is taken a full cycle
-// later. done is sticky, so a refresh needs a fresh rising edge of wake, and
+// When wake is seen high we release pd, give the gated rail WAKE_CYCLES clock cycles, then read words 0 to 15
+// into the shadow register, one a cycle, and set pd again with done raised. Each address changes on a falling
+// edge, the kit's clock gate gives the macro its CLK on the next rising edge, and the word is taken a full cycle
+// later. margin is taken with wake and held on mr for the whole sequence, and check_ok rises with done when word
+// 15 is the CRC-16 of the words before it. done is sticky, so a refresh needs a fresh rising edge of wake, and
 // wake falling mid-sequence stops it at the next capture edge.
 
 `timescale 1ns / 1ps
 
 module humtrim_seq #(
-    parameter int WAKE_CYCLES = 8
+    parameter int WAKE_CYCLES = 4
 ) (
     input  logic         clk,
     input  logic         rst_n,
     input  logic         wake,
+    input  logic         margin,
     input  logic [15:0]  d,
     output logic         pd,
     output logic         mclk,
     output logic [3:0]   addr,
+    output logic         mr,
     output logic         done,
+    output logic         check_ok,
     output logic [255:0] shadow
 );
 
@@ -28,23 +31,42 @@ module humtrim_seq #(
     localparam int LAST_TAKE  = WAKE_CYCLES + 15;
     localparam int STEP_BITS  = $clog2(LAST_TAKE + 1);
 
+    localparam logic [15:0] CRC_POLYNOMIAL = 16'h1021;
+    localparam logic [15:0] CRC_INITIAL    = 16'hFFFF;
+
     logic                 wake_meta, wake_sync, wake_last;
+    logic                 margin_meta, margin_sync;
     logic                 running;
     logic [STEP_BITS-1:0] step;
     logic                 issue, take, start;
     logic [3:0]           issue_word, take_word;
     logic                 enable;
+    logic [15:0]          crc;
+    logic                 gated_clock;
 
-    // wake synchroniser and edge
+    // CRC-16 of one more word, MSB first
+    function automatic logic [15:0] crc_next(input logic [15:0] value, input logic [15:0] word);
+        logic [15:0] next;
+        next = value;
+        for (int bit_index = 15; bit_index >= 0; bit_index--)
+            next = {next[14:0], 1'b0} ^ ((next[15] ^ word[bit_index]) ? CRC_POLYNOMIAL : 16'h0000);
+        return next;
+    endfunction
+
+    // wake and margin synchronisers, wake's edge
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            wake_meta <= 1'b0;
-            wake_sync <= 1'b0;
-            wake_last <= 1'b0;
+            wake_meta   <= 1'b0;
+            wake_sync   <= 1'b0;
+            wake_last   <= 1'b0;
+            margin_meta <= 1'b0;
+            margin_sync <= 1'b0;
         end else begin
-            wake_meta <= wake;
-            wake_sync <= wake_meta;
-            wake_last <= wake_sync;
+            wake_meta   <= wake;
+            wake_sync   <= wake_meta;
+            wake_last   <= wake_sync;
+            margin_meta <= margin;
+            margin_sync <= margin_meta;
         end
 
     // Until the first sequence completes, a high level is enough, so a wake held
@@ -93,18 +115,50 @@ module humtrim_seq #(
                 if (take && take_word == 4'(word))
                     shadow[16*word +: 16] <= d;
 
-    // Address and enable are retimed on the falling edge, so the enable only
-    // changes while clk is low and the AND below cannot glitch.
+    // check word
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            crc      <= CRC_INITIAL;
+            check_ok <= 1'b0;
+        end else if (!running) begin
+            if (start) begin
+                crc      <= CRC_INITIAL;
+                check_ok <= 1'b0;
+            end
+        end else if (take) begin
+            if (take_word == 4'd15)
+                check_ok <= d == crc;
+            else
+                crc <= crc_next(crc, d);
+        end
+
+    // Address, enable and mr are retimed on the falling edge. mr follows the
+    // synchronised margin only between sequences, so it is settled half a cycle
+    // before pd falls and holds until pd has risen again.
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) begin
             enable <= 1'b0;
             addr   <= 4'd0;
+            mr     <= 1'b0;
         end else begin
             enable <= issue;
             if (issue)
                 addr <= issue_word;
+            if (!running)
+                mr <= margin_sync;
         end
 
-    assign mclk = clk & enable;
+    // Macro clock. The gate's latch holds the enable while clk is high, so a reset
+    // in that phase ends mclk at the falling edge rather than at once.
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK  (clk),
+        .GATE (enable),
+        .GCLK (gated_clock)
+    );
+
+    sky130_fd_sc_hd__buf_2 clock_driver (
+        .A (gated_clock),
+        .X (mclk)
+    );
 
 endmodule

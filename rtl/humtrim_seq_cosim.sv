@@ -3,34 +3,37 @@
 `timescale 1ns / 1ps
 
 module humtrim_seq_cosim #(
-    parameter int WAKE_CYCLES = 8
+    parameter int WAKE_CYCLES = 4
 ) (
-    input  logic [18:0] pins_in,
-    output logic [6:0]  pins_out
+    input  logic [19:0] pins_in,
+    output logic [8:0]  pins_out
 );
 
-    logic         clk, rst_n, wake;
+    logic         clk, rst_n, wake, margin;
     logic [15:0]  d;
-    logic         pd, mclk, done;
+    logic         pd, mclk, mr, done, check_ok;
     logic [3:0]   addr;
     logic [255:0] shadow;
 
     // pin order, first bit of each vector is its MSB
     // pd leaves inverted because d_cosim drives 0 on every output until the
     // first Verilog event, and that 0 must read as powered down.
-    assign {clk, rst_n, wake, d} = pins_in;
-    assign pins_out = {~pd, mclk, addr, done};
+    assign {clk, rst_n, wake, margin, d} = pins_in;
+    assign pins_out = {~pd, mclk, addr, mr, done, check_ok};
 
     humtrim_seq #(.WAKE_CYCLES(WAKE_CYCLES)) seq (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .wake   (wake),
-        .d      (d),
-        .pd     (pd),
-        .mclk   (mclk),
-        .addr   (addr),
-        .done   (done),
-        .shadow (shadow)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .wake     (wake),
+        .margin   (margin),
+        .d        (d),
+        .pd       (pd),
+        .mclk     (mclk),
+        .addr     (addr),
+        .mr       (mr),
+        .done     (done),
+        .check_ok (check_ok),
+        .shadow   (shadow)
     );
 
     // shadow readout
@@ -59,7 +62,8 @@ module humtrim_seq_cosim #(
     always @(negedge clk)
         if (report_due) begin
             report_due  = 1'b0;
-            shadow_line = $sformatf("humtrim_seq shadow t=%0.1fns done=%b", report_time, done);
+            shadow_line = $sformatf("humtrim_seq shadow t=%0.1fns done=%b check_ok=%b mr=%b",
+                                    report_time, done, check_ok, mr);
             for (int word = 0; word < 16; word++)
                 shadow_line = {shadow_line, $sformatf(" %h", shadow[16*word +: 16])};
             $display("%s", shadow_line);

@@ -10,35 +10,39 @@
 
 module humtrim_seq_reset_tb;
 
-    localparam int  WAKE_CYCLES = 8;
+    localparam int  WAKE_CYCLES = 4;
     localparam real PERIOD_NS   = 50.0;
-    localparam int  OUTPUT_BITS = 1 + 1 + 4 + 1 + 256;
+    localparam int  OUTPUT_BITS = 1 + 1 + 4 + 1 + 1 + 1 + 256;
 
     logic         clk = 1'b0;
     logic         rst_n;
     logic         wake;
+    logic         margin;
     logic [15:0]  d;
-    logic         pd, mclk, done;
+    logic         pd, mclk, mr, done, check_ok;
     logic [3:0]   addr;
     logic [255:0] shadow;
 
     humtrim_seq #(.WAKE_CYCLES(WAKE_CYCLES)) dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .wake   (wake),
-        .d      (d),
-        .pd     (pd),
-        .mclk   (mclk),
-        .addr   (addr),
-        .done   (done),
-        .shadow (shadow)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .wake     (wake),
+        .margin   (margin),
+        .d        (d),
+        .pd       (pd),
+        .mclk     (mclk),
+        .addr     (addr),
+        .mr       (mr),
+        .done     (done),
+        .check_ok (check_ok),
+        .shadow   (shadow)
     );
 
     humtrim_model #(.CODE_FILE(`HUMTRIM_CODE_FILE), .PARAM_FILE("")) macro (
         .PD  (pd),
         .CLK (mclk),
         .A   (addr),
-        .MR  (1'b0),
+        .MR  (mr),
         .D   (d)
     );
 
@@ -51,7 +55,7 @@ module humtrim_seq_reset_tb;
 
     task automatic sample();
         logic [OUTPUT_BITS-1:0] outputs;
-        outputs = {pd, mclk, addr, done, shadow};
+        outputs = {pd, mclk, addr, mr, done, check_ok, shadow};
         samples++;
         for (int i = 0; i < OUTPUT_BITS; i++)
             if ($isunknown(outputs[i])) unknown[i] = 1'b1;
@@ -70,7 +74,7 @@ module humtrim_seq_reset_tb;
             sample();
         end
 
-    always @(pd or mclk or addr or done or shadow)
+    always @(pd or mclk or addr or mr or done or check_ok or shadow)
         if (released) sample();
 
     always @(posedge rst_n) begin
@@ -83,12 +87,14 @@ module humtrim_seq_reset_tb;
     endtask
 
     initial begin
-        // Power-on: reset is asserted before the first clock edge, with wake unknown until just before the
-        // release.
+        // Power-on: reset is asserted before the first clock edge, with wake and margin unknown until just
+        // before the release.
         wake = 1'bx;
+        margin = 1'bx;
         #1 rst_n = 1'b0;
         wait_edges(4);
         #8 wake = 1'b0;
+        margin = 1'b0;
         #3 rst_n = 1'b1;
 
         // a full sequence, then a second one from a new rising edge
@@ -98,7 +104,9 @@ module humtrim_seq_reset_tb;
         #9 wake = 1'b0;
         wait_edges(4);
         #21 wake = 1'b1;
+        margin = 1'b1;
         wait_edges(2 * (WAKE_CYCLES + 16));
+        margin = 1'b0;
 
         // reset during a sequence, wake held high through it
         #3 wake = 1'b0;
@@ -115,9 +123,10 @@ module humtrim_seq_reset_tb;
         #8 rst_n = 1'b1;
         wait_edges(2 * (WAKE_CYCLES + 16));
 
-        $display("humtrim_seq_reset_tb: %s, done %b, unknown at some sample: pd %b mclk %b addr %b done %b, %0d shadow bits",
-                 `HUMTRIM_CODE_FILE, done, unknown[262], unknown[261], unknown[260:257], unknown[256],
-                 count_unknown() - $countones(unknown[262:256]));
+        $display({"humtrim_seq_reset_tb: %s, done %b, check_ok %b, unknown at some sample: ",
+                  "pd %b mclk %b addr %b mr %b done %b check_ok %b, %0d shadow bits"},
+                 `HUMTRIM_CODE_FILE, done, check_ok, unknown[264], unknown[263], unknown[262:259], unknown[258],
+                 unknown[257], unknown[256], count_unknown() - $countones(unknown[264:256]));
         $display("samples = %0d", samples);
         $display("x_outputs = %0d", count_unknown());
         $finish;

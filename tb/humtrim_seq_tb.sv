@@ -12,7 +12,7 @@ module humtrim_seq_tb;
 
     localparam string CODE_FILE = `HUMTRIM_CODE_FILE;
 
-    localparam int  WAKE_CYCLES     = 8;
+    localparam int  WAKE_CYCLES     = 4;
     localparam int  WORDS           = 16;
     localparam real PERIOD_NS       = 50.0;
     localparam real TOLERANCE_NS    = 0.001;
@@ -24,33 +24,58 @@ module humtrim_seq_tb;
     // in a row, pd must be high after the third, and a release needs wake high at three edges.
     localparam int ABORT_EDGES = 3;
 
-    logic         clk   = 1'b0;
+    // Faults of the macro's outputs, put between the model and the sequencer by +corrupt=NAME. Each run
+    // takes one, and the product is untouched.
+    localparam int          FLIP_WORD   = 9;
+    localparam logic [15:0] FLIP_BIT    = 16'h0020;
+    localparam logic [15:0] STUCK_BIT   = 16'h0100;
+
+    logic         clk    = 1'b0;
     logic         rst_n;
-    logic         wake  = 1'b0;
-    logic [15:0]  d;
-    logic         pd, mclk, done;
+    logic         wake   = 1'b0;
+    logic         margin = 1'b0;
+    logic [15:0]  macro_d, d;
+    logic         pd, mclk, mr, done, check_ok;
     logic [3:0]   addr;
     logic [255:0] shadow;
 
     humtrim_seq #(.WAKE_CYCLES(WAKE_CYCLES)) dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .wake   (wake),
-        .d      (d),
-        .pd     (pd),
-        .mclk   (mclk),
-        .addr   (addr),
-        .done   (done),
-        .shadow (shadow)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .wake     (wake),
+        .margin   (margin),
+        .d        (d),
+        .pd       (pd),
+        .mclk     (mclk),
+        .addr     (addr),
+        .mr       (mr),
+        .done     (done),
+        .check_ok (check_ok),
+        .shadow   (shadow)
     );
 
     humtrim_model #(.CODE_FILE(`HUMTRIM_CODE_FILE), .PARAM_FILE("")) macro (
         .PD  (pd),
         .CLK (mclk),
         .A   (addr),
-        .MR  (1'b0),
-        .D   (d)
+        .MR  (mr),
+        .D   (macro_d)
     );
+
+    // output faults
+    string       corruption = "none";
+    logic [3:0]  read_address = '0;
+
+    always @(posedge mclk) read_address = addr;
+
+    function automatic logic [15:0] corrupt(input logic [15:0] word, input int address);
+        if (corruption == "flip") return address == FLIP_WORD ? word ^ FLIP_BIT : word;
+        if (corruption == "stuck") return word | STUCK_BIT;
+        if (corruption == "zeros") return 16'h0000;
+        return word;
+    endfunction
+
+    assign d = corrupt(macro_d, read_address);
 
     always #(PERIOD_NS / 2) clk = ~clk;
 
@@ -70,8 +95,20 @@ module humtrim_seq_tb;
         return a - b < TOLERANCE_NS && b - a < TOLERANCE_NS;
     endfunction
 
-    // expected words
+    // expected words, as the sequencer receives them, and its check
     logic [15:0] code [WORDS];
+    logic [15:0] received [WORDS];
+    logic        check_expected;
+
+    function automatic logic [15:0] crc16(input logic [15:0] value, input logic [15:0] word);
+        for (int i = 15; i >= 0; i--) begin
+            logic feedback;
+            feedback = value[15] ^ word[i];
+            value = value << 1;
+            if (feedback) value = value ^ 16'h1021;
+        end
+        return value;
+    endfunction
 
     task automatic read_code();
         int fd;
@@ -81,6 +118,13 @@ module humtrim_seq_tb;
         foreach (code[w]) code[w] = 'x;
         if (fd != 0) $readmemh(CODE_FILE, code);
         foreach (code[w]) check(!$isunknown(code[w]), $sformatf("code word %0d is in the file", w));
+        foreach (code[w]) received[w] = corrupt(code[w], w);
+        begin
+            logic [15:0] crc;
+            crc = 16'hFFFF;
+            for (int w = 0; w < WORDS - 1; w++) crc = crc16(crc, received[w]);
+            check_expected = received[WORDS - 1] === crc;
+        end
     endtask
 
     function automatic logic [15:0] shadow_word(input int w);
@@ -97,6 +141,9 @@ module humtrim_seq_tb;
     int         aborted          = 0;
     int         wake_low_edges   = 0;
     logic [2:0] wake_history     = '0;
+    logic [2:0] margin_history   = '0;
+    logic       sequence_mr      = 1'b0;
+    int         margin_reads     = 0;
     logic       done_before_edge = 1'b0;
     bit         rose_since_idle  = 1'b0;
     int         reset_stops      = 0;
@@ -109,6 +156,7 @@ module humtrim_seq_tb;
     // when the flops' updates trigger the monitors.
     always @(posedge clk) begin
         wake_history     = {wake_history[1:0], wake};
+        margin_history   = {margin_history[1:0], margin};
         wake_low_edges   = wake ? 0 : wake_low_edges + 1;
         done_before_edge = done;
 
@@ -137,6 +185,31 @@ module humtrim_seq_tb;
             release_time = $realtime;
             reads = 0;
             releases++;
+
+            // margin passes the same two stages as wake, so the sequence takes margin
+            // as it was at the edge that took the starting wake
+            sequence_mr = margin_history[2];
+            margin_reads += sequence_mr;
+            check(mr === sequence_mr, $sformatf("mr %b at the release, margin was %b", mr, sequence_mr));
+            #(TOLERANCE_NS);
+            check(check_ok === 1'b0, "check_ok cleared at the release");
+        end
+
+    // mr is the macro's MR, which may move only while it is powered down
+    always @(mr)
+        if (rst_n === 1'b1) check(pd === 1'b1, "mr changes only while pd is high");
+
+    // check_ok rises with done and falls only when a sequence starts
+    always @(posedge check_ok)
+        if (rst_n === 1'b1) begin
+            #(TOLERANCE_NS);
+            check(pd === 1'b1 && done === 1'b1 && reads == WORDS, "check_ok rises only with the last word");
+        end
+
+    always @(negedge check_ok)
+        if (rst_n === 1'b1) begin
+            #(TOLERANCE_NS);
+            check(pd === 1'b0 && reads == 0, "check_ok falls only at a release");
         end
 
     // reads
@@ -149,6 +222,8 @@ module humtrim_seq_tb;
               $sformatf("mclk rises %0d cycles or more after the release", WAKE_CYCLES));
         check(addr === 4'(reads), $sformatf("read %0d is of word %0d, address %h", reads, reads, addr));
         check(reads < WORDS, "no more than 16 reads a sequence");
+        check(mr === sequence_mr, "mr held through the sequence");
+        check(check_ok === 1'b0, "check_ok low while a sequence runs");
         if (reads > 0) check(near(now - last_read_time, PERIOD_NS), "one read a cycle");
         last_read_time = now;
         reads++;
@@ -169,10 +244,13 @@ module humtrim_seq_tb;
             if (read_count == WORDS) begin
                 completed++;
                 check(done === 1'b1, "done raised with the last word");
+                check(check_ok === check_expected,
+                      $sformatf("check_ok %b with the last word, %b expected", check_ok, check_expected));
                 check(near($realtime - last_read_time, PERIOD_NS + TOLERANCE_NS), "pd set at the last capture edge");
             end else begin
                 aborted++;
                 check(done === done_before_edge, "done unchanged when a sequence stops early");
+                check(check_ok === 1'b0, "check_ok low when a sequence stops early");
                 if (read_count > 0)
                     check(near($realtime - last_read_time, PERIOD_NS + TOLERANCE_NS),
                           "pd set at the capture edge of the last read");
@@ -212,14 +290,14 @@ module humtrim_seq_tb;
 
     task automatic check_shadow(input string label);
         for (int w = 0; w < WORDS; w++)
-            check(!$isunknown(code[w]) && shadow_word(w) === code[w],
-                  $sformatf("%s: shadow word %0d reads %h, code %h", label, w, shadow_word(w), code[w]));
+            check(!$isunknown(received[w]) && shadow_word(w) === received[w],
+                  $sformatf("%s: shadow word %0d reads %h, expected %h", label, w, shadow_word(w), received[w]));
     endtask
 
     // Words read before a stop must be right; the rest still hold their reset value.
     task automatic check_partial_shadow(input string label, input int read_count);
         for (int w = 0; w < WORDS; w++)
-            check(shadow_word(w) === (w < read_count ? code[w] : 16'h0000),
+            check(shadow_word(w) === (w < read_count ? received[w] : 16'h0000),
                   $sformatf("%s: shadow word %0d reads %h after %0d reads", label, w, shadow_word(w), read_count));
     endtask
 
@@ -234,6 +312,7 @@ module humtrim_seq_tb;
         check(completed == completed_before + 1, $sformatf("%s: one sequence completes", label));
         check(done === 1'b1, $sformatf("%s: done high", label));
         check(pd === 1'b1, $sformatf("%s: pd high", label));
+        check(check_ok === check_expected, $sformatf("%s: check_ok %b, %b expected", label, check_ok, check_expected));
         check_shadow(label);
     endtask
 
@@ -308,10 +387,81 @@ module humtrim_seq_tb;
         $fatal(1, "humtrim_seq_tb: still running after %0d cycles", WATCHDOG_CYCLES);
     end
 
+    // Move margin at awkward moments around one sequence after done. Margin takes the level
+    // set_at cycles after wake rises (before it if negative), phase_ns after a rising edge,
+    // and is then toggled while the sequence runs, which must leave mr alone.
+    task automatic margin_sequence(input logic level, input int set_at, input realtime phase_ns);
+        string label;
+        int    completed_before, lead;
+        label = $sformatf("margin %b %0d cycles from wake at %0.1f ns", level, set_at, phase_ns);
+        set_wake(1'b0, 12);
+        margin = ~level;
+        expect_quiet($sformatf("%s: wake low", label), 4);
+
+        completed_before = completed;
+        lead = set_at < 0 ? -set_at : 0;
+        @(posedge clk);
+        fork
+            begin
+                repeat (lead) @(posedge clk);
+                #(phase_ns) wake = 1'b1;
+            end
+            begin
+                repeat (lead + set_at) @(posedge clk);
+                #(phase_ns) margin = level;
+            end
+        join
+
+        // toggles around the edges while the sequence runs
+        wait (pd === 1'b0);
+        @(negedge clk);
+        #0.5 margin = ~margin;
+        @(posedge clk);
+        #0.5 margin = ~margin;
+        repeat (WAKE_CYCLES + 2) @(negedge clk);
+        #24.5 margin = ~margin;
+        @(negedge clk);
+        margin = ~margin;
+        expect_load(label, completed_before);
+    endtask
+
+    // One load with the macro's outputs faulted: the shadow holds what the sequencer received, and
+    // check_ok must be low.
+    task automatic corrupted_load();
+        int completed_before;
+        rst_n = 1'b0;
+        reset_pulse(4, 11);
+        completed_before = completed;
+        set_wake(1'b1, 13);
+        expect_load($sformatf("outputs faulted (%s)", corruption), completed_before);
+        check(check_expected === 1'b0, $sformatf("the fault (%s) breaks the check word", corruption));
+        check(check_ok === 1'b0, $sformatf("check_ok low with the outputs faulted (%s)", corruption));
+
+        // an abort and a clean load after it
+        set_wake(1'b0, 21);
+        expect_quiet("outputs faulted, wake low", 4);
+        completed_before = completed;
+        set_wake(1'b1, 9);
+        expect_load($sformatf("outputs faulted (%s), second load", corruption), completed_before);
+    endtask
+
     initial begin : sequences
         int completed_before;
 
+        void'($value$plusargs("corrupt=%s", corruption));
+        check(corruption == "none" || corruption == "flip" || corruption == "stuck" || corruption == "zeros",
+              $sformatf("known fault '%s'", corruption));
         read_code();
+
+        if (corruption != "none") begin
+            corrupted_load();
+            wait_edges(4);
+            $display("humtrim_seq_tb: %s, outputs faulted (%s), check word broken %b, %0d sequences completed",
+                     CODE_FILE, corruption, !check_expected, completed);
+            $display("checks = %0d", checks);
+            $display("failures = %0d", failures);
+            $finish;
+        end
 
         // power-on reset, wake low
         #1 rst_n = 1'b0;
@@ -372,7 +522,11 @@ module humtrim_seq_tb;
         wake_and_wait_reads(6, 44);
         #3 rst_n = 1'b0;
         #(TOLERANCE_NS);
-        check(pd === 1'b1 && mclk === 1'b0 && done === 1'b0, "reset stops a sequence at once");
+        check(pd === 1'b1 && done === 1'b0, "reset stops a sequence at once");
+        // The clock gate's latch holds its enable while clk is high, so mclk ends with the clock's high phase.
+        @(negedge clk);
+        #(TOLERANCE_NS);
+        check(mclk === 1'b0, "mclk low from the falling edge after reset");
         wait_edges(3);
         #21 rst_n = 1'b1;
         completed_before = completed;
@@ -384,10 +538,35 @@ module humtrim_seq_tb;
         stop_and_restart(8, 29);
         stop_and_restart(13, 47);
 
+        // margin read, with margin moved at awkward moments
+        margin_sequence(1'b1, 0, 13);
+        margin_sequence(1'b0, 0, 49.5);
+        margin_sequence(1'b1, 1, 0.5);
+        margin_sequence(1'b0, 2, 49.5);
+        margin_sequence(1'b1, 3, 24.5);
+        margin_sequence(1'b0, -1, 49.5);
+        margin_sequence(1'b1, -2, 0.5);
+        margin_sequence(1'b1, 2, 25.5);
+        margin = 1'b0;
+
+        // a margin sequence stopped by wake, then a normal one: no CRC left over
+        set_wake(1'b0, 17);
+        expect_quiet("before a stopped margin read", 4);
+        margin = 1'b1;
+        wake_and_wait_reads(9, 33);
+        #2 wake = 1'b0;
+        margin = 1'b0;
+        expect_quiet("margin read stopped", SEQUENCE_CYCLES);
+        check(check_ok === 1'b0, "check_ok low after a stopped sequence");
+        completed_before = completed;
+        set_wake(1'b1, 27);
+        expect_load("normal read after a stopped margin read", completed_before);
+        check(mr === 1'b0, "mr low again");
+
         wait_edges(4);
         check(releases == completed + aborted + reset_stops, "every sequence ends in done, a stop or a reset");
-        $display("humtrim_seq_tb: %s, %0d sequences completed, %0d stopped by wake, %0d by reset",
-                 CODE_FILE, completed, aborted, reset_stops);
+        $display("humtrim_seq_tb: %s, %0d sequences completed, %0d stopped by wake, %0d by reset, %0d in margin read",
+                 CODE_FILE, completed, aborted, reset_stops, margin_reads);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

@@ -57,14 +57,16 @@ def test_clean_sequencer_passes(tmp_path, capsys):
 
 
 def test_every_code_file_is_run_and_summed(tmp_path, capsys):
-    assert logic_bench.main([str(TRIM), "--out", str(tmp_path / "one")]) == 0
-    one = int(figures(capsys.readouterr().out)["checks"])
     codes = sorted((ROOT / "codes").glob("*.hex"))
     assert len(codes) > 1
+    alone = 0
+    for code in codes:
+        assert logic_bench.main([str(code), "--out", str(tmp_path / code.stem)]) == 0
+        alone += int(figures(capsys.readouterr().out)["checks"])
     assert logic_bench.main(["--out", str(tmp_path / "all")]) == 0
     found = figures(capsys.readouterr().out)
     assert {f"failures_{path.stem}" for path in codes} <= set(found)
-    assert int(found["checks"]) == len(codes) * one
+    assert int(found["checks"]) == alone
 
 
 def test_unreset_shadow_counts_every_shadow_bit(tmp_path, capsys):
@@ -88,4 +90,34 @@ def test_sequencer_that_does_not_compile_fails(tmp_path, capsys):
     variant = tmp_path / "humtrim_seq.sv"
     variant.write_text((ROOT / "rtl" / "humtrim_seq.sv").read_text().replace("endmodule", ""))
     assert logic_bench.main([str(TRIM), "--sequencer", str(variant), "--out", str(tmp_path / "run")]) != 0
+    assert figures(capsys.readouterr().out) == {}
+
+
+def test_check_word_held_high_fails(tmp_path, capsys):
+    source = (ROOT / "rtl" / "humtrim_seq.sv").read_text()
+    assert source.count("check_ok <= d == crc;") == 1
+    variant = tmp_path / "humtrim_seq.sv"
+    variant.write_text(source.replace("check_ok <= d == crc;", "check_ok <= 1'b1;"))
+    assert logic_bench.main([str(TRIM), "--sequencer", str(variant), "--out", str(tmp_path / "run")]) == 0
+    assert int(figures(capsys.readouterr().out)["failures"]) > 0
+    # each output fault has a run of its own, and each one sees the stuck check
+    for fault in ("flip", "stuck", "zeros"):
+        log = (tmp_path / "run" / "trim" / f"bench_{fault}.log").read_text()
+        assert f"outputs faulted ({fault})" in log
+        assert int(figures(log)["failures"]) > 0
+
+
+def test_mr_moving_while_powered_fails(tmp_path, capsys):
+    source = (ROOT / "rtl" / "humtrim_seq.sv").read_text()
+    held = "            if (!running)\n                mr <= margin_sync;"
+    assert source.count(held) == 1
+    variant = tmp_path / "humtrim_seq.sv"
+    variant.write_text(source.replace(held, "            mr <= margin_sync;"))
+    assert logic_bench.main([str(TRIM), "--sequencer", str(variant), "--out", str(tmp_path / "run")]) == 0
+    assert int(figures(capsys.readouterr().out)["failures"]) > 0
+
+
+def test_missing_kit_fails_with_no_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "no_kit"))
+    assert logic_bench.main([str(TRIM), "--out", str(tmp_path / "run")]) != 0
     assert figures(capsys.readouterr().out) == {}

@@ -12,9 +12,9 @@ import waves  # noqa: E402
 TRIM = romcode.read_code(ROOT / "codes" / "trim.hex")
 
 
-def line(time, done, words):
+def line(time, done, words, check_ok=1, mr=0):
     shown = " ".join(word if isinstance(word, str) else f"{word:04x}" for word in words)
-    return f"humtrim_seq shadow t={time}ns done={done} {shown}\n"
+    return f"humtrim_seq shadow t={time}ns done={done} check_ok={check_ok} mr={mr} {shown}\n"
 
 
 def test_right_readback_has_no_errors(tmp_path):
@@ -62,10 +62,46 @@ def test_missing_file_fails(tmp_path):
         readback.read_shadow(tmp_path / "absent.txt")
 
 
+def test_flags_are_read_apart(tmp_path):
+    path = tmp_path / "shadow.txt"
+    path.write_text(line(1500.0, 1, TRIM, check_ok=1, mr=0) + line(3000.0, 1, TRIM, check_ok=0, mr=1))
+    first, second = readback.read_loads(path)
+    assert (first.time, first.done, first.check_ok, first.margin) == (1500.0, True, True, False)
+    assert (second.time, second.done, second.check_ok, second.margin) == (3000.0, True, False, True)
+    assert readback.read_shadow(path) == [(1500.0, True, TRIM), (3000.0, True, TRIM)]
+
+
+def test_check_ok_of_the_last_completed_sequence(tmp_path):
+    path = tmp_path / "shadow.txt"
+    path.write_text(line(1500.0, 1, TRIM, check_ok=0) + line(3000.0, 1, TRIM, check_ok=1))
+    assert readback.check_ok(readback.read_loads(path))
+    path.write_text(line(1500.0, 1, TRIM, check_ok=1) + line(3000.0, 1, TRIM, check_ok=0))
+    assert not readback.check_ok(readback.read_loads(path))
+    path.write_text(line(1500.0, 1, TRIM, check_ok=1) + line(3000.0, 0, TRIM, check_ok=0))
+    assert readback.check_ok(readback.read_loads(path))
+    path.write_text(line(900.0, 0, TRIM, check_ok=1))
+    assert not readback.check_ok(readback.read_loads(path))
+    path.write_text("")
+    assert not readback.check_ok(readback.read_loads(path))
+
+
+WORDS_SHOWN = " ".join(f"{word:04x}" for word in TRIM)
+
+
 @pytest.mark.parametrize("text", [
     "garbage\n",
-    "humtrim_seq shadow t=1ns done=1 1234\n",
-    "humtrim_seq shadow t=1ns done=1 " + " ".join(["12345"] * 16) + "\n",
+    "humtrim_seq shadow t=1ns done=1 check_ok=1 mr=0 1234\n",
+    "humtrim_seq shadow t=1ns done=1 check_ok=1 mr=0 " + " ".join(["12345"] * 16) + "\n",
+    # the line of a sequencer without the check word
+    f"humtrim_seq shadow t=1ns done=1 {WORDS_SHOWN}\n",
+    f"humtrim_seq shadow t=1ns done=1 mr=0 {WORDS_SHOWN}\n",
+    f"humtrim_seq shadow t=1ns done=1 check_ok= mr=0 {WORDS_SHOWN}\n",
+    f"humtrim_seq shadow t=1ns done=1 check_ok=2 mr=0 {WORDS_SHOWN}\n",
+    f"humtrim_seq shadow t=1ns done=1 check_ok=10 mr=0 {WORDS_SHOWN}\n",
+    f"humtrim_seq shadow t=1ns done=1 check=1 mr=0 {WORDS_SHOWN}\n",
+    f"humtrim_seq shadow t=1ns done=1 mr=0 check_ok=1 {WORDS_SHOWN}\n",
+    f"humtrim_seq shadow t=1ns done=1 check_ok=1 {WORDS_SHOWN}\n",
+    f"humtrim_seq shadow t=1.2.3ns done=1 check_ok=1 mr=0 {WORDS_SHOWN}\n",
 ])
 def test_garbled_file_fails(tmp_path, text):
     path = tmp_path / "shadow.txt"

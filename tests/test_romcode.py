@@ -36,12 +36,77 @@ def test_complement_is_the_complement_of_trim():
     assert len(set(trim)) > 8
 
 
-def test_trim_checksum_word():
+def test_trim_declares_its_check_word():
+    trim, declared = romcode.read_code_file(ROOT / "codes" / "trim.hex")
+    assert declared
+    assert trim[15] == romcode.crc16(trim[:15]) == 0x33BB
+
+
+def test_complement_declares_no_check_word():
+    # the complement of a CRC is no CRC, and the file exists to read every bit in both states
+    _, declared = romcode.read_code_file(ROOT / "codes" / "trim_complement.hex")
+    assert not declared
+
+
+# CRC-16, polynomial 0x1021, initial 0xFFFF, MSB first, no reflection or final XOR
+
+def test_crc_of_bytes_is_the_ccitt_false_check_value():
+    assert romcode.crc16(b"123456789", width=8) == 0x29B1
+
+
+def test_crc_of_words_known_answers():
+    # two zero bytes from 0xFFFF give 0x1D0F
+    assert romcode.crc16([0x0000]) == 0x1D0F
+    # a word is its two bytes, high byte first
+    assert romcode.crc16([0x3132, 0x3334, 0x3536, 0x3738]) == romcode.crc16(b"12345678", width=8) == 0xA12B
+    assert romcode.crc16([0x3738, 0x3536, 0x3334, 0x3132]) != 0xA12B
+    assert romcode.crc16([]) == 0xFFFF
+
+
+def test_crc_sees_the_failures_an_xor_misses():
     trim = romcode.read_code(ROOT / "codes" / "trim.hex")
-    checksum = 0
-    for word in trim[:15]:
-        checksum ^= word
-    assert trim[15] == checksum
+    stuck = [word | 0x0004 for word in trim]
+    zeros = [0] * 16
+    for words in (stuck, zeros):
+        assert romcode.crc16(words[:15]) != words[15]
+
+
+def test_declared_right_check_word_reads():
+    words, declared = romcode.read_code_file(CASES / "check_word_right.hex")
+    assert declared and words == romcode.read_code(ROOT / "codes" / "trim.hex")
+
+
+@pytest.mark.parametrize("case, line, reason", [
+    ("check_word_wrong.hex", 17, "check word 33BA is wrong, the CRC-16 of words 0 to 14 is 33BB"),
+    ("check_word_stale.hex", 17, "the CRC-16 of words 0 to 14 is "),
+    ("check_word_misspelt.hex", 1, "not a check-word declaration"),
+    ("check_word_no_colon.hex", 1, "not a check-word declaration"),
+    ("check_word_late.hex", 4, "before the first word"),
+    ("check_word_twice.hex", 2, "a second check-word declaration"),
+    ("check_word_inline.hex", 1, "a comment line of its own"),
+])
+def test_bad_check_word_names_its_line_and_writes_nothing(tmp_path, capsys, case, line, reason):
+    code = tmp_path / "sample.hex"
+    shutil.copy(CASES / case, code)
+    out = tmp_path / "out"
+    assert romcode.main([str(code), "--out", str(out)]) == 1
+    message = capsys.readouterr().err
+    assert f"{code}:{line}: " in message
+    assert reason in message
+    assert not out.exists()
+
+
+def test_stale_check_word_gives_the_crc_it_expected():
+    words = romcode.read_code(ROOT / "codes" / "trim.hex")
+    words[4] ^= 0x0001
+    with pytest.raises(romcode.CodeError, match=f"is {romcode.crc16(words[:15]):04X}$"):
+        romcode.read_code(CASES / "check_word_stale.hex")
+
+
+def test_file_without_declaration_reads_any_last_word():
+    words, declared = romcode.read_code_file(CASES / "commented.hex")
+    assert not declared
+    assert words[15] == 0xFFFF != romcode.crc16(words[:15])
 
 
 @pytest.mark.parametrize("case, line, words", [

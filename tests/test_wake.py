@@ -119,7 +119,7 @@ def test_no_release_fails():
 def test_command_reads_its_files(tmp_path, monkeypatch, capsys):
     write_waves(tmp_path / "wake.txt", wake_run(TRIM, [4e-9] * 16))
     (tmp_path / "shadow.txt").write_text(
-        "humtrim_seq shadow t=1500.0ns done=1 " + " ".join(f"{word:04x}" for word in TRIM) + "\n")
+        "humtrim_seq shadow t=1500.0ns done=1 check_ok=1 mr=0 " + " ".join(f"{word:04x}" for word in TRIM) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert wake.main(["--code", str(ROOT / "codes" / "trim.hex")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
@@ -235,7 +235,7 @@ def test_missing_rail_vector_fails(name):
 def test_command_prints_rail_figures(tmp_path, monkeypatch, capsys):
     write_waves(tmp_path / "wake.txt", wake_run(TRIM, [4e-9] * 16))
     (tmp_path / "shadow.txt").write_text(
-        "humtrim_seq shadow t=1500.0ns done=1 " + " ".join(f"{word:04x}" for word in TRIM) + "\n")
+        "humtrim_seq shadow t=1500.0ns done=1 check_ok=1 mr=0 " + " ".join(f"{word:04x}" for word in TRIM) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert wake.main(["--code", str(ROOT / "codes" / "trim.hex")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
@@ -253,7 +253,7 @@ def test_command_fails_on_a_garbled_rail(tmp_path, monkeypatch, capsys):
     lines[5000] = " ".join(row)
     path.write_text("\n".join(lines))
     (tmp_path / "shadow.txt").write_text(
-        "humtrim_seq shadow t=1500.0ns done=1 " + " ".join(f"{word:04x}" for word in TRIM) + "\n")
+        "humtrim_seq shadow t=1500.0ns done=1 check_ok=1 mr=0 " + " ".join(f"{word:04x}" for word in TRIM) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert wake.main(["--code", str(ROOT / "codes" / "trim.hex")]) == 1
     assert "rail_settle_ns" not in capsys.readouterr().out

@@ -15,16 +15,24 @@ from romcode import CodeError, code_name, read_code  # noqa: E402
 SEQUENCER = ROOT / "rtl" / "humtrim_seq.sv"
 MODEL = ROOT / "model" / "humtrim_model.sv"
 
+# The sequencer instantiates the kit's clock gate, so Icarus reads the kit's own Verilog, as the Makefile's rtl
+# target does. UNIT_DELAY is left empty, so a kit cell adds no 1 ns step.
+KIT_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY="]
+KIT_FILES = ("primitives.v", "sky130_fd_sc_hd.v")
+
 
 class BenchError(Exception):
     pass
 
 
-# testbench source and the counts that it must print, the first being the figure
+# testbench source, top module and the counts that it must print, the first being the figure
 BENCHES = {
-    "bench": (ROOT / "tb" / "humtrim_seq_tb.sv", ("failures", "checks")),
-    "reset": (ROOT / "tb" / "humtrim_seq_reset_tb.sv", ("x_outputs", "samples")),
+    "bench": (ROOT / "tb" / "humtrim_seq_tb.sv", "humtrim_seq_tb", ("failures", "checks")),
+    "reset": (ROOT / "tb" / "humtrim_seq_reset_tb.sv", "humtrim_seq_reset_tb", ("x_outputs", "samples")),
 }
+
+# runs of the self-checking bench: the clean macro, then its outputs faulted between the model and the sequencer
+FAULTS = ("none", "flip", "stuck", "zeros")
 
 FIGURE = re.compile(r"^(\w+)\s*=(.*)$")
 SIMULATOR_TROUBLE = re.compile(r"^\s*(error|fatal|warning|sorry|vvp error)\b|\$fatal", re.I | re.M)
@@ -50,30 +58,48 @@ def read_counts(text, names):
     return found
 
 
-def run_bench(kind, code_path, sequencer, folder):
-    """Compile and run one testbench on one code file; its counts."""
-    source, names = BENCHES[kind]
+def kit_files():
+    if "PDK_ROOT" not in os.environ:
+        raise BenchError("PDK_ROOT is not set, so the kit's Verilog cannot be found")
+    folder = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    files = [folder / name for name in KIT_FILES]
+    for path in files:
+        if not path.exists():
+            raise BenchError(f"{path}: missing")
+    return [str(path) for path in files]
+
+
+def build_bench(kind, code_path, sequencer, folder):
+    """Compile one testbench on one code file; its image."""
+    source, top, _ = BENCHES[kind]
     image = folder / f"{kind}.vvp"
-    command = ["iverilog", "-g2012", "-o", str(image), f'-DHUMTRIM_CODE_FILE="{code_path}"',
-               str(source), str(sequencer), str(MODEL)]
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(image), f'-DHUMTRIM_CODE_FILE="{code_path}"',
+               *KIT_DEFINES, *kit_files(), str(source), str(sequencer), str(MODEL)]
+    image.unlink(missing_ok=True)
     built = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / f"{kind}_compile.log").write_text(" ".join(command) + "\n" + built.stdout + built.stderr)
     if built.returncode != 0 or not image.exists():
         raise BenchError(f"{source.name} does not compile, see {folder / f'{kind}_compile.log'}")
+    return image
 
-    ran = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
+
+def run_bench(kind, image, code_path, folder, run="", plusargs=()):
+    """Run one compiled testbench; its counts."""
+    source, _, names = BENCHES[kind]
+    log_path = folder / f"{kind}{run}.log"
+    ran = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=folder, capture_output=True, text=True)
     log = ran.stdout + ran.stderr
-    (folder / f"{kind}.log").write_text(log)
+    log_path.write_text(log)
     if ran.returncode != 0 or SIMULATOR_TROUBLE.search(log):
-        raise BenchError(f"{source.name} failed to run on {code_path.name}, see {folder / f'{kind}.log'}")
+        raise BenchError(f"{source.name} failed to run on {code_path.name}, see {log_path}")
 
     try:
         counts = read_counts(ran.stdout, names)
     except BenchError as error:
-        raise BenchError(f"{folder / f'{kind}.log'}: {error}") from None
+        raise BenchError(f"{log_path}: {error}") from None
     # a second count that stays at zero means the bench judged nothing
     if counts[names[1]] == 0:
-        raise BenchError(f"{folder / f'{kind}.log'}: {names[1]} = 0")
+        raise BenchError(f"{log_path}: {names[1]} = 0")
     return counts
 
 
@@ -101,12 +127,18 @@ def main(argv=None):
             read_code(code_path)
             code_folder = folder / name
             code_folder.mkdir(parents=True, exist_ok=True)
-            bench = run_bench("bench", code_path, sequencer, code_folder)
-            reset = run_bench("reset", code_path, sequencer, code_folder)
-            totals["failures"] += bench["failures"]
-            totals["checks"] += bench["checks"]
+            image = build_bench("bench", code_path, sequencer, code_folder)
+            failures = 0
+            for fault in FAULTS:
+                run = "" if fault == "none" else f"_{fault}"
+                bench = run_bench("bench", image, code_path, code_folder, run, [f"+corrupt={fault}"])
+                failures += bench["failures"]
+                totals["checks"] += bench["checks"]
+            reset = run_bench("reset", build_bench("reset", code_path, sequencer, code_folder), code_path,
+                              code_folder)
+            totals["failures"] += failures
             totals["x_outputs"] += reset["x_outputs"]
-            lines.append(f"failures_{name} = {bench['failures']}")
+            lines.append(f"failures_{name} = {failures}")
             lines.append(f"x_outputs_{name} = {reset['x_outputs']}")
     except (BenchError, CodeError) as error:
         print(f"logic_bench: {error}", file=sys.stderr)

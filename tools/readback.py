@@ -3,16 +3,27 @@
 import pathlib
 import re
 import sys
+from typing import NamedTuple
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from romcode import WORDS, BITS  # noqa: E402
 from waves import MeasureError  # noqa: E402
 
-LINE = re.compile(r"humtrim_seq shadow t=(\S+)ns done=([01xz]) ((?:[0-9a-fxz]{4} ){15}[0-9a-fxz]{4})\s*$", re.I)
+LINE = re.compile(r"humtrim_seq shadow t=(\S+)ns done=([01xz]) check_ok=([01xz]) mr=([01xz]) "
+                  r"((?:[0-9a-fxz]{4} ){15}[0-9a-fxz]{4})\s*$", re.I)
 
 
-def read_shadow(path):
-    """(time in ns, done, words) of every line the sequencer wrote when it set PD again.
+class Load(NamedTuple):
+    """One line of the sequencer: when PD rose again, its flags, and the 16 shadow words (None if unknown)."""
+    time: float
+    done: bool
+    check_ok: bool
+    margin: bool
+    words: list
+
+
+def read_loads(path):
+    """Every line the sequencer wrote when it set PD again.
 
     The sequencer opens the file when the run starts, so an empty file means that PD never rose again, and a
     missing one that the sequencer never ran.
@@ -27,9 +38,24 @@ def read_shadow(path):
         match = LINE.search(line)
         if not match:
             raise MeasureError(f"{path}:{number}: not a shadow-register line")
-        words = [int(word, 16) if re.fullmatch(r"[0-9a-f]{4}", word, re.I) else None for word in match[3].split()]
-        found.append((float(match[1]), match[2] == "1", words))
+        try:
+            time = float(match[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: time '{match[1]}' is not a number") from None
+        words = [int(word, 16) if re.fullmatch(r"[0-9a-f]{4}", word, re.I) else None for word in match[5].split()]
+        found.append(Load(time, match[2] == "1", match[3] == "1", match[4] == "1", words))
     return found
+
+
+def read_shadow(path):
+    """(time in ns, done, words) of every line the sequencer wrote when it set PD again."""
+    return [(load.time, load.done, load.words) for load in read_loads(path)]
+
+
+def check_ok(loads):
+    """check_ok of the last completed sequence, False if none completed."""
+    completed = [load for load in loads if load.done]
+    return bool(completed) and completed[-1].check_ok
 
 
 def errors(shadow, code):

@@ -18,12 +18,12 @@ vwake wake_src 0 pwl(0 0 310n 0 310.2n 1.8)
 .model to_digital adc_bridge in_low=0.9 in_high=0.9 rise_delay=0.1n fall_delay=0.1n
 .model to_analog dac_bridge out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=0.1n t_fall=0.1n
 
-astim [clk_src rst_src wake_src] [clk_d rst_n_d wake_d] to_digital
+astim [clk_src rst_src wake_src 0] [clk_d rst_n_d wake_d margin_d] to_digital
 
 * sequencer
-aseq [clk_d rst_n_d wake_d
+aseq [clk_d rst_n_d wake_d margin_d
 +     d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
-+    [power_d mclk_d a3_d a2_d a1_d a0_d done_d] seq
++    [power_d mclk_d a3_d a2_d a1_d a0_d mr_d done_d check_d] seq
 .model seq d_cosim simulation="ivlng" delay=0.1n
 + sim_args=["humtrim_seq_cosim.vvp" "+shadow_file:seq_cosim_demo_shadow.txt"]
 
@@ -103,7 +103,7 @@ set num_threads=1
 
 * build the sequencer image in the current folder
 shell rm -f humtrim_seq_cosim.vvp seq_cosim_demo_shadow.txt
-shell iverilog -g2012 -o humtrim_seq_cosim.vvp $inputdir/../../rtl/humtrim_seq_cosim.sv $inputdir/../../rtl/humtrim_seq.sv
+shell iverilog -g2012 -s humtrim_seq_cosim -o humtrim_seq_cosim.vvp -DFUNCTIONAL "-DUNIT_DELAY=" $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v $inputdir/../../rtl/humtrim_seq_cosim.sv $inputdir/../../rtl/humtrim_seq.sv
 
 save clk pd a0 a3 d0 d15 wake_src done_u
 tran 0.5n 1.8u
@@ -126,7 +126,7 @@ print idle_cycles clk_rises last_to_pd_ns
 eprvcd clk_d rst_n_d wake_d power_d mclk_d a3_d a2_d a1_d a0_d done_d d15_d d0_d > seq_cosim_demo.vcd
 
 * shadow register against the stub's code, a count of 1 is a match
-shell grep -H -c "done=1 0fa3 1eb2 2d81 3c90 4be7 5af6 69c5 78d4 872b 963a a509 b418 c36f d27e e14d f05c" seq_cosim_demo_shadow.txt
+shell grep -H -c "done=1 check_ok=0 mr=0 0fa3 1eb2 2d81 3c90 4be7 5af6 69c5 78d4 872b 963a a509 b418 c36f d27e e14d f05c" seq_cosim_demo_shadow.txt
 .endc
 
 .end
