@@ -13,7 +13,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 draw = HUMTRIM_CODES="$(1)" HUMTRIM_OUT=$(2) $(MAGIC) layout/humtrim_core.tcl < /dev/null > $(2)/magic.log 2>&1 \
 	|| { tail -20 $(2)/magic.log; exit 1; }
 
-.PHONY: all netlists rtl layout layout-png check test signoff readback ctrl-powerup crossings standby-long readback-extremes datasheet-runs logic model-check flow clean
+.PHONY: all netlists rtl layout layout-png check test signoff readback ctrl-powerup crossings crossings-wake standby-long readback-extremes margin-corners datasheet-runs logic model-check flow clean
 
 all: netlists rtl layout
 
@@ -26,9 +26,14 @@ spice/generated/humtrim_%.sp spice/generated/humtrim_array_%.sp: codes/%.hex too
 # sequencer for co-simulation inside ngspice
 rtl: $(COSIM)
 
+# The sequencer instantiates the kit's clock gate, so Icarus reads the kit's own Verilog. UNIT_DELAY is left
+# empty, so a kit cell adds no 1 ns step that the transistor benches do not have.
+KIT_VERILOG := -DFUNCTIONAL -DUNIT_DELAY= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+	$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
+
 $(COSIM): rtl/humtrim_seq.sv rtl/humtrim_seq_cosim.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ rtl/humtrim_seq_cosim.sv rtl/humtrim_seq.sv
+	iverilog -g2012 -s humtrim_seq_cosim -o $@ $(KIT_VERILOG) rtl/humtrim_seq_cosim.sv rtl/humtrim_seq.sv
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -62,6 +67,10 @@ ctrl-powerup:
 # each block's shortest benches at the crossings outside CI, recorded in doc/crossings.rst
 crossings: all
 	$(PYTHON) tools/crossings.py
+
+# the wake bench alone at the crossings, after a change of the sequencer's wait
+crossings-wake: all
+	$(PYTHON) tools/crossings.py --benches wake --out build/crossings-wake --doc doc/records/crossings_wake.rst
 
 # the macro model compiles cleanly in Icarus and passes its smoke test
 model-check:
@@ -107,6 +116,28 @@ readback-extremes: all
 	$(READBACK_EXTREMES) > build/readback-extremes.log 2>&1; status=$$?; \
 	$(PYTHON) tools/record.py readback_extremes build/readback-extremes.log --command "$(READBACK_EXTREMES)" \
 		--status $$status --out doc/records/readback_extremes.rst
+
+# The margin read where sign-off does not run it, recorded with failures: the screen at ss, sf, fs (each at its
+# own temperature, given with --at so that the guard row's temperatures add no runs) and ff at both
+# temperatures, then the column bench (30 samples) and readback in margin read at tt, ff and sf. The screen's
+# rows bind only at tt and ff, so its runs are judged by the record and signoff's exit status is kept only for
+# the others.
+MARGIN_SIM := signoff sim signoff/humtrim.toml
+MARGIN_OUT := build/margin-corners
+MARGIN_SCREEN := \
+	$(MARGIN_SIM) screen --corner ss,sf --at temp=-40 -j 2 --out $(MARGIN_OUT)/screen-cold ; \
+	$(MARGIN_SIM) screen --corner fs --at temp=85 -j 2 --out $(MARGIN_OUT)/screen-hot ; \
+	$(MARGIN_SIM) screen --corner ff --at temp=-40,85 -j 2 --out $(MARGIN_OUT)/screen-ff
+MARGIN_GOOD := \
+	$(MARGIN_SIM) column --corner tt --at margin=1 --samples 30 -j 2 --out $(MARGIN_OUT)/column-tt ; \
+	$(MARGIN_SIM) column --corner ff --at margin=1 --samples 30 -j 2 --out $(MARGIN_OUT)/column-ff ; \
+	$(MARGIN_SIM) column --corner sf --at margin=1 --samples 30 -j 2 --out $(MARGIN_OUT)/column-sf ; \
+	$(MARGIN_SIM) readback_margin --corner tt,ff,sf -j 2 --out $(MARGIN_OUT)/readback
+margin-corners: all
+	mkdir -p build
+	status=0; { $(MARGIN_SCREEN) ; $(subst ; ,|| status=1; ,$(MARGIN_GOOD)) || status=1; } > build/margin-corners.log 2>&1; \
+	$(PYTHON) tools/record.py margin_corners build/margin-corners.log --command "$(MARGIN_SCREEN) ; $(MARGIN_GOOD)" \
+		--status $$status --out doc/records/margin_corners.rst
 
 # runs made for the datasheet's curves, recorded in doc/records/datasheet_runs.rst, with the plots in doc/plots
 datasheet-runs: all

@@ -28,6 +28,9 @@ XKP2 VSS SAEP VSS VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XKN2 VSS saeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends column_strobe_load
 
+* normal read, or margin read with MR high (a row sets margin = 1)
+.param margin=0
+
 * supplies
 * The gated rail starts at VDD and is stepped down by the header's 10% dip budget between the reads,
 * so each figure is taken at both ends of the rail's range.
@@ -41,10 +44,11 @@ Vlow low 0 0
 Xclock clock_in 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 Xaddress vdrv 0 0 vdrv vdrv address sky130_fd_sc_hd__buf_2
 Xpd low 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
-Xmargin low 0 0 vdrv vdrv margin sky130_fd_sc_hd__buf_2
+Vmargin margin_in 0 {margin*vdd}
+Xmargin margin_in 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
 
 * control
-Xctrl clk address address address address margin pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen pre_n sae keep_n vddv 0 humtrim_ctrl
+Xctrl clk address address address address mr pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen pre_n sae keep_n vddv 0 humtrim_ctrl
 
 * word 15 and the dummy row, with the three idle low-predecode gates on WLEN
 Xword wlen wl15 vddv 0 column_row
@@ -136,6 +140,8 @@ meas tran bl1_wl_full find v(bl1) at=$&wl_full
 meas tran bl1_strobe_full find v(bl1) at=$&strobe_full
 meas tran bl0_fall_full when v(bl0)=$&high_full fall=1 from=15n to=27n
 meas tran rbl_fall_full when v(rbl)=$&high_full fall=1 from=15n to=27n
+meas tran close_full when v(sae)=$&half_full fall=1 from=15n to=27n
+meas tran bl0_close_full find v(bl0) at=$&close_full
 
 meas tran wl_low when v(wl15)=$&half_low rise=1 from=40n to=50n
 meas tran dwl_low when v(dwl)=$&half_low rise=1 from=40n to=50n
@@ -145,6 +151,8 @@ meas tran bl1_wl_low find v(bl1) at=$&wl_low
 meas tran bl1_strobe_low find v(bl1) at=$&strobe_low
 meas tran bl0_fall_low when v(bl0)=$&high_low fall=1 from=40n to=50n
 meas tran rbl_fall_low when v(rbl)=$&high_low fall=1 from=40n to=50n
+meas tran close_low when v(sae)=$&half_low fall=1 from=40n to=50n
+meas tran bl0_close_low find v(bl0) at=$&close_low
 
 * trip point of BL0's own sense inverter at both rail levels
 * The mean of the falling and rising crossings cancels the inverter's delay on the ramp.
@@ -175,6 +183,16 @@ let margin_mv = margin_full_mv
 if margin_low_mv < margin_full_mv
   let margin_mv = margin_low_mv
 end
+
+* where the latch closes, SAE falling
+* In margin read a keeper still on after the word line falls would lift a good 0 before the latch closes, so
+* the level the latch takes is the one that counts there.
+let latch_margin_full_mv = (trip_full - bl0_close_full) * 1e3
+let latch_margin_low_mv = (trip_low - bl0_close_low) * 1e3
+let latch_margin_mv = latch_margin_full_mv
+if latch_margin_low_mv < latch_margin_full_mv
+  let latch_margin_mv = latch_margin_low_mv
+end
 let droop_full_mv = (bl1_wl_full - bl1_strobe_full) * 1e3
 let droop_low_mv = (bl1_wl_low - bl1_strobe_low) * 1e3
 let droop_mv = droop_full_mv
@@ -187,4 +205,5 @@ let trip_low_mv = trip_low * 1e3
 let strobe_ns = (strobe_full - clock_full) * 1e9
 rusage everything
 print margin_mv droop_mv replica_ratio margin_full_mv margin_low_mv droop_full_mv droop_low_mv trip_full_mv trip_low_mv strobe_ns
+print latch_margin_mv latch_margin_full_mv latch_margin_low_mv
 .endc

@@ -33,7 +33,7 @@ set precharge_y 11.945
 
 # Margin-read keeper gate length. The keeper stays one finger of 0.42 um to fit the column pitch, and the row
 # grows upwards with its length.
-set keeper_length 1
+set keeper_length 0.5
 
 # detector: gate x of each inverter, rails and input contact height
 set detector_gates {18.0 19.5 21.0}

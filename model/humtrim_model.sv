@@ -44,7 +44,7 @@ module humtrim_model #(
     real c_vddv_pf   = 8.4;     // header bench: charge of the gated rail at release, over VDD
     real t_rail_ns   = 64.0;    // header bench: release to the gated rail within 5% of VDD
     real i_keep_ua   = 18.0;    // keeper bench: a keeper's current into a discharged bitline
-    real t_release_ns = 0.5;    // control bench: RDONE to WLEN falling, which turns the keepers off
+    real t_release_ns = 0.25;   // control bench: RDONE to WLEN falling, which ends the word line
     real q_margin_fc = 130.0;   // control bench: KEEP_N and the keepers' gates, charged once a margin read
 
     // supply charge
@@ -159,9 +159,9 @@ module humtrim_model #(
         return c_bl_ff * (vdd_v - v_trip_v) / current_ua < replica_ns() + t_strobe_ns;
     endfunction
 
-    // The keepers conduct from the word line's rise until WLEN falls.
+    // The keepers conduct from the word line's rise until the dummy row has fallen again behind WLEN.
     function automatic real keeper_ns();
-        return replica_ns() + t_release_ns;
+        return replica_ns() + t_release_ns + t_dec_ns;
     endfunction
 
     // supply charge of one read, one term a block

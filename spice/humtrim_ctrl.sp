@@ -113,13 +113,15 @@ Xstrobe_n SAE strobe_bar VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0
 Xstrobe_p SAE strobe_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 
-* KEEP_N = not (MR and WLEN), straight from the gate to the 16 keepers
-* One gate after WLEN falls the keepers are off, three gates before the word line, so a discharged bitline
-* floats while the latch is open. WLEN sits next to the output for the fast turn-off.
-* pfets for about 60 fF of keeper gates and wire
-Xkeep_pa KEEP_N WLEN VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* KEEP_N = not (MR and DWL), straight from the gate to the 16 keepers
+* The keepers follow the far end of the dummy row, so they hold on until the word line falls. Taken from WLEN,
+* they let go about 0.25 ns before the word line, and a weak cell then pulled its bitline through the trip
+* point unopposed while the latch was still open, so the screen was set by that race instead of by current.
+* Now they stay on one gate after the word line, lifting a good 0 by I_k times that delay over the bitline.
+* DWL sits next to the output for the fast turn-off; pfets for about 60 fF of keeper gates and wire.
+Xkeep_pa KEEP_N DWL VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xkeep_pb KEEP_N margin VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xkeep_na KEEP_N WLEN keep_mid VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xkeep_na KEEP_N DWL keep_mid VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xkeep_nb keep_mid margin VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * route from the control to the precharge row; the row's own wire comes with its extraction
 CKEEP_N KEEP_N VSS 10f

@@ -66,19 +66,28 @@ def rig_text(run_folder):
     return (ROOT / "benches" / "rig.sp").read_text() + "\n" + rig
 
 
-def run_one(code_path, header, netlist, tops, folder):
+def margin_text(rig):
+    """The line that sets the rig's margin input high, once the rig is known to use it."""
+    if not re.search(r"(?im)^\.param\s+margin\s*=", rig) or not re.search(r"\{margin\s*\*\s*vdd\}", rig):
+        raise MeasureError("benches/sequencer_rig.sp has no margin parameter driving its margin input")
+    return ".param margin=1"
+
+
+def run_one(code_path, header, netlist, tops, folder, margin=False):
     name = code_name(code_path)
     read_code(code_path)
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
     (run_folder / "shadow.txt").unlink(missing_ok=True)
     deck = run_folder / "deck.sp"
+    rig = rig_text(run_folder)
     deck.write_text("\n".join([
-        f"* humtrim readback of {name}",
+        f"* humtrim readback of {name}" + " in margin read" * margin,
         header,
         netlist,
         macro_top(name, tops),
-        rig_text(run_folder),
+        rig,
+        margin_text(rig) if margin else "",
         BODY.replace("humtrim_NAME", f"humtrim_{name}"),
         ".end",
     ]) + "\n")
@@ -87,13 +96,17 @@ def run_one(code_path, header, netlist, tops, folder):
     (run_folder / "run.log").write_text(log)
     if done.returncode != 0 or plainrun.ERROR.search(log):
         raise MeasureError(f"ngspice failed on {name}, see {run_folder / 'run.log'}")
-    return readback.read_shadow(run_folder / "shadow.txt")
+    shadow = run_folder / "shadow.txt"
+    if margin and not all(load.margin for load in readback.read_loads(shadow) if load.done):
+        raise MeasureError(f"the sequencer of {name} did not set MR for its sequence")
+    return readback.read_shadow(shadow)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("codes", nargs="+", help="code files, one macro each")
     parser.add_argument("--netlists", default=str(ROOT / "spice" / "generated"), help="folder of the generated netlists")
+    parser.add_argument("--margin", action="store_true", help="have the sequencer read in margin read (MR high)")
     arguments = parser.parse_args(argv)
 
     tops = pathlib.Path(arguments.netlists).resolve()
@@ -109,7 +122,7 @@ def main(argv=None):
     total = 0
     try:
         for code_path in arguments.codes:
-            shadow = run_one(code_path, header, netlist, tops, folder)
+            shadow = run_one(code_path, header, netlist, tops, folder, arguments.margin)
             code = read_code(code_path)
             count = readback.errors(shadow, code)
             total += count

@@ -1,0 +1,156 @@
+* humtrim screen bench: the smallest drain resistance of a 0 that the normal and the margin read get wrong
+.include @header@
+.include @netlist@
+
+* row chain, as the decoder's dummy row
+* WLEN opens the row through the same NAND3, predriver, NAND2 and driver as in the decoder, with the predecode
+* line's three other row gates as load.
+.subckt column_row WLEN WL VDDV VSS
+Xselect WLEN VDDV VDDV rown VDDV VSS humtrim_decoder_nand3
+Xpredriver rown row VDDV VSS humtrim_decoder_predriver
+Crow row VSS 6f
+Xgate row VDDV wln VDDV VSS humtrim_decoder_nand2
+Xdriver wln WL VDDV VSS humtrim_decoder_driver
+Xload1 row VSS load1 VDDV VSS humtrim_decoder_nand2
+Xload2 row VSS load2 VDDV VSS humtrim_decoder_nand2
+Xload3 row VSS load3 VDDV VSS humtrim_decoder_nand2
+.ends column_row
+
+* strobe gates of a sense bit that reads 1
+* These are the devices of humtrim_sense_bit on SAEP and its local complement, with the data side held where
+* a bit of word 15 leaves it (SN, X, K1 and K2 low). Resize them with the sense bit.
+.subckt column_strobe_load SAEP VDDV VSS
+XSBP saeb SAEP VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSBN saeb SAEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTN VSS SAEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP VSS saeb VSS VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKP2 VSS SAEP VSS VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKN2 VSS saeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends column_strobe_load
+
+* supplies, the gated rail held at VDD
+Vrail vddv 0 {vdd}
+Vdriver vdrv 0 {vdd}
+
+* one read of word 15 through kit buffers, MR set by alter
+Vclock clock_in 0 pulse(0 {vdd} 4n 0.2n 0.2n 10n 25n 1)
+Vmargin margin_in 0 0
+Vlow low 0 0
+Xclock clock_in 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
+Xaddress vdrv 0 0 vdrv vdrv address sky130_fd_sc_hd__buf_2
+Xpd low 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
+Xmargin margin_in 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
+
+* control
+Xctrl clk address address address address mr pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen pre_n sae keep_n vddv 0 humtrim_ctrl
+
+* word 15 and the dummy row, with the three idle low-predecode gates on WLEN
+Xword wlen wl15 vddv 0 column_row
+Xdummy wlen dwl vddv 0 column_row
+Xidle0 wlen 0 0 idle0 vddv 0 humtrim_decoder_nand3
+Xidle1 wlen 0 vddv idle1 vddv 0 humtrim_decoder_nand3
+Xidle2 wlen vddv 0 idle2 vddv 0 humtrim_decoder_nand3
+
+* unselected word lines held low by their own drivers
+Xhold0 vddv wl0 vddv 0 humtrim_decoder_driver
+Xhold1 vddv wl1 vddv 0 humtrim_decoder_driver
+Xhold2 vddv wl2 vddv 0 humtrim_decoder_driver
+Xhold3 vddv wl3 vddv 0 humtrim_decoder_driver
+Xhold4 vddv wl4 vddv 0 humtrim_decoder_driver
+Xhold5 vddv wl5 vddv 0 humtrim_decoder_driver
+Xhold6 vddv wl6 vddv 0 humtrim_decoder_driver
+Xhold7 vddv wl7 vddv 0 humtrim_decoder_driver
+Xhold8 vddv wl8 vddv 0 humtrim_decoder_driver
+Xhold9 vddv wl9 vddv 0 humtrim_decoder_driver
+Xhold10 vddv wl10 vddv 0 humtrim_decoder_driver
+Xhold11 vddv wl11 vddv 0 humtrim_decoder_driver
+Xhold12 vddv wl12 vddv 0 humtrim_decoder_driver
+Xhold13 vddv wl13 vddv 0 humtrim_decoder_driver
+Xhold14 vddv wl14 vddv 0 humtrim_decoder_driver
+
+* core
+Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 0 humtrim_array_column
+Xprecharge pre_n keep_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vddv humtrim_precharge
+Xreplica dwl rbl rdone vddv 0 humtrim_replica
+
+* strobe line as in humtrim_sense: input stage, driver, wire, 16 bits
+XS1P saen sae vddv vddv sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XS1N saen sae 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2P saep saen vddv vddv sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XS2N saep saen 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Csaep saep 0 30f
+Xbit0 bl0 saep d0 vddv 0 humtrim_sense_bit
+Xbit1 bl1 saep d1 vddv 0 humtrim_sense_bit
+Xstrobe2 saep vddv 0 column_strobe_load
+Xstrobe3 saep vddv 0 column_strobe_load
+Xstrobe4 saep vddv 0 column_strobe_load
+Xstrobe5 saep vddv 0 column_strobe_load
+Xstrobe6 saep vddv 0 column_strobe_load
+Xstrobe7 saep vddv 0 column_strobe_load
+Xstrobe8 saep vddv 0 column_strobe_load
+Xstrobe9 saep vddv 0 column_strobe_load
+Xstrobe10 saep vddv 0 column_strobe_load
+Xstrobe11 saep vddv 0 column_strobe_load
+Xstrobe12 saep vddv 0 column_strobe_load
+Xstrobe13 saep vddv 0 column_strobe_load
+Xstrobe14 saep vddv 0 column_strobe_load
+Xstrobe15 saep vddv 0 column_strobe_load
+
+* outputs into the sequencer's input buffers, 5 fF of wire each
+Xout0 d0 0 0 vdrv vdrv q0 sky130_fd_sc_hd__buf_2
+Xout1 d1 0 0 vdrv vdrv q1 sky130_fd_sc_hd__buf_2
+Cout0 d0 0 5f
+Cout1 d1 0 5f
+
+* weak 0 on BL1 word 15
+* The column code leaves this cell without a drain contact, so the bench adds an array-sized nfet on WL15
+* whose drain reaches BL1 through Rflaw, a resistive contact. It is part of the bench only.
+Xflaw flaw wl15 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Rflaw bl1 flaw 1k
+
+.control
+set num_threads=1
+save v(sae) v(d0) v(d1)
+set half = "@half@"
+
+* bisection on log10(R), both ends first
+* Each trial is one read. A read that leaves D1 high got the weak 0 wrong.
+foreach mode 0 @vdd@
+  alter @vmargin[dc] = $mode
+  set lo = @low@
+  set hi = @high@
+  set trial = 0
+  repeat @trials@
+    if $trial = 0
+      set x = $lo
+    else
+      if $trial = 1
+        set x = $hi
+      else
+        let mid = ($lo + $hi) / 2
+        set x = "$&mid"
+      end
+    end
+    let r = 10 ^ $x
+    set r = "$&r"
+    alter rflaw = $r
+    tran 0.05n 15n 0 0.25n
+    meas tran strobe when v(sae)=$half rise=1 from=4n to=15n
+    meas tran close when v(sae)=$half fall=1 from=4n to=15n
+    meas tran d0_end find v(d0) at=14n
+    meas tran d1_end find v(d1) at=14n
+    echo "trial mr=$mode log_r=$x strobe=$&strobe close=$&close d0=$&d0_end d1=$&d1_end"
+    if $trial > 1
+      if d1_end > $half
+        set hi = $x
+      else
+        set lo = $x
+      end
+    end
+    let next = $trial + 1
+    set trial = "$&next"
+  end
+end
+rusage everything
+.endc
+.end
