@@ -33,7 +33,7 @@ set precharge_y 11.945
 
 # Margin-read keeper gate length. The keeper stays one finger of 0.42 um to fit the column pitch, and the row
 # grows upwards with its length.
-set keeper_length 0.5
+set keeper_length 0.35
 
 # detector: gate x of each inverter, rails and input contact height
 set detector_gates {18.0 19.5 21.0}
@@ -304,6 +304,8 @@ proc precharge_cell {pfet keeper out} {
     # diffusion contacts are 0.145 from the gate edge
     set keeper_y [expr {$source + $keeper_length / 2.0 + 0.145}]
     set keeper_drain [expr {$keeper_y + $keeper_length / 2.0 + 0.145}]
+    # A short keeper would bring the taps within poly.5 of the KEEP_N line, so they never sit lower than this.
+    set tap_y [expr {max($keeper_drain, $keeper_y + 0.335)}]
     set right [column_x [expr {$bitlines - 1}]]
     set replica [column_x $columns]
 
@@ -317,7 +319,7 @@ proc precharge_cell {pfet keeper out} {
     flatten $cell
     load $cell
 
-    paint_box nwell [expr {$strap_left - 0.4}] 11.4 [expr {$right + 0.6}] [expr {$keeper_drain + 0.385}]
+    paint_box nwell [expr {$strap_left - 0.4}] 11.4 [expr {$right + 0.6}] [expr {$tap_y + 0.385}]
 
     word_line $precharge_y $contact_even 0 [expr {$bitlines - 1}]
     pin PRE_N metal1 [expr {$contact_even - 0.145}] [expr {$precharge_y - 0.145}] \
@@ -341,16 +343,16 @@ proc precharge_cell {pfet keeper out} {
     paint_box metal1 [expr {$replica - 0.17}] [expr {$drain - 0.13}] [expr {$right + 0.17}] [expr {$drain + 0.13}]
     pin RBL metal2 [expr {$replica - 0.13}] $array_top [expr {$replica + 0.13}] [expr {$array_top + 0.26}]
 
-    # sources on one VDDV rail, with the well taps at the keepers' drain height
+    # sources on one VDDV rail, with the well taps at the keepers' drain height or above
     for {set column 0} {$column < $bitlines} {incr column} {
         square mcon [column_x $column] $source 0.085
     }
     paint_box metal1 [expr {$strap_left - 0.145}] [expr {$source - 0.145}] [expr {$right + 0.4}] [expr {$source + 0.145}]
-    ntap $strap_left $keeper_drain
-    paint_box metal1 [expr {$strap_left - 0.145}] $source [expr {$strap_left + 0.145}] $keeper_drain
-    ntap $replica $keeper_drain
-    ntap $right $keeper_drain
-    paint_box metal1 [expr {$replica - 0.145}] $source [expr {$right + 0.145}] [expr {$keeper_drain + 0.145}]
+    ntap $strap_left $tap_y
+    paint_box metal1 [expr {$strap_left - 0.145}] $source [expr {$strap_left + 0.145}] $tap_y
+    ntap $replica $tap_y
+    ntap $right $tap_y
+    paint_box metal1 [expr {$replica - 0.145}] $source [expr {$right + 0.145}] [expr {$tap_y + 0.145}]
     pin VDDV metal1 -0.4 [expr {$source - 0.145}] 0.4 [expr {$source + 0.145}]
 
     return [write_cell $cell $out]

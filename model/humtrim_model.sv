@@ -159,9 +159,10 @@ module humtrim_model #(
         return c_bl_ff * (vdd_v - v_trip_v) / current_ua < replica_ns() + t_strobe_ns;
     endfunction
 
-    // The keepers conduct from the word line's rise until the dummy row has fallen again behind WLEN.
+    // KEEP_N follows the dummy row, high for the replica's time and the release of WLEN, and a keeper draws
+    // little until its bitline is down, about half the bitline's fall into the read.
     function automatic real keeper_ns();
-        return replica_ns() + t_release_ns + t_dec_ns;
+        return replica_ns() + t_release_ns - c_bl_ff * vdd_v / i_cell_ua / 2.0;
     endfunction
 
     // supply charge of one read, one term a block

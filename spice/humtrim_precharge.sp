@@ -27,25 +27,25 @@ XPR0 RBL PRE_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XPR1 RBL PRE_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * margin-read keepers, on while KEEP_N is low
-* W stays at the drawn 0.42 and L sets I_k, about 21 uA at tt with the bitline at the trip point (0.13 of the
-* cell's current). On the schematic core at L 0.5 the margin read fails a drain resistance of about 35 kOhm at
-* tt, while the normal read still reads about 104 kOhm at ff, -40 C, where it tolerates the least, so a 40 kOhm
-* screen keeps its guard band of 2. Any longer and the screen level moves up into that band. The replica
+* W stays at the drawn 0.42 and L sets I_k, about 29 uA at tt with the bitline at the trip point (0.17 of the
+* cell's current, 0.27 at fs). On the extracted core the margin read then fails a drain resistance of 28 kOhm at
+* tt and the normal read still reads 90 kOhm at ff, -40 C, where it tolerates the least, so a 35 kOhm screen has
+* its guard band of 2 with room on both sides. At L 0.5 the margin read failed only from 39 kOhm. The replica
 * bitline has none.
-XK0 BL0 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK1 BL1 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK2 BL2 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK3 BL3 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK4 BL4 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK5 BL5 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK6 BL6 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK7 BL7 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK8 BL8 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK9 BL9 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK10 BL10 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK11 BL11 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK12 BL12 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK13 BL13 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK14 BL14 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK15 BL15 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK0 BL0 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK1 BL1 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK2 BL2 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK3 BL3 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK4 BL4 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK5 BL5 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK6 BL6 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK7 BL7 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK8 BL8 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK9 BL9 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK10 BL10 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK11 BL11 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK12 BL12 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK13 BL13 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK14 BL14 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK15 BL15 KEEP_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends humtrim_precharge

@@ -39,7 +39,7 @@ def test_bitline_load_is_the_sense_inverter(bench):
 
 
 def test_column_strobe_load_is_the_sense_bit():
-    same(devices("benches/column.sp", "column_strobe_load"), devices("spice/humtrim_sense.sp", "humtrim_sense_bit"))
+    same(devices("benches/column_parts.sp", "column_strobe_load"), devices("spice/humtrim_sense.sp", "humtrim_sense_bit"))
 
 
 def test_column_strobe_driver_is_the_sense_stage():

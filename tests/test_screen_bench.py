@@ -129,21 +129,18 @@ def block(text, start, end):
     return text[text.index(start):text.index(end, text.index(start))]
 
 
-@pytest.mark.parametrize("start, end", [
-    (".subckt column_row", ".ends column_row"),
-    (".subckt column_strobe_load", ".ends column_strobe_load"),
-    ("* word 15 and the dummy row", "* trip-point probe"),
-])
-def test_screen_circuit_is_the_column_bench(start, end):
+def test_screen_circuit_is_the_column_bench():
     column = (ROOT / "benches" / "column.sp").read_text()
     screen = screen_bench.TEMPLATE.read_text()
-    end_in_screen = "* weak 0 on BL1" if end == "* trip-point probe" else end
-    assert block(screen, start, end_in_screen) == block(column, start, end)
+    start = "* word 15 and the dummy row"
+    assert block(screen, start, "* weak 0 on BL1") == block(column, start, "* trip-point probe")
+    assert ".include column_parts.sp" in column
+    assert ".include @root@/benches/column_parts.sp" in screen
 
 
 def test_template_fills():
-    fields = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8, "half": 0.9, "low": 3.0, "high": 6.0,
-              "trials": 11}
+    fields = {"header": "h.spice", "netlist": "n.spice", "root": ".", "vdd": 1.8, "half": 0.9, "low": 3.0,
+              "high": 6.0, "trials": 11}
     text = screen_bench.fill_deck(screen_bench.TEMPLATE.read_text(), fields)
     assert "@" not in text.replace("alter @vmargin[dc]", "")
     assert "repeat 11" in text and "foreach mode 0 1.8" in text

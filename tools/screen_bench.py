@@ -122,7 +122,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
     fields = {
-        "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+        "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"], "root": ROOT,
         "vdd": f"{vdd:g}", "half": f"{vdd / 2:g}", "low": LOW, "high": HIGH, "trials": STEPS + 2,
     }
     try:
