@@ -117,7 +117,8 @@ Xstrobe_p SAE strobe_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as
 * The keepers follow the far end of the dummy row, so they hold on until the word line falls. Taken from WLEN,
 * they let go about 0.25 ns before the word line, and a weak cell then pulled its bitline through the trip
 * point unopposed while the latch was still open, so the screen was set by that race instead of by current.
-* Now they stay on one gate after the word line, lifting a good 0 by I_k times that delay over the bitline.
+* Now they stay on until KEEP_N has risen, 0.12 to 0.18 ns after the word line falls at tt, ff and fs and up to
+* 0.45 ns at ss and sf, lifting a good 0 by I_k times that delay over the bitline, well short of the trip point.
 * DWL sits next to the output for the fast turn-off; pfets for about 60 fF of keeper gates and wire.
 Xkeep_pa KEEP_N DWL VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xkeep_pb KEEP_N margin VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
