@@ -34,6 +34,10 @@ Pins
    * - A[3:0]
      - input
      - Word address, held from 5 ns before to 5 ns after the CLK rise.
+   * - MR
+     - input
+     - 1 selects the margin read for production test. It is taken on the CLK rise like A, with the same setup and
+       hold, and enters the gated domain through a gate.
    * - D[15:0]
      - output
      - The word read, latched and held until the next read's strobe. Bit i of word w in the code file is D[i]
@@ -45,7 +49,7 @@ Operation
 ---------
 
 The macro is used in one way: a release, a fixed wait, sixteen reads and power-down again. The sequencer drives PD
-low, waits 8 cycles of its 20 MHz clock (400 ns) for VDDV, then reads words 0 to 15, one a cycle. It changes A on
+low, waits 4 cycles of its 20 MHz clock (200 ns) for VDDV, then reads words 0 to 15, one a cycle. It changes A on
 the falling edge of its clock, so the address is set up 25 ns before CLK rises, and it takes D into the shadow
 register on its next rising clock edge, 50 ns after CLK. After word 15 it raises PD again.
 
@@ -53,7 +57,7 @@ Not to scale, one sequence from the release:
 
 ::
 
-                   |<------ 400 ns wait, 8 cycles ------->|
+                   |<------ 200 ns wait, 4 cycles ------->|
     PD     ‾‾‾‾‾‾‾‾\___________________________________________________________________.....______________________/‾‾‾‾‾‾‾
     VDDV   ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾.....‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
     A      ========================================X== 0 ==========X== 1 ==============.....==X== 15 =========X===========
@@ -94,7 +98,8 @@ Characteristics
 ---------------
 
 Each row is the worst value over the corners that sign-off runs for it, from ``signoff run`` in the ``.ci/run`` of
-commit 91a71e7 in a fresh clone (2026-12-25). The margin is the distance from the worst value to the limit. Rows on
+commit ac837ee in a fresh clone (2026-12-25). Rows marked own are the project's, each with its reason in
+``signoff/humtrim.toml``. The margin is the distance from the worst value to the limit. Rows on
 the transistors were run on the extracted core, which signoff labels "met on the schematic" because the
 periphery is schematic, and the drawn cells' own rows come from the core configuration. A stretch row is a goal
 of the specification that gates nothing.
@@ -111,51 +116,51 @@ of the specification that gates nothing.
      - status
    * - Access time, clock rise to latched data, core extracted, worst temperature
      - at most 25 ns
-     - 2.58 ns
+     - 2.62 ns
      - ss, -40 C
      - 22.4 ns
      - extracted core
      - met
    * - Sense margin at the strobe, slowest discharging bitline to trip point, mean - 3 sigma
      - at least 150 mV
-     - 588 mV
+     - 592 mV
      - sf, 30 samples
-     - 438 mV
+     - 442 mV
      - extracted core
      - met
    * - Droop of an undischarged bitline with 15 programmed cells, word-line rise to strobe
      - at most 250 mV
-     - 172 mV
+     - 176 mV
      - ff
-     - 77.5 mV
+     - 73.6 mV
      - extracted core
      - met
    * - Average supply power, one word per microsecond, alternating patterns
      - at most 6 uW
-     - 2.07 uW
+     - 2.09 uW
      - tt
-     - 3.93 uW
+     - 3.91 uW
      - extracted core
      - met
    * - Whole-macro supply current in power-down, header and clamps included
      - at most 50 nA
-     - 0.0198 nA
+     - 0.0199 nA
      - ff
      - 50.0 nA
      - extracted core
      - met
    * - Power-down release to the first correct word, worst temperature
      - at most 1000 ns
-     - 403 ns
+     - 203 ns
      - ss, -40 C
-     - 597 ns
+     - 797 ns
      - extracted core
      - met
    * - Stretch: access time at the slow corner, core extracted
      - at most 12 ns
-     - 2.58 ns
+     - 2.62 ns
      - ss, -40 C
-     - 9.42 ns
+     - 9.38 ns
      - extracted core
      - met (stretch)
    * - Stretch: power-down current at the typical corner
@@ -167,9 +172,9 @@ of the specification that gates nothing.
      - met (stretch)
    * - Main figure: energy per word read
      - at most 3 pJ
-     - 2.00 pJ
+     - 2.02 pJ
      - tt
-     - 0.998 pJ
+     - 0.975 pJ
      - extracted core
      - met (stretch)
    * - Trim code and complement read back by the sequencer, typical corner
@@ -188,16 +193,16 @@ of the specification that gates nothing.
      - met
    * - Real-number model against transistors: access time
      - at most 15 %
-     - 2.66 %
+     - 1.90 %
      - ff
-     - 12.3 %
+     - 13.1 %
      - model against extracted core
      - met
    * - Real-number model against transistors: read energy
      - at most 15 %
-     - 7.46 %
+     - 8.03 %
      - ff
-     - 7.54 %
+     - 6.97 %
      - model against extracted core
      - met
    * - Sequencer bench failures around the macro model
@@ -224,37 +229,86 @@ of the specification that gates nothing.
    * - Sequencer setup slack, slow and fast corners
      - at least 0 ns
      - 18.5 ns
-     - slow and fast Liberty
+     - slow Liberty
      - 18.5 ns
      - routed sequencer (OpenROAD)
      - met
    * - Sequencer hold slack, slow and fast corners
      - at least 0 ns
-     - 0.214 ns
-     - slow and fast Liberty
-     - 0.214 ns
+     - 0.208 ns
+     - fast Liberty
+     - 0.208 ns
      - routed sequencer (OpenROAD)
      - met
-   * - Lowest VDDV below VDD through 19 reads at 20 MHz, share of VDD
+   * - Own row: lowest VDDV below VDD through 19 reads at 20 MHz, share of VDD
      - at most 10 %
-     - 5.59 %
+     - 5.58 %
      - ff, 85 C
-     - 4.41 %
+     - 4.42 %
      - extracted core
      - met
-   * - Words read wrong by the sequencer after power-down release
+   * - Own row: words read wrong by the sequencer after power-down release
      - at most 0
      - 0
      - every corner, -40 C and 85 C
      - 0
      - extracted core
      - met
-   * - Sense margin at the strobe, typical corner, no mismatch
+   * - Own row: sense margin at the strobe, typical corner, no mismatch
      - at least 150 mV
-     - 860 mV
+     - 844 mV
      - tt
-     - 710 mV
+     - 694 mV
      - extracted core
+     - met
+   * - Own row: sense margin in margin read where the latch closes (SAE falling), mean - 3 sigma
+     - at least 150 mV
+     - 484 mV
+     - ss (fs and ss), 30 samples
+     - 334 mV
+     - extracted core
+     - met
+   * - Own row: trim code and complement read back in margin read
+     - at most 0
+     - 0
+     - fs and ss
+     - 0
+     - extracted core
+     - met
+   * - Own row: smallest drain resistance failed by the margin read, at most the screen level R_s
+     - at most 35 kOhm
+     - 28.4 kOhm
+     - tt
+     - 6.6 kOhm
+     - extracted core
+     - met
+   * - Own row: smallest drain resistance failed by the normal read, at least 2 R_s, typical corner
+     - at least 70 kOhm
+     - 147 kOhm
+     - tt
+     - 77 kOhm
+     - extracted core
+     - met
+   * - Own row: smallest drain resistance failed by the normal read, at least 2 R_s, fast corner, both temperatures
+     - at least 70 kOhm
+     - 90.6 kOhm
+     - ff, -40 C
+     - 20.6 kOhm
+     - extracted core
+     - met
+   * - Own row: model against transistors in margin read, access time
+     - at most 15 %
+     - 2.09 %
+     - ff
+     - 12.9 %
+     - model against extracted core
+     - met
+   * - Own row: model against transistors in margin read, read energy
+     - at most 15 %
+     - 7.23 %
+     - ff
+     - 7.77 %
+     - model against extracted core
      - met
    * - Array: word line at half VDD at its far end to a fully contacted bitline at half VDD, last cell of the column, extracted
      - at most 1.5 ns
@@ -265,23 +319,91 @@ of the specification that gates nothing.
      - met
    * - Precharge: PRE_N at half VDD to every discharged bitline and the replica bitline back within 50 mV of VDDV, extracted
      - at most 10 ns
-     - 0.821 ns
+     - 0.858 ns
      - sf, -40 C
-     - 9.18 ns
+     - 9.14 ns
      - extracted
      - met
    * - Replica column: dummy word line at half VDD at its far end to RDONE at half VDD, extracted
      - at most 3 ns
-     - 0.469 ns
+     - 0.480 ns
      - ss, -40 C
-     - 2.53 ns
+     - 2.52 ns
      - extracted
      - met
 
-The four planted faults were caught in that run. The strobe taken from the word line gave a margin of -221 mV at
-tt, the header drawn at the minimum channel length gave 286 nA of power-down current at ff, the code's bit order
-mirrored in the layout script failed LVS of the drawn array, and a sequence started on wake's level alone gave 162
-failures in the sequencer's bench.
+The five planted faults were caught in that run. The strobe taken from the word line gave a margin of -154 mV at
+tt, the header drawn at the minimum channel length gave 288 nA of power-down current at ff, the code's bit order
+mirrored in the layout script failed LVS of the drawn array, a sequence started on wake's level alone gave 361
+failures in the sequencer's bench, and the keepers gated by the wrong polarity of MR let the margin read pass drain
+resistances up to 141 kOhm at tt.
+
+Margin read and production test
+--------------------------------
+
+A programmed cell with a resistive drain contact can read right at the tester and fail later, cold and at low
+supply. With MR high every data bitline carries a keeper, a pfet_01v8 of 0.42/0.35 from VDDV (about 29 uA at tt
+with its bitline at the trip point, 0.17 of a cell's current there), so a 0 reads right only if its cell sinks more
+than that. KEEP_N = NAND(MR, DWL) turns the keepers on while the dummy word line is up, so they hold until the word
+line has fallen and a weak cell cannot slip through the trip point with the latch still open. The replica column
+has no keeper, so the strobe's timing and the access time do not change with MR. MR is taken on the CLK rise with
+A's setup and hold, and the sequencer changes it only while PD is high.
+
+The screen is characterised by a weak cell placed on the selected bitline of the single-column bench, a cell with
+a series drain resistance R, and by the smallest R that each read gets wrong (screen bench, bisection over
+1 kOhm to 1 MOhm). From the CI run above and ``make margin-corners`` (``records/margin_corners.rst``), extracted
+core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - normal read fails from (kOhm)
+     - margin read fails from (kOhm)
+   * - tt, 27 C
+     - 147
+     - 28.4
+   * - ff, -40 C
+     - 90.6
+     - 19.2
+   * - ff, 85 C
+     - 125
+     - 22.6
+   * - ss, -40 C
+     - 119
+     - 48.0
+   * - sf, -40 C
+     - 111
+     - 50.0
+   * - fs, 85 C
+     - 178
+     - 20.3
+
+The screen level is R_s = 35 kOhm at 1.80 V and 27 C: the margin read fails every drain resistance from R_s up, and
+the normal read reads every resistance up to 2 R_s right at every corner, least at ff, -40 C, where its strobe
+comes soonest. The screen must be run at that condition, because the margin read's level moves with the corner.
+The test flow is:
+
+1. Load the trim normally (the sequencer's ``margin`` input low) and keep the shadow register.
+2. Load it again with ``margin`` high, so MR is high for the whole sequence.
+3. Reject the part if ``check_ok`` is low after either load or the two shadow registers differ.
+
+No good cell fails the margin read. Taken where the latch closes (SAE falling), the margin in margin read was
+484 mV or more as mean - 3 sigma of 30 mismatch samples at every corner, and the trim code and its complement read
+back with 0 errors in margin read at every corner (CI run and ``make margin-corners``, extracted core). A margin
+read costs 2.41 pJ at tt against 2.02 pJ for a normal read (power bench, CI run, extracted core), about 0.1 pJ of
+it for KEEP_N's swing across the keepers' gates and the rest for the keepers' current into the discharged
+bitlines.
+
+Check word
+----------
+
+A code file may declare its last word a check word with a comment line ``// check word: crc16`` before the first
+word. Word 15 is then the CRC-16 of words 0 to 14 (polynomial 0x1021, initial value 0xFFFF, words in address order,
+most significant bit first, no reflection, no final XOR), and the generator refuses a file whose word 15 is not.
+The trim code carries one (0x33BB). The sequencer clears its CRC at each start, updates it with every word taken,
+and raises ``check_ok`` with ``done`` when word 15 matches, so a stuck or dead bit, a flipped bit or a macro that
+never left power-down (all zeros) gives ``check_ok`` low.
 
 Timing
 ------
@@ -304,34 +426,35 @@ record in ``records/datasheet_runs.rst``):
      - 27 C (ns)
      - 85 C (ns)
    * - tt
-     - 1.62
-     - 1.59
-     - 1.62
+     - 1.60
+     - 1.61
+     - 1.65
    * - ss
-     - 2.58
-     - 2.50
-     - 2.38
+     - 2.62
+     - 2.54
+     - 2.47
    * - ff
-     - 1.12
-     - 1.18
-     - 1.20
+     - 1.16
+     - 1.19
+     - 1.22
    * - sf
-     - 2.13
-     - 1.96
-     - 1.92
+     - 2.11
+     - 1.97
+     - 1.90
    * - fs
-     - 1.33
-     - 1.42
-     - 1.46
+     - 1.35
+     - 1.41
+     - 1.47
 
-The fastest CLK-to-D time of any bit, which the sequencer's hold check uses as D's earliest arrival, is 1.085 ns at
-ff, -40 C (read bench in ``make datasheet-runs``, extracted core), and 1.174 ns at ff, 85 C.
+The fastest CLK-to-D time of any bit, which the sequencer's hold check uses as D's earliest arrival, was 1.085 ns at
+ff, -40 C on the design before the margin read (read bench in ``make datasheet-runs`` at commit 91a71e7, extracted
+core). The slowest access at ff has since grown by 0.04 ns, and the flow keeps 1.085 ns.
 
 Power
 -----
 
-A read costs about 2 pJ at tt. At one read a microsecond the average power is 2.07 uW at tt, and at the fast hot
-corners the powered leakage of the idle macro dominates, 12.3 of the 15.0 uW at ff and 85 C. That is why the
+A read costs about 2 pJ at tt. At one read a microsecond the average power is 2.09 uW at tt, and at the fast hot
+corners the powered leakage of the idle macro dominates, 12.6 of the 15.3 uW at ff and 85 C. That is why the
 sequencer powers the macro down as soon as the last word is taken. The specification sets average power at the
 typical corner only, and the other corners are given here for the chip's power budget.
 
@@ -346,25 +469,25 @@ typical corner only, and the other corners are given here for the chip's power b
      - average power, 1 read/us (uW)
      - idle power (uW)
    * - tt
-     - 2.00
-     - 2.07
-     - 0.068
+     - 2.03
+     - 2.09
+     - 0.069
    * - ss
-     - 1.55
-     - 1.56
+     - 1.57
+     - 1.58
      - 0.013
    * - ff
-     - 2.71
-     - 14.99
-     - 12.3
+     - 2.76
+     - 15.34
+     - 12.6
    * - sf
-     - 1.51
-     - 1.52
-     - 0.0117
+     - 1.54
+     - 1.55
+     - 0.0121
    * - fs
-     - 2.66
-     - 8.01
-     - 5.34
+     - 2.71
+     - 8.21
+     - 5.51
 
 From ``make datasheet-runs`` (power bench at every corner, extracted core, record in ``records/datasheet_runs.rst``).
 
@@ -383,11 +506,11 @@ Power-down current, with the header, its PD buffer and the output clamps, from t
    * - tt
      - 7.9
      - 7.9
-     - 13.5
+     - 13.6
    * - fs
      - 13.4
      - 13.5
-     - 19.4
+     - 19.5
 
 From ``make datasheet-runs`` (standby bench at tt and fs, extracted core).
 
@@ -423,8 +546,8 @@ samples (``make datasheet-runs``, extracted core) is:
      - limit (mV)
    * - 30
      - 624
-     - 12.0
-     - 588
+     - 10.6
+     - 592
      - 604
      - 150
 
@@ -432,7 +555,7 @@ Wake-up
 -------
 
 After PD falls the header's slowed gate brings VDDV and its decap up in tens of nanoseconds, and the sequencer's
-fixed wait of 400 ns covers the rail with room at every corner. The waveform below is the wake bench at tt, 27 C
+fixed wait of 200 ns (4 cycles) covers the rail with a factor of two at every corner. The waveform below is the wake bench at tt, 27 C
 with the sequencer acting (``make datasheet-runs``, extracted core). The current spike at the release is the
 decap's charge, and the smaller ones are the sixteen reads.
 
@@ -452,32 +575,33 @@ current from VDD. From the CI run above (wake bench, extracted core):
      - sf
      - fs
    * - wake time (ns)
-     - 401.6 / 401.6
-     - 402.5 / 402.4
-     - 401.1 / 401.2
-     - 402.1 / 401.9
-     - 401.3 / 401.4
+     - 201.6 / 201.6
+     - 202.6 / 202.4
+     - 201.2 / 201.2
+     - 202.1 / 201.9
+     - 201.3 / 201.4
    * - rail settling (ns)
-     - 59.2 / 71.7
-     - 88.6 / 97.0
-     - 43.8 / 56.3
-     - 87.4 / 91.8
-     - 46.2 / 60.6
+     - 59.3 / 71.8
+     - 88.8 / 97.1
+     - 43.9 / 56.4
+     - 87.6 / 91.9
+     - 46.3 / 60.7
    * - inrush peak (mA)
      - 0.52 / 0.49
      - 0.29 / 0.32
      - 0.80 / 0.69
      - 0.27 / 0.32
-     - 0.79 / 0.64
+     - 0.79 / 0.65
    * - wait margin (ns)
-     - 341 / 328
-     - 312 / 303
-     - 356 / 344
-     - 313 / 308
-     - 354 / 339
+     - 141 / 128
+     - 111 / 103
+     - 156 / 144
+     - 113 / 108
+     - 154 / 139
 
-The wait's margin over the rail is least at ss, 85 C, 303 ns of the 400 ns. At the crossings it was 308 ns or
-more (``make crossings``, recorded in ``crossings.rst``).
+The wait's margin over the rail is least at ss, 85 C, 103 ns of the 200 ns. At the crossings it was 108 ns or
+more, with no word read wrong (``make crossings-wake``, recorded in ``records/crossings_wake.rst``, extracted
+core).
 
 Model
 -----
@@ -485,7 +609,11 @@ Model
 ``model/humtrim_model.sv`` is a real-number model of the macro with its ports, for the chip's top-level
 simulations. A read takes t_ctrl + t_dec + C_rbl (VDD - V_trip) / I_cell + t_det + t_strobe + t_out and costs
 VDD (Q_ctrl + Q_dec + n_zero (C_bl VDD + Q_bit) + Q_rbl + Q_sense + n_toggle Q_out), the powered macro leaks I_on,
-power-down draws I_pd, and each release charges C_vddv to VDD. The model bench sets every parameter from short
+power-down draws I_pd, and each release charges C_vddv to VDD. A margin read adds Q_margin, the swing of KEEP_N
+across the keepers' gates, and I_k t_keep for each discharged bitline, where t_keep is the time the keepers hold
+a discharged bitline: the replica's time and the release of WLEN, less half the bitline's fall. A discharging
+bitline is pulled down by I_cell - I_k in margin read, and a bit whose bitline would not reach the trip point before
+the strobe is driven unknown. The model bench sets every parameter from short
 block benches at the corner under test and compares the model with a transistor read of the same words. Its
 figures from the CI run above (model against extracted core):
 
@@ -497,52 +625,69 @@ figures from the CI run above (model against extracted core):
      - error (%)
      - read energy, model / transistors (pJ)
      - error (%)
+     - margin read's energy, model / transistors (pJ)
+     - error (%)
      - idle power, model / transistors (uW)
    * - tt
-     - 1.542 / 1.519
-     - 1.5
-     - 2.05 / 1.98
+     - 1.559 / 1.553
+     - 0.4
+     - 2.09 / 2.02
      - 3.5
-     - 0.0686 / 0.0944
+     - 2.42 / 2.36
+     - 2.5
+     - 0.070 / 0.059
    * - ss
-     - 2.361 / 2.409
-     - 2.0
-     - 1.57 / 1.53
-     - 3.2
-     - 0.0131 / 0.0916
+     - 2.393 / 2.432
+     - 1.6
+     - 1.60 / 1.56
+     - 2.6
+     - 1.84 / 1.82
+     - 1.2
+     - 0.013 / 0.004
    * - ff
-     - 1.157 / 1.127
-     - 2.7
-     - 2.84 / 2.65
-     - 7.5
-     - 12.8 / 12.7
+     - 1.171 / 1.149
+     - 1.9
+     - 2.91 / 2.69
+     - 8.0
+     - 3.33 / 3.10
+     - 7.2
+     - 13.1 / 13.0
    * - sf
-     - 1.962 / 1.950
-     - 0.6
-     - 1.54 / 1.49
-     - 3.8
-     - 0.013 / 0.108
+     - 1.980 / 1.999
+     - 0.9
+     - 1.57 / 1.53
+     - 3.0
+     - 1.76 / 1.72
+     - 2.1
+     - 0.013 / 0.004
    * - fs
-     - 1.384 / 1.353
-     - 2.3
-     - 2.75 / 2.61
-     - 5.3
-     - 5.5 / 5.51
+     - 1.405 / 1.401
+     - 0.3
+     - 2.81 / 2.66
+     - 5.6
+     - 3.31 / 3.16
+     - 4.7
+     - 5.67 / 5.65
 
 Both sides take the read energy as the energy of the reads less the idle energy of the same run, and give the idle
-power apart.
+power apart. The transistor read's window holds the rail's recovery after the reads, because the header refills the
+decap for tens of nanoseconds after each read. In margin read the access errors were 0.3% to 2.1%, since the
+strobe does not wait for the keepers.
 
 Sequencer
 ---------
 
 ``rtl/humtrim_seq.sv`` runs from the chip's 20 MHz always-on clock. It releases PD when a synchronised wake is high
-and no sequence has completed since reset, waits 8 cycles, reads the 16 words into ``shadow`` and raises ``done``,
+and no sequence has completed since reset, waits 4 cycles, reads the 16 words into ``shadow`` and raises ``done``,
 which stays high, and sets PD again. After ``done`` only a new rising edge of wake starts another sequence, and wake
-falling during a sequence sets PD at the next capture edge and leaves ``done`` as it was. The figures below come
-from the CI run above. The macro's CLK is the 20 MHz clock gated by an AND whose enable comes from a flop on
-the falling edge, so the enable changes only while the clock is low. The flow's timing infers no gating check on
-that AND. Read by hand from the fast corner's report, the enable settles about 0.36 ns after the falling edge, half a
-cycle before the gate opens, and this is not a checked figure.
+falling during a sequence sets PD at the next capture edge and leaves ``done`` as it was. The input ``margin`` is
+synchronised like wake and taken at the start of a sequence, and ``mr`` holds it for the whole sequence, changing
+only while PD is high. The CRC of the words is cleared at every start and updated with each word taken, and
+``check_ok`` rises with ``done`` when word 15 equals the CRC of words 0 to 14. A sequence stopped by wake leaves
+``check_ok`` low, so a test program reads ``check_ok`` only after a sequence that completed. The macro's CLK comes
+from the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1) and a buf_2, with the enable from a flop on the
+falling edge. The flow times the gate's enable as a clock-gating check. The figures below come from the CI run
+above.
 
 .. list-table::
    :header-rows: 1
@@ -551,7 +696,7 @@ cycle before the gate opens, and this is not a checked figure.
      - figure
      - from
    * - self-checking bench, every code file
-     - 0 failures in 18234 checks
+     - 0 failures in 42078 checks
      - RTL with the model (Icarus)
    * - reset test
      - 0 unknown outputs
@@ -560,10 +705,16 @@ cycle before the gate opens, and this is not a checked figure.
      - 0
      - routed sequencer (OpenROAD, sky130hd)
    * - setup slack, slow / fast Liberty, 5% derate
-     - 18.51 / 19.46 ns
+     - 18.45 / 19.44 ns
      - routed sequencer
    * - hold slack, slow / fast Liberty, 5% derate
-     - 0.693 / 0.214 ns
+     - 0.678 / 0.208 ns
+     - routed sequencer
+   * - clock gate's enable, setup / hold slack, slow Liberty
+     - 23.24 / 26.36 ns
+     - routed sequencer
+   * - clock gate's enable, setup / hold slack, fast Liberty
+     - 24.39 / 25.47 ns
      - routed sequencer
 
 Layout
@@ -584,9 +735,9 @@ cell has zero DRC errors in Magic and KLayout and an LVS match in the CI run abo
    * - array of any code, 16 x 16 cells with substrate taps
      - 16.35 x 11.85
      - 193.75
-   * - precharge row, 16 + 2 pfets
-     - 17.59 x 2.18
-     - 38.34
+   * - precharge row, 16 + 2 pfets and 16 keepers
+     - 17.59 x 2.19
+     - 38.42
    * - replica column with its dummy row and detector
      - 23.41 x 13.43
      - 314.4
@@ -602,6 +753,8 @@ Corners outside sign-off
 ------------------------
 
 ``make crossings`` ran each block's shortest benches at fs, -40 C, sf, 85 C, ff, 1.62 V, 85 C, ss, 1.98 V and at the
-two wire crossings, on the extracted core. Every row was met at every crossing (``crossings.rst``). The extreme
-codes, every cell programmed and none, read back with 0 errors at ss and fs on their drawn arrays
-(``records/readback_extremes.rst``).
+two wire crossings, on the extracted core of commit 93d2c41, before the margin read was added. Every row was met at
+every crossing (``crossings.rst``). The extreme codes, every cell programmed and none, read back with 0 errors at ss
+and fs on their drawn arrays of the same design (``records/readback_extremes.rst``). Since the margin read, the wake
+bench has run again at the crossings (``records/crossings_wake.rst``) and the margin read at the corners that
+sign-off leaves out (``records/margin_corners.rst``). Every bar held in both.

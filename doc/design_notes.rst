@@ -191,3 +191,45 @@ than on a normal one (model bench at tt, schematic). The rest is KEEP_N itself, 
 read but swings once a margin read across the sixteen keeper gates of 0.42 x 1 um and their wire. The control's
 bench now runs in both modes and gives the model the difference as Q_margin, and the model's margin-read energy
 came within 4.3% at tt and 3.9% at ss of the transistors (same runs).
+
+Keepers let go before the word line
+-----------------------------------
+
+The keepers were first gated by KEEP_N = NAND(MR, WLEN), as planned, so that they would be off before the word line
+fell. They were, by about 0.25 ns, and that was the trouble: a weak cell kept pulling with nothing against it while
+the latch was still open. In a single read at tt with a 60 kOhm drain resistance in margin read, BL1 fell from
+1.295 V at SAE rising to 0.877 V at SAE falling, below the 0.96 V trip point, so the weak 0 read right (plain
+ngspice run of a copy of the screen deck, schematic). The margin read failed only from 79 kOhm at L 1 and 67 kOhm
+at L 0.6, set by that race rather than by current. KEEP_N now follows the far end of the dummy row,
+NAND(MR, DWL), so the keepers stay on until just after the word line has fallen. BL1 then stays at 1.26 V to the
+latch's close, and the margin read fails from 43 kOhm at L 0.6. The cost is a small lift of a good 0 before the
+latch closes, which the column bench measures at SAE falling in margin read.
+
+Keeper too weak for a guard band of 2
+-------------------------------------
+
+The first keeper, 0.42/1, gave 11 uA at tt with its bitline at the trip point, not the planned 18 uA. The margin
+read then failed from 79 kOhm at tt while the normal read failed from 101 kOhm at ff, -40 C (screen bench,
+schematic), so no screen level had a guard band of 2. At L 0.5 the screen level of 40 kOhm held on the schematic
+(35 kOhm at tt), but on the extracted core the margin read failed from 38.7 kOhm at tt and the normal read from
+89 kOhm at ff, -40 C, a few percent inside each bar. The keeper is now 0.42/0.35 (29 uA at tt), and on the
+extracted core the margin read fails from 28.4 kOhm at tt and the normal read from 90.6 kOhm at ff, -40 C. The
+screen level is 35 kOhm, with about 20% of room on the screen side and 30% on the guard side. The margin in margin
+read stays above 480 mV (mean - 3 sigma, 30 samples at fs and ss, extracted core), so the stronger keeper costs no
+good cell.
+
+Well taps too close to a short keeper's gate
+--------------------------------------------
+
+The precharge row's well taps sat at the keepers' drain height. At L 0.35 that brought the left tap within 0.04 um
+of the KEEP_N poly line, under the kit's poly-to-tap spacing (poly.5, 0.055 um), and Magic's DRC counted one error.
+The taps now sit no lower than 0.335 um above the gate line's centre, and the row stays clean from L 0.35 to 2.
+
+Flow removed the clock driver
+-----------------------------
+
+The first flow run with the kit's clock gate lost the buf_2 behind it: the floorplan's buffer removal took it out and
+the flow's own output buffer drove the macro's CLK instead. ``flow/keep.tcl`` now marks that buffer don't-touch
+before the floorplan. Marking the clock gate itself don't-touch as well stopped clock-tree synthesis with
+ODB-0370, so only the buffer is kept. The gating check's slack was also first printed in ns twice converted, about
+1e9 too large, and is now taken as the report gives it.

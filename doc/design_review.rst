@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading it against the specification, the locked limits and
 the kit, and a second review of the plan added three cases (C1 to C3). After the first circuit landed, a review of
 that circuit found D1 to D5, and a review of the remaining plan (drawn core, crossings, model, sequencer checks and
-datasheet) found P1 to P5, and a lesser note on the flow's hold check became P6. Each finding below names the
+datasheet) found P1 to P5, and a lesser note on the flow's hold check became P6. Once the specification was signed
+off, a review of the signed-off macro found V1 to V4, and a review of the plan for the margin read, the check word
+and the 32-word macro found M1 to M4. Each finding below names the
 failing case, how serious it is, the fix taken, and the test or run that covers it. A case covered by a bench is
 covered at every corner of the locked limits unless the row says otherwise.
 
@@ -185,4 +187,66 @@ covered at every corner of the locked limits unless the row says otherwise.
      - ``flow/constraint.sdc`` takes 1.085 ns as the minimum input delay of D against the macro's CLK, which is
        also the corner of the kit's fast Liberty (-40 C).
      - flow bench (``sequencer_hold``)
-
+   * - V1
+     - wake_ns read 401 to 403 ns at every corner, the sequencer's fixed 400 ns wait, while the rail settles within
+       97 ns at worst (ss, 85 C), so the wait was four times what the rail needs.
+     - minor
+     - WAKE_CYCLES is 4 (200 ns), a factor of two over the slowest settling.
+     - wake bench (``wake_time``, ``wake_words``) at both temperatures of every corner; ``make crossings-wake``,
+       recorded in ``doc/records/crossings_wake.rst``
+   * - V2
+     - The macro's CLK came from an AND that OpenSTA does not check as a clock gate, so the enable's timing was
+       read by hand.
+     - minor
+     - The sequencer drives the macro's CLK through the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1) and
+       a buf_2. The flow times the gate's enable as a clock-gating check, and Icarus and the co-simulation read the
+       kit's own Verilog of the cell.
+     - flow bench (``sequencer_setup``, ``sequencer_hold``, and the gating check that ``flow/timing.tcl`` requires);
+       sequencer bench; readback bench
+   * - V3
+     - The model bench's transistor read showed about 0.1 uW of idle power at ss and sf against the model's
+       0.013 uW.
+     - minor
+     - The bench's window was wrong, not the model. After the last read the header refills the decap for tens of
+       nanoseconds, and that charge fell in the idle window. The reads' window now holds the recovery (design
+       notes).
+     - model bench (``model_idle_uw``, ``spice_idle_uw``) at every corner
+   * - V4
+     - The datasheet runs' record named the absolute run folders of the machine that made it.
+     - minor
+     - Records name run folders relative to the project, and a folder outside it fails the record.
+     - ``tests/test_datasheet_runs.py``, ``tests/test_crossings.py``; ``doc/records/datasheet_runs.rst``
+   * - M1
+     - A keeper held on for the whole margin read keeps pulling after the word line falls while the latch is open,
+       so a margin taken at SAE rising reports a level the latch never sees.
+     - serious
+     - The plan gated the keepers with KEEP_N = NAND(MR, WLEN). Built that way, the keepers let go about 0.25 ns
+       before the word line fell, and a weak cell then pulled its bitline through the trip point with the latch
+       open, so the screen was set by that race (design notes). KEEP_N = NAND(MR, DWL) instead, and the margin in
+       margin read is taken at SAE falling. A second review of this change worked the end-of-read race, normal
+       read, mode changes and power-up through at every corner and found no fault (a good 0 is lifted by less than
+       0.25 V, and the screen moves by less than 10% from its current-set level).
+     - column bench in margin read (``margin_read_margin``, 30 samples at fs and ss); readback in margin read
+       (``margin_readback`` at fs and ss); screen bench (``screen_level``); ``make margin-corners``
+   * - M2
+     - An XOR check word over an even number of words is blind to a stuck bit, a dead sense bit or all zeros, and a
+       trim code with a wrong check word would reach the mask.
+     - serious
+     - The last word of a code that declares it (``// check word: crc16``) is the CRC-16 (0x1021, initial 0xFFFF)
+       of the others, and ``tools/romcode.py`` refuses a wrong one. The sequencer clears its CRC at each start and
+       raises check_ok with done.
+     - ``tests/test_romcode.py``; sequencer bench with a flipped bit, a stuck bit in every word, all zeros and an
+       aborted sequence
+   * - M3
+     - The margin-read rows and a second macro would take CI past its 30-minute aim.
+     - serious
+     - The margin-read rows run only where they bind (no false fails at fs and ss, the screen at tt and at ff at
+       both temperatures), and the other corners are ``make margin-corners``, recorded with failures.
+     - the README's CI wall time and CPU minutes
+   * - M4
+     - MR held only until the strobe could fall while the latch is still open, so a weak cell would discharge with
+       the keeper off and be latched as 0.
+     - minor
+     - MR is taken by a flop of the control on the CLK rise, with A's setup and hold, and the sequencer changes it
+       only while PD is high.
+     - sequencer bench (mr never changes while pd is low); column bench and screen in margin read

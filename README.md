@@ -6,6 +6,9 @@ factory trim and configuration codes of a power-management chip. A power-up sequ
 The bit pattern comes from a code file and is programmed by the drain contacts of the array, so a new derivative
 changes one drawn array and one generated netlist and nothing in the periphery.
 
+For production test the macro has a margin read (pin MR), in which every programmed cell must prove a current
+against a keeper, and the last word of a trim code is a CRC-16 check word that the sequencer compares on every load.
+
 The read is self-timed. A CLK rise latches the address, ends precharge and opens one word line together with a
 dummy row. A replica column, one array cell against about twice a data bitline's capacitance, discharges alongside
 the selected word, and a twin of the sense inverter turns it into RDONE. RDONE fires the sense strobe, clears the
@@ -17,15 +20,15 @@ to look.
               |
    PD ---[header + clamps]--- VDDV (gated rail, 10 pF MOS decap) ------------------ to every block
 
-   CLK ---[control: address flops, RD flop, WLEN, PRE_N, SAE]<--- RDONE, DWL ----------+
-   A[3:0] ---^      | AT, AB  | WLEN         | PRE_N         | SAE                     |
+   CLK ---[control: address and MR flops, RD flop, WLEN, PRE_N, SAE, KEEP_N]<--- RDONE, DWL
+   A[3:0], MR ^     | AT, AB  | WLEN         | PRE_N, KEEP_N | SAE                     |
                     v         v              v               |                         |
               [decoder: predecode NAND + 16 NAND2/INV drivers + dummy-row driver]      |
                     | WL[15:0]                      | DWL                              |
                     v                               v                                  |
               [array_CODE: 16 x 16 nfet_01v8]   [replica column, 2x bitline load] -----+
-                    | BL[15:0]  ^ PRE_N              ^ PRE_N
-                    |        [precharge: 16 + 2 pfet]
+                    | BL[15:0]  ^ PRE_N, KEEP_N      ^ PRE_N
+                    |        [precharge: 16 + 2 pfet, 16 keepers]
                     v
               [sense: skewed inverter + latch + output driver] x16 --- D[15:0] (clamped low in power-down)
 ```
@@ -49,7 +52,7 @@ array below word 0, so the three cells overlap in their boxes and the core as pl
 | cell | size | area |
 |---|---|---|
 | `humtrim_array_CODE` (16 x 16 cells, taps), any code | 16.35 x 11.85 um | 193.75 um² |
-| `humtrim_precharge` (16 + 2 pfets) | 17.59 x 2.18 um | 38.34 um² |
+| `humtrim_precharge` (16 + 2 pfets, 16 keepers) | 17.59 x 2.19 um | 38.42 um² |
 | `humtrim_replica` (replica column, dummy row, detector) | 23.41 x 13.43 um | 314.4 um² |
 | core as placed (`doc/layout.png`) | 24.0 x 15.3 um | 367 um² |
 
@@ -61,12 +64,12 @@ The core is about a seventh of the estimate.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its margin, the main curves and the
 model. The table below is the short form. Each figure is the worst value over the corners of its row, from
-`signoff run` in the `.ci/run` of commit 91a71e7 in a fresh clone (2026-12-25). The array, precharge row and replica
+`signoff run` in the `.ci/run` of commit ac837ee in a fresh clone (2026-12-25). The array, precharge row and replica
 column were simulated from their extraction (C only) in every macro bench, and the decoder, control, sense and
 header from their schematics with estimated wire loads. signoff labels such a row "met on the schematic", because
 part of the circuit is schematic; the table says "extracted core" for it. signoff's verdict was SIGNOFF PASS on
-both configurations. On `signoff/humtrim_core.toml` every drawn cell had zero DRC errors in Magic and KLayout, an
-LVS match, and its own row met.
+both configurations, and `signoff/pending` was empty. On `signoff/humtrim_core.toml` every drawn cell had zero DRC
+errors in Magic and KLayout, an LVS match, and its own row met.
 
 The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf (fast nfet, slow pfet, 1.62 V, -40 C)
 and fs (slow nfet, fast pfet, 1.98 V, 85 C). Rows that ask for the worst temperature also run at 85 C and -40 C.
@@ -75,56 +78,97 @@ this design. The wiring spread is covered by the wire crossings below.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| Access time, CLK rise to latched data | at most 25 | 2.58 | ns | ss, -40 C | met, extracted core |
-| Sense margin at the strobe, mean - 3 sigma of 30 samples | at least 150 | 588 | mV | sf | met, extracted core |
-| Droop of an undischarged bitline, 15 programmed cells beside it | at most 250 | 172 | mV | ff | met, extracted core |
-| Average supply power, one read a microsecond | at most 6 | 2.07 | uW | tt | met, extracted core |
+| Access time, CLK rise to latched data | at most 25 | 2.62 | ns | ss, -40 C | met, extracted core |
+| Sense margin at the strobe, mean - 3 sigma of 30 samples | at least 150 | 592 | mV | sf | met, extracted core |
+| Droop of an undischarged bitline, 15 programmed cells beside it | at most 250 | 176 | mV | ff | met, extracted core |
+| Average supply power, one read a microsecond | at most 6 | 2.09 | uW | tt | met, extracted core |
 | Power-down supply current, header and clamps included | at most 50 | 0.020 | nA | ff | met, extracted core |
-| Power-down release to the first correct word | at most 1000 | 403 | ns | ss, -40 C | met, extracted core |
+| Power-down release to the first correct word | at most 1000 | 203 | ns | ss, -40 C | met, extracted core |
 | Trim code and complement read back, typical corner | 0 errors | 0 | bits | tt | met, extracted core |
 | Trim code and complement read back, every corner | 0 errors | 0 | bits | all five | met, extracted core |
-| Stretch: access time at ss | at most 12 | 2.58 | ns | ss, -40 C | met, extracted core |
+| Stretch: access time at ss | at most 12 | 2.62 | ns | ss, -40 C | met, extracted core |
 | Stretch: power-down current at tt | at most 10 | 0.0079 | nA | tt | met, extracted core |
-| Stretch: energy per word read | at most 3 | 2.00 | pJ | tt | met, extracted core |
-| Model against transistors, access time | at most 15 | 2.66 | % | ff | met, model against extracted core |
-| Model against transistors, read energy | at most 15 | 7.46 | % | ff | met, model against extracted core |
+| Stretch: energy per word read | at most 3 | 2.02 | pJ | tt | met, extracted core |
+| Model against transistors, access time | at most 15 | 1.90 | % | ff | met, model against extracted core |
+| Model against transistors, read energy | at most 15 | 8.03 | % | ff | met, model against extracted core |
 | Sequencer bench around the model, every code file | 0 failures | 0 | failures | Icarus | met, RTL |
 | Sequencer outputs unknown after reset | 0 | 0 | outputs | Icarus | met, RTL |
 | Sequencer routed by the stock flow | 0 violations | 0 | | sky130hd | met, routed |
-| Sequencer setup and hold slack, 5% derate | at least 0 | 18.5 / 0.214 | ns | fast Liberty for hold | met, routed |
-| Own row: VDDV dip through 19 reads at 20 MHz | at most 10 | 5.59 | % | ff, 85 C | met, extracted core |
+| Sequencer setup and hold slack, 5% derate | at least 0 | 18.5 / 0.208 | ns | fast Liberty for hold | met, routed |
+| Own row: VDDV dip through 19 reads at 20 MHz | at most 10 | 5.58 | % | ff, 85 C | met, extracted core |
 | Own row: words read wrong after power-down release | 0 | 0 | words | all | met, extracted core |
-| Own row: sense margin at tt without mismatch | at least 150 | 860 | mV | tt | met, extracted core |
+| Own row: sense margin at tt without mismatch | at least 150 | 844 | mV | tt | met, extracted core |
+| Own row: margin in margin read where the latch closes, mean - 3 sigma of 30 samples | at least 150 | 484 | mV | ss (fs and ss run) | met, extracted core |
+| Own row: trim code and complement read back in margin read | 0 errors | 0 | bits | fs and ss | met, extracted core |
+| Own row: screen, smallest drain resistance the margin read fails | at most 35 (R_s) | 28.4 | kOhm | tt | met, extracted core |
+| Own row: guard, smallest drain resistance the normal read fails, tt | at least 70 (2 R_s) | 147 | kOhm | tt | met, extracted core |
+| Own row: guard, the same at ff, -40 C and 85 C | at least 70 (2 R_s) | 90.6 | kOhm | ff, -40 C | met, extracted core |
+| Own row: model against transistors in margin read, access time | at most 15 | 2.09 | % | ff | met, model against extracted core |
+| Own row: model against transistors in margin read, read energy | at most 15 | 7.23 | % | ff | met, model against extracted core |
 | Drawn array, bitline discharge (core configuration) | at most 1.5 | 0.13 | ns | ss, 85 C | met, extracted |
-| Drawn precharge, bitline restore (core configuration) | at most 10 | 0.82 | ns | sf, -40 C | met, extracted |
-| Drawn replica, dummy word line to RDONE (core configuration) | at most 3 | 0.47 | ns | ss, -40 C | met, extracted |
+| Drawn precharge, bitline restore (core configuration) | at most 10 | 0.86 | ns | sf, -40 C | met, extracted |
+| Drawn replica, dummy word line to RDONE (core configuration) | at most 3 | 0.48 | ns | ss, -40 C | met, extracted |
 
-The four planted faults were caught. The strobe taken from the word line instead of RDONE
-(`tests/faults/strobe_from_word_line.patch`) gave a margin of -221 mV at tt on the extracted core. The header drawn
+The five planted faults were caught. The strobe taken from the word line instead of RDONE
+(`tests/faults/strobe_from_word_line.patch`) gave a margin of -154 mV at tt on the extracted core. The header drawn
 at the minimum channel length (`tests/faults/header_minimum_length.patch`), which moves the model's power-down term,
-gave 286 nA of power-down current at ff. The code's bit order mirrored in the layout script
-(`tests/faults/mirrored_bit_order.patch`) failed LVS of the drawn trim array, and a sequence started on wake's level
-alone (`tests/faults/start_on_wake_level.patch`) gave 162 failures in the sequencer's bench.
+gave 288 nA of power-down current at ff. The code's bit order mirrored in the layout script
+(`tests/faults/mirrored_bit_order.patch`) failed LVS of the drawn trim array, a sequence started on wake's level
+alone (`tests/faults/start_on_wake_level.patch`) gave 361 failures in the sequencer's bench, and the keepers gated
+by the wrong polarity of MR (`tests/faults/keeper_wrong_polarity.patch`) let the margin read pass drain resistances
+up to 141 kOhm at tt against the 35 kOhm screen.
 
 The column bench also prints how much slower the replica bitline reaches the trip point than the slowest data
-bitline (replica_ratio). On the extracted core it was 1.59 (ss) to 1.85 (sf) at the five corners of this run and
-1.33 to 1.96 at the crossings, lowest at fs, -40 C, where the slow cell and the fast detector meet. The drawn
-replica still strobes after every drawn bitline has crossed.
+bitline (replica_ratio). On the extracted core it was 1.64 (sf) to 2.05 (ff) at the five corners of this run. The
+drawn replica still strobes after every drawn bitline has crossed.
+
+### Margin read
+
+Production test needs to find a programmed cell that reads right today but is weak, such as a resistive drain
+contact, because it can fail later at -40 C and 1.62 V. With MR high every data bitline carries a keeper, a
+pfet_01v8 of 0.42/0.35 from VDDV of about 29 uA at tt with its bitline at the trip point, so a 0 reads right only if
+its cell sinks more than that. The keepers are on while the dummy word line is up (KEEP_N = NAND(MR, DWL)), so they
+hold until the word line has fallen and the margin is taken where the latch closes. MR is taken by a flop on the
+CLK rise, with A's 5 ns setup and hold. The replica has no keeper, so the strobe's timing does not change with MR.
+
+The screen bench places a weak 0 on the single-column bench's selected bitline, a cell with a series drain
+resistance R, and finds by bisection the smallest R that each read gets wrong. The screen level is R_s = 35 kOhm at
+tt, 27 C and 1.80 V: the margin read fails every R from 28.4 kOhm up, and the normal read reads every R up to
+147 kOhm at tt and 90.6 kOhm at ff, -40 C, where it tolerates the least, so the guard band of 2 holds with room.
+A test program loads the trim once normally and once with the sequencer's margin input set, and rejects a part
+whose check_ok is low in either load or whose two shadow registers differ. The screen must run at the typical
+corner, because the margin read's level moves with the corner (48 kOhm at ss and 50 kOhm at sf, both -40 C, in
+`make margin-corners`, record in `doc/records/margin_corners.rst`, extracted core).
+
+No good cell fails the margin read. The margin where the latch closes was 484 mV or more (mean - 3 sigma of 30
+samples) at fs and ss in the CI run and at tt, ff and sf in `make margin-corners`, and the trim code and its
+complement read back with 0 errors in margin read at every corner. A margin read costs 2.41 pJ at tt against
+2.02 pJ for a normal read (power bench in the CI run, extracted core), the keepers' current into the discharged
+bitlines and the swing of KEEP_N.
+
+### Check word
+
+The last word of the trim code is the CRC-16 of the others, declared in the code file (see Code files). The
+sequencer clears its CRC at the start of every sequence, updates it with each word it takes, and raises check_ok
+with done when word 15 matches. A bit stuck in every word, a dead sense bit, a flipped bit or a macro that never
+leaves power-down (all zeros) gives check_ok low, which the sequencer's bench checks for every code file.
 
 ### Wake-up
 
-The fixed wait of the sequencer (WAKE_CYCLES = 8, 400 ns) sets wake_ns, so every corner reads 401 to 403 ns. The
-wake bench therefore prints two figures of our own beside it, from the same runs of the CI run above (extracted
+The sequencer waits WAKE_CYCLES = 4 cycles (200 ns) after the release, and wake_ns reads 201 to 203 ns at every
+corner. The wake bench prints two figures of our own beside it, from the same runs of the CI run above (extracted
 core). The rail settling time runs from PD falling at the macro to VDDV within 5% of VDD for good, and the inrush
 is the peak current drawn from VDD.
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| rail settling, -40 C / 85 C (ns) | 59 / 72 | 89 / 97 | 44 / 56 | 87 / 92 | 46 / 61 |
-| inrush peak, -40 C / 85 C (mA) | 0.52 / 0.49 | 0.29 / 0.32 | 0.80 / 0.69 | 0.27 / 0.32 | 0.79 / 0.64 |
+| rail settling, -40 C / 85 C (ns) | 59 / 72 | 89 / 97 | 44 / 56 | 88 / 92 | 46 / 61 |
+| inrush peak, -40 C / 85 C (mA) | 0.52 / 0.49 | 0.29 / 0.32 | 0.80 / 0.69 | 0.27 / 0.32 | 0.79 / 0.65 |
 
-The wait's margin over the rail is least at ss, 85 C, 303 ns of the 400 ns. At the crossings it was 308 ns or more
-(sf, 85 C, rail settling 91.8 ns), and the largest inrush anywhere was 0.80 mA (ff, -40 C).
+The wait's margin over the rail is least at ss, 85 C, 103 ns of the 200 ns, so the wait keeps a factor of two over
+the slowest settling. At the crossings (`make crossings-wake`, record in `doc/records/crossings_wake.rst`, extracted
+core) it was 108 ns or more (sf, 85 C, rail settling 91.9 ns), with no word read wrong, and the largest inrush
+anywhere was 0.80 mA (ff, -40 C).
 
 ### Power-down
 
@@ -143,7 +187,8 @@ worse case.
 
 ### Crossings
 
-`make crossings` ran each block's shortest benches once through `signoff sim`, outside CI, at fs -40 C, sf 85 C, ff
+`make crossings` ran each block's shortest benches once through `signoff sim`, outside CI, on commit 93d2c41, before
+the margin read's keepers and flop were added, at fs -40 C, sf 85 C, ff
 1.62 V 85 C, ss 1.98 V, and at the two wire crossings (ss devices with the drawn cells' extracted capacitors scaled
 by 0.81, ff devices with them scaled by 1.19). Every row was met at every crossing on the extracted core, and every
 drawn cell met its row in the core configuration. The slowest access was 2.53 ns (ss on low C, -40 C), the least
@@ -151,7 +196,8 @@ margin without mismatch 687 mV (ss on low C), and the largest droop 193 mV (ff o
 with every figure and the command of each run, is `doc/crossings.rst`.
 
 The extreme codes, every cell programmed and none, read back with 0 errors at ss and fs on their drawn arrays
-(`make readback-extremes`, record in `doc/records/readback_extremes.rst`).
+(`make readback-extremes`, record in `doc/records/readback_extremes.rst`, also from before the margin read). Of the
+crossings only the wake bench has been run again since (see Wake-up).
 
 ## Set-up
 
@@ -170,6 +216,8 @@ module draws the layout picture.
 | `make layout-png` | redraws `doc/layout.png` from the GDS |
 | `make crossings` | the crossings above, writing `doc/crossings.rst` |
 | `make standby-long` | the power-down entry from a powered rail at fs, 85 C, writing `doc/records/standby_long.rst` |
+| `make margin-corners` | the screen at ss, sf, fs and ff, and the margin read's column bench and readback at tt, ff and sf, writing `doc/records/margin_corners.rst` |
+| `make crossings-wake` | the wake bench alone at the crossings, writing `doc/records/crossings_wake.rst` |
 | `make readback-extremes` | the extreme codes at ss and fs, writing `doc/records/readback_extremes.rst` |
 | `make datasheet-runs` | the runs behind the datasheet's curves, writing `doc/records/datasheet_runs.rst` and the plots in `doc/plots/` |
 | `make logic` | the sequencer's self-checking testbench and reset test around the model, for every code file |
@@ -184,7 +232,10 @@ minutes and 74 CPU minutes.
 ## Code files
 
 A code file (`codes/NAME.hex`) holds 16 lines of four hex digits, word 0 first, with `//` comments, so Python and
-`$readmemh` read the same file. Bit i of word w is D[i] when A = w. A 0 gets its drain contact and pulls the
+`$readmemh` read the same file. A line `// check word: crc16` before the first word declares word 15 a check word,
+the CRC-16 of words 0 to 14 (polynomial 0x1021, initial value 0xFFFF, words in address order, most significant bit
+first, no reflection and no final XOR). The generator refuses a file whose check word is wrong, with its line and
+the CRC it expected, so a trim code with a bad check word never reaches the mask. Bit i of word w is D[i] when A = w. A 0 gets its drain contact and pulls the
 bitline low, and a 1 keeps its transistor with a floating drain. `tools/romcode.py` checks the file and writes
 `spice/generated/humtrim_array_NAME.sp` and the macro top `spice/generated/humtrim_NAME.sp`, and the layout script
 draws `humtrim_array_NAME` from the same file. The generated netlists are committed beside the generator, and a test
@@ -192,8 +243,8 @@ checks that they match it. A bad file stops the generator with its line and the 
 
 | code | use |
 |---|---|
-| `trim` | a trim set (bandgap, LDOs, oscillator, current limits, protection thresholds, derivative ID, XOR check word) |
-| `trim_complement` | its complement, for the readback of every bit in both states |
+| `trim` | a trim set (bandgap, LDOs, oscillator, current limits, protection thresholds, derivative ID) with its CRC check word |
+| `trim_complement` | its complement, every word including the check word, for the readback of every bit in both states; it declares no check word |
 | `alternating` | words alternate 0x5555 and 0xAAAA, for access time and read power |
 | `column` | bit 0 programmed in every word, bit 1 in every word but 15, for the column bench |
 | `all_programmed` | every cell programmed, every bitline at its heaviest |
