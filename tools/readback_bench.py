@@ -96,10 +96,10 @@ def run_one(code_path, header, netlist, tops, folder, margin=False):
     (run_folder / "run.log").write_text(log)
     if done.returncode != 0 or plainrun.ERROR.search(log):
         raise MeasureError(f"ngspice failed on {name}, see {run_folder / 'run.log'}")
-    shadow = run_folder / "shadow.txt"
-    if margin and not all(load.margin for load in readback.read_loads(shadow) if load.done):
+    loads = readback.read_loads(run_folder / "shadow.txt")
+    if margin and not all(load.margin for load in loads if load.done):
         raise MeasureError(f"the sequencer of {name} did not set MR for its sequence")
-    return readback.read_shadow(shadow)
+    return loads
 
 
 def main(argv=None):
@@ -122,13 +122,15 @@ def main(argv=None):
     total = 0
     try:
         for code_path in arguments.codes:
-            shadow = run_one(code_path, header, netlist, tops, folder, arguments.margin)
+            loads = run_one(code_path, header, netlist, tops, folder, arguments.margin)
+            shadow = [(load.time, load.done, load.words) for load in loads]
             code = read_code(code_path)
             count = readback.errors(shadow, code)
             total += count
             table = f"{code_path}:\n{readback.table(shadow, code)}\n"
             (folder / code_name(code_path) / "table.txt").write_text(table)
             print(f"errors_{code_name(code_path)} = {count}")
+            print(f"check_ok_{code_name(code_path)} = {int(readback.check_ok(loads))}")
     except (MeasureError, CodeError) as error:
         print(f"readback_bench: {error}", file=sys.stderr)
         return 1

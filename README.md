@@ -151,7 +151,9 @@ bitlines and the swing of KEEP_N.
 The last word of the trim code is the CRC-16 of the others, declared in the code file (see Code files). The
 sequencer clears its CRC at the start of every sequence, updates it with each word it takes, and raises check_ok
 with done when word 15 matches. A bit stuck in every word, a dead sense bit, a flipped bit or a macro that never
-leaves power-down (all zeros) gives check_ok low, which the sequencer's bench checks for every code file.
+leaves power-down (all zeros) gives check_ok low, which the sequencer's bench checks for every code file. On the
+transistors the readback bench prints check_ok for each macro: 1 for the trim code and 0 for its complement, which
+declares no check word (`signoff sim` of the readback bench at tt, extracted core).
 
 ### Wake-up
 
