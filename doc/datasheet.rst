@@ -98,7 +98,7 @@ Characteristics
 ---------------
 
 Each row is the worst value over the corners that sign-off runs for it, from ``signoff run`` in the ``.ci/run`` of
-commit ac837ee in a fresh clone (2026-12-25). Rows marked own are the project's, each with its reason in
+commit f4afc3b in a fresh clone (2026-12-25). Rows marked own are the project's, each with its reason in
 ``signoff/humtrim.toml``. The margin is the distance from the worst value to the limit. Rows on
 the transistors were run on the extracted core, which signoff labels "met on the schematic" because the
 periphery is schematic, and the drawn cells' own rows come from the core configuration. A stretch row is a goal

@@ -64,7 +64,7 @@ The core is about a seventh of the estimate.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its margin, the main curves and the
 model. The table below is the short form. Each figure is the worst value over the corners of its row, from
-`signoff run` in the `.ci/run` of commit ac837ee in a fresh clone (2026-12-25). The array, precharge row and replica
+`signoff run` in the `.ci/run` of commit f4afc3b in a fresh clone (2026-12-25). The array, precharge row and replica
 column were simulated from their extraction (C only) in every macro bench, and the decoder, control, sense and
 header from their schematics with estimated wire loads. signoff labels such a row "met on the schematic", because
 part of the circuit is schematic; the table says "extracted core" for it. signoff's verdict was SIGNOFF PASS on
@@ -226,10 +226,12 @@ module draws the layout picture.
 | `make model-check` | compiles the model and runs its smoke test in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow for sky130hd into `build/flow/`, printing routing violations and slack |
 
-`bash .ci/run` installs the Python packages and runs `make check`. In the run above it took 13.7 minutes of wall
-time on 8 cores and 90 CPU minutes. The sequencer's flow takes about 2.5 minutes of wall time when run alone (`make flow`). A later clean-clone
-run on commit 5382848, which changed only documents, gave SIGNOFF PASS on both configurations again in 11.6
-minutes and 74 CPU minutes.
+`bash .ci/run` installs the Python packages and runs `make check`. In the run above it took 36.4 minutes of wall
+time on 8 cores and 233 CPU minutes, 6.4 minutes over the 30-minute aim. The column bench dominates: 150 mismatch
+runs for the sense margin and 60 for the margin read's no-false-fail row, about a quarter of the CPU time, followed by
+the readback (two macros with the sequencer at five corners), the wake and read benches at ten corner and
+temperature pairs each, and the model bench. The sequencer's flow takes about 2.5 minutes of wall time when run
+alone (`make flow`).
 
 ## Code files
 
