@@ -27,6 +27,10 @@ def test_commented_file_reads_in_order():
 def test_shipped_codes_read():
     for path in (ROOT / "codes").glob("*.hex"):
         assert len(romcode.read_code(path)) == 16
+    names = sorted(path.name for path in (ROOT / "codes32").glob("*.hex"))
+    assert names == sorted(path.name for path in (ROOT / "codes").glob("*.hex"))
+    for name in names:
+        assert len(romcode.read_code(ROOT / "codes32" / name)) == 32
 
 
 def test_complement_is_the_complement_of_trim():
@@ -111,7 +115,9 @@ def test_file_without_declaration_reads_any_last_word():
 
 @pytest.mark.parametrize("case, line, words", [
     ("short.hex", None, "15 words"),
-    ("long.hex", 17, "more than 16"),
+    ("long.hex", None, "17 words, 16 or 32 needed"),
+    ("words31.hex", None, "31 words, 16 or 32 needed"),
+    ("long32.hex", 34, "more than 32"),
     ("five_digits.hex", 4, "12345"),
     ("not_hex.hex", 6, "12G4"),
     ("two_on_line.hex", 2, "0000 1111"),
@@ -199,3 +205,43 @@ def test_committed_netlists_match_the_generator(tmp_path, monkeypatch):
         for path in romcode.generate(code, tmp_path):
             committed = ROOT / "spice" / "generated" / path.name
             assert committed.read_text() == path.read_text(), f"{committed} is stale"
+
+
+# 32 words: word w in row w >> 1, bit i in column 2i + (w & 1)
+
+def test_32_word_array_places_each_word_in_its_row_and_column(tmp_path):
+    # word w programs bit w mod 16 alone, so each word has exactly one drain contact
+    words = [0xFFFF ^ (1 << (word % 16)) for word in range(32)]
+    code = tmp_path / "single.hex"
+    code.write_text("\n".join(f"{word:04X}" for word in words) + "\n")
+    romcode.generate(code, tmp_path / "out")
+    netlist = (tmp_path / "out" / "humtrim32_array_single.sp").read_text()
+    found = cells(netlist)
+    assert len(found) == 16 * 32
+    contacted = {place for place, drain in found.items() if drain.startswith("BL")}
+    assert contacted == {(word >> 1, 2 * (word % 16) + (word & 1)) for word in range(32)}
+    for (row, column), drain in found.items():
+        assert drain in (f"BL{column}", f"open_{row}_{column}")
+
+
+def test_32_word_top_has_a4_and_the_mux(tmp_path):
+    romcode.generate(ROOT / "codes32" / "alternating.hex", tmp_path)
+    top = (tmp_path / "humtrim32_alternating.sp").read_text()
+    assert re.search(r"(?m)^\.subckt humtrim32_alternating VDD VSS PD CLK A0 A1 A2 A3 A4 MR D0 ", top)
+    assert re.search(r"(?m)^Xmux SEL0 SEL1 BL0 .* BL31 RBL SB0 .* SB15 RSB VDDV VSS humtrim32_colmux$", top)
+    assert re.search(r"(?m)^Xsense SB0 .* SB15 SAE D0 ", top)
+    assert not (tmp_path / "humtrim_alternating.sp").exists()
+
+
+def test_32_word_trim_check_word_covers_words_0_to_30():
+    trim, declared = romcode.read_code_file(ROOT / "codes32" / "trim.hex")
+    assert declared
+    assert trim[31] == romcode.crc16(trim[:31])
+    assert trim[31] != romcode.crc16(trim[:15])
+
+
+def test_32_word_complement_is_the_complement_of_trim():
+    trim = romcode.read_code(ROOT / "codes32" / "trim.hex")
+    complement, declared = romcode.read_code_file(ROOT / "codes32" / "trim_complement.hex")
+    assert [word ^ 0xFFFF for word in trim] == complement
+    assert not declared
