@@ -1,18 +1,19 @@
-# humtrim core layout: an array for each code file, the precharge row with its keepers and the replica column
+# humtrim and humtrim32 core layout: an array for each code file, the precharge row with its keepers and the
+# replica column
 #
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/humtrim_core.tcl
-# with HUMTRIM_CODES (code files) and HUMTRIM_OUT (output folder) in the environment.
+# with HUMTRIM_CODES (code files of 16 or 32 words) and HUMTRIM_OUT (output folder) in the environment.
 #
-# All three cells share one origin, the centre of cell (word 0, bit 0), so the core is the three placed at 0 0.
-# Columns sit at x = 0.9 * bit, the replica pair at bits 16 and 17. Two rows share a source row, so a pair of
-# words takes 1.44 um and the dummy row is row -1 below word 0.
+# All three cells of a macro share one origin, the centre of cell (row 0, column 0), so its core is the three
+# placed at 0 0. In humtrim, columns sit at x = 0.9 * bit and the replica pair at columns 16 and 17. humtrim32
+# has 32 columns, two words side by side in each row, and a substrate strap takes one column's place after
+# column 15. Two rows share a source row, so a pair of rows takes 1.44 um and the dummy row is row -1 below row 0.
 
 # cell grid (um)
 set pitch 0.9
 set pair 1.44
 set twin 0.44
 set contact_offset 0.22
-set columns 16
 set rows 16
 
 # Word-line poly contacts are staggered, because the gates of a pair are too close for two pads side by side.
@@ -21,12 +22,7 @@ set contact_odd -2.1
 
 # substrate straps, array and core edges
 set strap_left -0.9
-set strap_right 16.8
-set array_right [expr {($columns - 0.5) * $pitch}]
 set array_top [expr {7 * $pair + 0.94}]
-
-# replica load gates, tied to VSS at the right of the pair
-set load_tie 16.1
 
 # precharge row
 set precharge_y 11.945
@@ -35,8 +31,7 @@ set precharge_y 11.945
 # grows upwards with its length.
 set keeper_length 0.35
 
-# detector: gate x of each inverter, rails and input contact height
-set detector_gates {18.0 19.5 21.0}
+# detector: rails and input contact height
 set detector_vss 5.725
 set detector_vddv 10.5
 set detector_input 7.7
@@ -63,6 +58,7 @@ proc square {layer x y half} {
 
 # Implants grow from each cell's own diffusion. The array's n+ implant is taken up to the replica column's and
 # the dummy row's by a mask hint, because a gap between them would be narrower than the implant spacing.
+# Each cell gets a hint of one rectangle, because Magic 8.3.629 drops the second rectangle of a hint in some cells.
 proc mask_hints {layer rectangles} {
     set values {}
     foreach value $rectangles {
@@ -97,8 +93,39 @@ proc source_y {row} {
 }
 
 proc column_x {column} {
-    global pitch
+    global pitch strap_column
+    if {$strap_column ne "" && $column >= $strap_column} {
+        incr column
+    }
     return [expr {$column * $pitch}]
+}
+
+# Grid of one macro, from its word count. A 32-column row is too wide for the taps at its ends alone: the
+# array's middle columns would be more than 15 um from a substrate tap (LU.2), so humtrim32 has a strap in the
+# place of a column between columns 15 and 16, in the array, the dummy row and the precharge row.
+proc macro_size {words} {
+    global macro columns ways strap_column strap_middle pitch
+    global array_right strap_right load_tie detector_gates
+    set ways [expr {$words / 16}]
+    set columns [expr {16 * $ways}]
+    if {$ways == 1} {
+        set macro humtrim
+        set strap_column ""
+        set strap_middle ""
+    } else {
+        set macro humtrim$words
+        set strap_column 16
+        set strap_middle [expr {$strap_column * $pitch}]
+    }
+    set outer [column_x [expr {$columns + 1}]]
+    set array_right [expr {[column_x [expr {$columns - 1}]] + $pitch / 2.0}]
+    set strap_right [expr {$outer + 1.5}]
+
+    # replica load gates, tied to VSS at the right of the pair
+    set load_tie [expr {$outer + 0.8}]
+
+    # detector: gate x of each inverter
+    set detector_gates [list [expr {$outer + 2.7}] [expr {$outer + 4.2}] [expr {$outer + 5.7}]]
 }
 
 # One kit device cell for each set of parameters. Two equal instances at the scratch origin would be refused,
@@ -221,10 +248,27 @@ proc read_code {path} {
         }
         lappend words [expr {"0x$content"}]
     }
-    if {[llength $words] != 16} {
-        error "$path: [llength $words] words, 16 needed"
+    if {[llength $words] ni {16 32}} {
+        error "$path: [llength $words] words, 16 or 32 needed"
     }
     return $words
+}
+
+# Bit c of row r is the cell in column c. A row holds one word, or in humtrim32 the words 2r and 2r + 1 with
+# bit i of each in columns 2i and 2i + 1.
+proc code_rows {words} {
+    global rows ways columns
+    set patterns {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set pattern 0
+        for {set column 0} {$column < $columns} {incr column} {
+            set word [lindex $words [expr {$row * $ways + $column % $ways}]]
+            set bit [expr {($word >> ($column / $ways)) & 1}]
+            set pattern [expr {$pattern | ($bit << $column)}]
+        }
+        lappend patterns $pattern
+    }
+    return $patterns
 }
 
 # full DRC, then GDS; a cell with errors is still written so that it can be looked at
@@ -244,8 +288,8 @@ proc write_cell {cell out} {
 }
 
 proc array_cell {name words nfet out} {
-    global columns rows strap_left array_right array_top contact_even contact_odd
-    set cell humtrim_array_$name
+    global macro columns rows strap_left strap_middle array_right array_top contact_even contact_odd
+    set cell ${macro}_array_$name
 
     load ${cell}_tiles
     for {set row 0} {$row < $rows} {incr row} {
@@ -257,6 +301,7 @@ proc array_cell {name words nfet out} {
     load $cell
 
     # code: a 0 is contacted to its bitline, a 1 floats
+    set words [code_rows $words]
     for {set row 0} {$row < $rows} {incr row} {
         set word [lindex $words $row]
         for {set column 0} {$column < $columns} {incr column} {
@@ -281,7 +326,13 @@ proc array_cell {name words nfet out} {
     # no tap in the top gap, where its p+ implant would come too close to the precharge row's
     strap $strap_left -1 6
     paint_box metal1 [expr {$strap_left - 0.17}] 9.5 [expr {$strap_left + 0.17}] $array_top
-    mask_hints NSDM [list -0.335 -0.51 [expr {[column_x $columns] - 0.335}] 11.01]
+    if {$strap_middle eq ""} {
+        mask_hints NSDM [list -0.335 -0.51 [expr {[column_x $columns] - 0.335}] 11.01]
+    } else {
+        # the left half meets the dummy row by the replica's hint
+        strap $strap_middle -1 6
+        mask_hints NSDM [list [expr {$strap_middle + 0.565}] -0.51 [expr {[column_x $columns] - 0.335}] 11.01]
+    }
     pin VSS metal1 [expr {$strap_left - 0.17}] [expr {$array_top - 0.2}] [expr {$strap_left + 0.17}] [expr {$array_top + 0.2}]
 
     for {set column 0} {$column < $columns} {incr column} {
@@ -294,10 +345,11 @@ proc array_cell {name words nfet out} {
 }
 
 # Each keeper stands on its column's precharge pfet and shares its source diffusion. The well is tapped at both
-# ends of the row, left of column 0 and above the replica pair, which has no keepers.
+# ends of the row, left of column 0 and above the replica pair, which has no keepers, and in humtrim32 also at
+# the middle strap.
 proc precharge_cell {pfet keeper out} {
-    global columns array_top precharge_y keeper_length contact_even strap_left
-    set cell humtrim_precharge
+    global macro columns array_top precharge_y keeper_length contact_even strap_left strap_middle
+    set cell ${macro}_precharge
     set bitlines [expr {$columns + 2}]
     set drain [expr {$precharge_y - 0.22}]
     set source [expr {$precharge_y + 0.22}]
@@ -350,6 +402,10 @@ proc precharge_cell {pfet keeper out} {
     paint_box metal1 [expr {$strap_left - 0.145}] [expr {$source - 0.145}] [expr {$right + 0.4}] [expr {$source + 0.145}]
     ntap $strap_left $tap_y
     paint_box metal1 [expr {$strap_left - 0.145}] $source [expr {$strap_left + 0.145}] $tap_y
+    if {$strap_middle ne ""} {
+        ntap $strap_middle $tap_y
+        paint_box metal1 [expr {$strap_middle - 0.145}] $source [expr {$strap_middle + 0.145}] $tap_y
+    }
     ntap $replica $tap_y
     ntap $right $tap_y
     paint_box metal1 [expr {$replica - 0.145}] $source [expr {$right + 0.145}] [expr {$tap_y + 0.145}]
@@ -388,9 +444,9 @@ proc inverter {x nfet nfet_w nfet_contact pfet pfet_w} {
 }
 
 proc replica_cell {nfet detector_cells out} {
-    global columns rows strap_left strap_right array_right array_top contact_even load_tie
+    global macro ways columns rows strap_left strap_middle strap_right array_right array_top contact_even load_tie
     global detector_gates detector_vss detector_vddv detector_input
-    set cell humtrim_replica
+    set cell ${macro}_replica
     set active $columns
     set outer [expr {$columns + 1}]
 
@@ -450,6 +506,13 @@ proc replica_cell {nfet detector_cells out} {
     source_row [source_y -1] 0 $outer [expr {$strap_left - 0.17}] [expr {$strap_right + 0.17}]
     ptap $strap_left -1.75
     paint_box metal1 [expr {$strap_left - 0.17}] -1.955 [expr {$strap_left + 0.17}] [source_y -1]
+    if {$strap_middle ne ""} {
+        ptap $strap_middle -1.75
+        paint_box metal1 [expr {$strap_middle - 0.17}] -1.955 [expr {$strap_middle + 0.17}] [source_y -1]
+
+        # dummy row's implant up to that of the array's left half, whose hint covers only the right half
+        mask_hints NSDM [list -0.335 -0.51 [expr {$strap_middle - 0.565}] -0.49]
+    }
     ptap $strap_right -1.75
     strap $strap_right -1 7
     paint_box metal1 [expr {$strap_right - 0.17}] -1.955 [expr {$strap_right + 0.17}] 0
@@ -458,10 +521,18 @@ proc replica_cell {nfet detector_cells out} {
     # RBL: the pair joined at the top and down to the detector input
     set x [column_x $active]
     set input [expr {$sense_x - 0.25}]
-    paint_box metal2 [expr {$x - 0.13}] [expr {$array_top - 0.26}] [expr {$input + 0.13}] $array_top
+    if {$ways == 1} {
+        paint_box metal2 [expr {$x - 0.13}] [expr {$array_top - 0.26}] [expr {$input + 0.13}] $array_top
+    } else {
+        # humtrim32's detector sees RBL through the column mux, so its input is a port of its own (RSB)
+        paint_box metal2 [expr {$x - 0.13}] [expr {$array_top - 0.26}] [expr {[column_x $outer] + 0.13}] $array_top
+    }
     paint_box metal2 [expr {$input - 0.13}] [expr {$detector_input - 0.16}] [expr {$input + 0.13}] $array_top
     square via1 $input $detector_input 0.13
     pin RBL metal2 [expr {$x - 0.13}] [expr {$array_top - 0.26}] [expr {$x + 0.13}] $array_top
+    if {$ways > 1} {
+        pin RSB metal2 [expr {$input - 0.13}] [expr {$array_top - 0.26}] [expr {$input + 0.13}] $array_top
+    }
 
     # detector: inverter outputs to the next inputs, rails with their taps
     set left [expr {$sense_x - 0.7}]
@@ -513,10 +584,15 @@ proc main {} {
     set errors 0
     foreach path $env(HUMTRIM_CODES) {
         set name [file rootname [file tail $path]]
-        incr errors [array_cell $name [read_code $path] $nfet $out]
+        set words [read_code $path]
+        macro_size [llength $words]
+        incr errors [array_cell $name $words $nfet $out]
     }
-    incr errors [precharge_cell $pfet $keeper $out]
-    incr errors [replica_cell $nfet $detector $out]
+    foreach words {16 32} {
+        macro_size $words
+        incr errors [precharge_cell $pfet $keeper $out]
+        incr errors [replica_cell $nfet $detector $out]
+    }
     if {$errors} {
         error "$errors drc errors"
     }

@@ -12,11 +12,11 @@ import klayout.lay as lay
 LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
-def core(folder, code):
+def core(folder, code, macro="humtrim"):
     """Array, replica column and precharge row, placed as in the macro (all three share one origin)."""
     layout = db.Layout()
-    top = layout.create_cell("humtrim_core")
-    for name in (f"humtrim_array_{code}", "humtrim_replica", "humtrim_precharge"):
+    top = layout.create_cell(f"{macro}_core")
+    for name in (f"{macro}_array_{code}", f"{macro}_replica", f"{macro}_precharge"):
         path = pathlib.Path(folder) / f"{name}.gds"
         if not path.is_file():
             raise SystemExit(f"layout_png: {path} is missing; run make layout")
@@ -37,6 +37,7 @@ def main(argv=None):
     parser.add_argument("gds", help="folder with the cells' GDS")
     parser.add_argument("png", help="picture to write")
     parser.add_argument("--code", default="trim", help="code whose array is shown")
+    parser.add_argument("--macro", default="humtrim", choices=("humtrim", "humtrim32"), help="macro whose core is shown")
     parser.add_argument("--width", type=int, default=1400, help="width in pixels")
     arguments = parser.parse_args(argv)
 
@@ -46,7 +47,7 @@ def main(argv=None):
     if not properties.is_file():
         raise SystemExit(f"layout_png: no layer properties at {properties}")
 
-    layout = core(arguments.gds, arguments.code)
+    layout = core(arguments.gds, arguments.code, arguments.macro)
     box = layout.top_cell().dbbox()
     height = round(arguments.width * box.height() / box.width())
 
