@@ -1,14 +1,21 @@
 #!/usr/bin/env bash
-# Sequencer through the stock OpenROAD flow, then its figures
+# Sequencer through the stock OpenROAD flow, then its figures; "run.sh 32" takes humtrim32's sequencer
 set -euo pipefail
 
+words=${1:-16}
+case $words in
+    16) design=humtrim_seq; folder=flow ;;
+    32) design=humtrim_seq32; folder=flow32 ;;
+    *) echo "usage: $0 [16|32]" >&2; exit 2 ;;
+esac
+
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=${SIGNOFF_DIR:-$root/build}/flow
+work=${SIGNOFF_DIR:-$root/build}/$folder
 : "${FLOW_HOME:?FLOW_HOME must point at the OpenROAD flow scripts}"
 : "${PDK_ROOT:?PDK_ROOT must point at the PDK}"
 
 flow=(make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2)
-export HUMTRIM_ROOT=$root
+export HUMTRIM_ROOT=$root HUMTRIM_WORDS=$words
 
 rm -rf "$work"
 mkdir -p "$work"
@@ -24,5 +31,5 @@ for corner in slow fast; do
         > "$work/timing_$corner.log" 2>&1 || { tail -20 "$work/timing_$corner.log" >&2; echo "$corner timing failed" >&2; exit 1; }
 done
 
-python3 "$root/tools/flow_report.py" --route-log "$work/logs/sky130hd/humtrim_seq/base/5_2_route.log" \
+python3 "$root/tools/flow_report.py" --route-log "$work/logs/sky130hd/$design/base/5_2_route.log" \
     "$work/timing_slow.rpt" "$work/timing_fast.rpt"

@@ -4,20 +4,28 @@
 // carries its keeper's current. The access time and a read's supply charge are sums of one term for each block, with
 // values from the block benches of one corner (PARAM_FILE) or of the typical corner when no file is given.
 // The supply charge is kept as a real, with leakage while powered and in power-down and the gated rail's charge
-// at each release.
+// at each release. WORDS = 32 is humtrim32, whose row holds two words behind a column mux: every zero of both
+// words discharges its bitline, and only the selected word's bits reach the sense stage through the mux.
 
 `timescale 1ns / 1ps
 
 module humtrim_model #(
     parameter string CODE_FILE  = "codes/trim.hex",
-    parameter string PARAM_FILE = ""
+    parameter string PARAM_FILE = "",
+    parameter int    WORDS      = 16,
+    localparam int   ADDRESS_BITS = $clog2(WORDS)
 ) (
-    input  logic        PD,
-    input  logic        CLK,
-    input  logic [3:0]  A,
-    input  logic        MR,
-    output logic [15:0] D
+    input  logic                    PD,
+    input  logic                    CLK,
+    input  logic [ADDRESS_BITS-1:0] A,
+    input  logic                    MR,
+    output logic [15:0]             D
 );
+
+    if (WORDS != 16 && WORDS != 32)
+        $error("humtrim_model: WORDS must be 16 or 32");
+
+    localparam bit MUX = WORDS == 32;
 
     localparam real ADDRESS_SETUP_NS = 5.0;
     localparam real ADDRESS_HOLD_NS  = 5.0;
@@ -29,7 +37,7 @@ module humtrim_model #(
     real c_rbl_ff    = 22.8;    // replica bench: replica bitline, restore charge over its swing
     real v_trip_v    = 0.96;    // trip bench: trip point of the sense inverter, twin of the detector
     real i_cell_ua   = 108.0;   // bitline bench: mean cell current, word-line rise to its bitline at the trip point
-    real t_det_ns    = 0.16;    // replica bench: RBL at the trip point to RDONE
+    real t_det_ns    = 0.16;    // replica bench: detector input at the trip point to RDONE
     real t_strobe_ns = 0.07;    // control bench: RDONE to SAE
     real t_out_ns    = 0.44;    // bitline bench, sense stage: SAE to the last D at VDD/2 into its load
     real q_ctrl_fc   = 289.0;   // control bench: CLK buffer, flops, PRE_N, WLEN, SAE
@@ -47,6 +55,11 @@ module humtrim_model #(
     real t_release_ns = 0.25;   // control bench: RDONE to WLEN falling, which ends the word line
     real q_margin_fc = 130.0;   // control bench: KEEP_N and the keepers' gates, charged once a margin read
 
+    // column mux, humtrim32 only
+    real t_mux_ns    = MUX ? 0.066 : 0.0;   // replica bench: RBL to RSB through the always-on gate, at the trip point
+    real c_mux_ff    = MUX ? 4.7 : 0.0;     // mux bench: the sense input and gates behind a selected bitline
+    real q_select_fc = MUX ? 57.6 : 0.0;    // control bench: both select lines and the mux's gates, once A0 changes
+
     // supply charge
     real    charge      = 0.0;
     real    read_charge = 0.0;
@@ -57,7 +70,7 @@ module humtrim_model #(
     real    access_ns   = 0.0;
     real    read_pj     = 0.0;
 
-    logic [15:0] words [0:15];
+    logic [15:0] words [0:WORDS-1];
     logic [15:0] latched;
     logic [15:0] pending;
     int          sequence_number = 0;
@@ -66,15 +79,16 @@ module humtrim_model #(
     real         clock_time   = -1.0e9;
     logic        read_open    = 1'b0;
     bit          powered      = 1'b0;
+    logic        select       = 1'bx;
 
     // parameter file
-    localparam int PARAMETERS = 23;
+    localparam int PARAMETERS = 26;
 
     string parameter_names [PARAMETERS] = '{
         "vdd_v", "t_ctrl_ns", "t_dec_ns", "c_rbl_ff", "v_trip_v", "i_cell_ua", "t_det_ns", "t_strobe_ns",
         "t_out_ns", "q_ctrl_fc", "q_dec_fc", "c_bl_ff", "q_bit_fc", "q_rbl_fc", "q_sense_fc", "q_out_fc",
         "i_on_ua", "i_pd_na", "c_vddv_pf", "t_rail_ns", "i_keep_ua", "t_release_ns",
-        "q_margin_fc"
+        "q_margin_fc", "t_mux_ns", "c_mux_ff", "q_select_fc"
     };
 
     // Icarus does not compare strings in a case statement, so the names are looked up in a list.
@@ -108,6 +122,9 @@ module humtrim_model #(
             20: i_keep_ua   = value;
             21: t_release_ns = value;
             22: q_margin_fc = value;
+            23: t_mux_ns    = value;
+            24: c_mux_ff    = value;
+            25: q_select_fc = value;
         endcase
     endtask
 
@@ -141,8 +158,9 @@ module humtrim_model #(
     endtask
 
     // access time, one term a block (fF V / uA comes out in ns)
+    // In humtrim32 the detector looks at the replica bitline through the mux's always-on gate.
     function automatic real replica_ns();
-        return c_rbl_ff * (vdd_v - v_trip_v) / i_cell_ua + t_det_ns;
+        return c_rbl_ff * (vdd_v - v_trip_v) / i_cell_ua + t_mux_ns + t_det_ns;
     endfunction
 
     function automatic real access_time_ns();
@@ -156,7 +174,7 @@ module humtrim_model #(
         real current_ua;
         current_ua = i_cell_ua - (margin ? i_keep_ua : 0.0);
         if (current_ua <= 0.0) return 1'b0;
-        return c_bl_ff * (vdd_v - v_trip_v) / current_ua < replica_ns() + t_strobe_ns;
+        return (c_bl_ff + c_mux_ff) * (vdd_v - v_trip_v) / current_ua + t_mux_ns < replica_ns() + t_strobe_ns;
     endfunction
 
     // KEEP_N follows the dummy row, high for the replica's time and the release of WLEN, and a keeper draws
@@ -166,16 +184,18 @@ module humtrim_model #(
     endfunction
 
     // supply charge of one read, one term a block
-    // Bitlines swing fully, so a bitline that the word discharges costs C_bl VDD.
-    // A margin read swings KEEP_N once and adds I_k over the keepers' on time for every bitline that the
-    // word discharges.
-    function automatic real read_charge_c(input int zeros, input int toggles, input bit margin);
+    // Bitlines swing fully, so a bitline that the row discharges costs C_bl VDD. Every zero of the open row
+    // discharges (bitlines), but only the selected word's zeros (zeros) pull the mux's output and a sense
+    // inverter with them. A margin read swings KEEP_N once and adds I_k over the keepers' on time for every
+    // bitline that the row discharges.
+    function automatic real read_charge_c(input int bitlines, input int zeros, input int toggles, input bit margin,
+                                          input bit select_change);
         real q_bl_fc, q_keep_fc, q_ctrl_read_fc;
         q_bl_fc = c_bl_ff * vdd_v;
         q_keep_fc = margin ? i_keep_ua * keeper_ns() : 0.0;
-        q_ctrl_read_fc = q_ctrl_fc + (margin ? q_margin_fc : 0.0);
-        return (q_ctrl_read_fc + q_dec_fc + zeros * (q_bl_fc + q_bit_fc + q_keep_fc) + q_rbl_fc + q_sense_fc
-            + toggles * q_out_fc) * 1.0e-15;
+        q_ctrl_read_fc = q_ctrl_fc + (margin ? q_margin_fc : 0.0) + (select_change ? q_select_fc : 0.0);
+        return (q_ctrl_read_fc + q_dec_fc + bitlines * (q_bl_fc + q_keep_fc) + zeros * (c_mux_ff * vdd_v + q_bit_fc)
+            + q_rbl_fc + q_sense_fc + toggles * q_out_fc) * 1.0e-15;
     endfunction
 
     // leakage since the last event
@@ -215,6 +235,7 @@ module humtrim_model #(
             release_time = $realtime;
         end
         powered = now_powered;
+        select = 'x;
         latched = 'x;
         read_open = 1'b0;
         sequence_number++;
@@ -223,8 +244,10 @@ module humtrim_model #(
     initial begin
         if (PARAM_FILE != "") read_parameters(PARAM_FILE);
         $readmemh(CODE_FILE, words);
-        for (int w = 0; w < 16; w++)
+        for (int w = 0; w < WORDS; w++)
             if ($isunknown(words[w])) $fatal(1, "humtrim_model: %s: word %0d missing or not hex", CODE_FILE, w);
+        if (!MUX && (t_mux_ns != 0.0 || c_mux_ff != 0.0 || q_select_fc != 0.0))
+            $fatal(1, "humtrim_model: %s: mux terms given for the 16-word macro, which has no mux", PARAM_FILE);
         latched = 'x;
         #0 follow_power();
     end
@@ -252,14 +275,15 @@ module humtrim_model #(
     endtask
 
     always @(posedge CLK) begin : read
-        logic [15:0] word, previous;
-        int          zeros, toggles;
-        bit          margin;
+        logic [15:0] word, previous, neighbour;
+        int          zeros, bitlines, toggles;
+        bit          margin, select_change;
 
         if (PD === 1'b0) begin
             sync_charge();
             margin = (MR === 1'b1);
             word = $isunknown(A) ? 16'hxxxx : words[A];
+            neighbour = MUX ? ($isunknown(A) ? 16'hxxxx : words[A ^ 1]) : 16'hffff;
             if ($isunknown(MR)) word = 'x;
             if ($realtime - address_time < ADDRESS_SETUP_NS) word = 'x;
             if ($realtime - release_time < t_rail_ns) word = 'x;
@@ -268,10 +292,13 @@ module humtrim_model #(
             // An output that the clamp held low counts as changing.
             previous = $isunknown(latched) ? 16'h0000 : latched;
             zeros = 16 - count_ones(word);
+            bitlines = zeros + 16 - count_ones(neighbour);
             toggles = count_ones(word ^ previous);
+            select_change = MUX && select !== A[0];
+            select = A[0];
             access_ns = access_time_ns();
-            read_pj = read_charge_c(zeros, toggles, margin) * vdd_v * 1.0e12;
-            read_charge += read_charge_c(zeros, toggles, margin);
+            read_pj = read_charge_c(bitlines, zeros, toggles, margin, select_change) * vdd_v * 1.0e12;
+            read_charge += read_charge_c(bitlines, zeros, toggles, margin, select_change);
             charge = read_charge + leak_charge + wake_charge;
             reads++;
 

@@ -1,4 +1,5 @@
-// Model side of the model bench: the transistor read's pattern, words 15, 14, 15 at 20 MHz.
+// Model side of the model bench: the transistor read's pattern, words 15, 14, 15 at 20 MHz (31, 28, 31 in the
+// 32-word macro).
 
 `timescale 1ns / 1ps
 
@@ -12,26 +13,37 @@
 `ifndef MODEL_MARGIN
 `define MODEL_MARGIN 1'b0
 `endif
+`ifndef MODEL_WORDS
+`define MODEL_WORDS 16
+`endif
 
 module humtrim_model_read;
+
+    localparam int WORDS        = `MODEL_WORDS;
+    localparam int ADDRESS_BITS = $clog2(WORDS);
+    localparam int LAST         = WORDS - 1;
+    // the 32-word read also moves to the next row down
+    localparam int SECOND       = WORDS == 32 ? LAST - 3 : LAST - 1;
 
     // CLK rises at 300, 350 and 400 ns, A changes 25 ns ahead, as in the transistor read
     localparam real FIRST_CLOCK_NS = 300.0;
     localparam real PERIOD_NS      = 50.0;
 
-    logic        pd = 1'b0;
-    logic        clk = 1'b0;
-    logic [3:0]  a = 4'd15;
-    logic [15:0] d;
-    logic [15:0] words [0:15];
-    logic [3:0]  order [3] = '{4'd15, 4'd14, 4'd15};
-    int          failures = 0;
-    real         clock_time = 0.0;
-    real         last_change = 0.0;
-    real         access_worst = 0.0;
-    real         charge [3];
+    logic                    pd = 1'b0;
+    logic                    clk = 1'b0;
+    logic [ADDRESS_BITS-1:0] order [3] = '{ADDRESS_BITS'(LAST), ADDRESS_BITS'(SECOND), ADDRESS_BITS'(LAST)};
+    logic [ADDRESS_BITS-1:0] a = ADDRESS_BITS'(LAST);
+    logic [15:0]             d;
+    logic [15:0]             words [0:WORDS-1];
+    int                      failures = 0;
+    real                     clock_time = 0.0;
+    real                     last_change = 0.0;
+    real                     access_worst = 0.0;
+    real                     charge [3];
 
-    humtrim_model #(.CODE_FILE(`MODEL_CODE_FILE), .PARAM_FILE(`MODEL_PARAM_FILE)) dut (.PD(pd), .CLK(clk), .A(a), .MR(`MODEL_MARGIN), .D(d));
+    humtrim_model #(.CODE_FILE(`MODEL_CODE_FILE), .PARAM_FILE(`MODEL_PARAM_FILE), .WORDS(WORDS)) dut (
+        .PD(pd), .CLK(clk), .A(a), .MR(`MODEL_MARGIN), .D(d)
+    );
 
     always @(d) last_change = $realtime;
 

@@ -1,48 +1,53 @@
 // Power-up sequencer for the humtrim trim ROM.
 //
-// When wake is seen high we release pd, give the gated rail WAKE_CYCLES clock cycles, then read words 0 to 15
-// into the shadow register, one a cycle, and set pd again with done raised. Each address changes on a falling
-// edge, the kit's clock gate gives the macro its CLK on the next rising edge, and the word is taken a full cycle
-// later. margin is taken with wake and held on mr for the whole sequence, and check_ok rises with done when word
-// 15 is the CRC-16 of the words before it. done is sticky, so a refresh needs a fresh rising edge of wake, and
-// wake falling mid-sequence stops it at the next capture edge.
+// When wake is seen high we release pd, give the gated rail WAKE_CYCLES clock cycles, then read words 0 to
+// WORDS - 1 (16 for humtrim, 32 for humtrim32) into the shadow register, one a cycle, and set pd again with done
+// raised. Each address changes on a falling edge, the kit's clock gate gives the macro its CLK on the next rising
+// edge, and the word is taken a full cycle later. margin is taken with wake and held on mr for the whole
+// sequence, and check_ok rises with done when the last word is the CRC-16 of the words before it. done is sticky,
+// so a refresh needs a fresh rising edge of wake, and wake falling mid-sequence stops it at the next capture edge.
 
 `timescale 1ns / 1ps
 
 module humtrim_seq #(
-    parameter int WAKE_CYCLES = 4
+    parameter int WAKE_CYCLES = 4,
+    parameter int WORDS       = 16,
+    localparam int ADDRESS_BITS = $clog2(WORDS)
 ) (
-    input  logic         clk,
-    input  logic         rst_n,
-    input  logic         wake,
-    input  logic         margin,
-    input  logic [15:0]  d,
-    output logic         pd,
-    output logic         mclk,
-    output logic [3:0]   addr,
-    output logic         mr,
-    output logic         done,
-    output logic         check_ok,
-    output logic [255:0] shadow
+    input  logic                    clk,
+    input  logic                    rst_n,
+    input  logic                    wake,
+    input  logic                    margin,
+    input  logic [15:0]             d,
+    output logic                    pd,
+    output logic                    mclk,
+    output logic [ADDRESS_BITS-1:0] addr,
+    output logic                    mr,
+    output logic                    done,
+    output logic                    check_ok,
+    output logic [16*WORDS-1:0]     shadow
 );
 
     // Step counts cycles from the start edge. Word w is taken at step WAKE_CYCLES + w.
     localparam int FIRST_TAKE = WAKE_CYCLES;
-    localparam int LAST_TAKE  = WAKE_CYCLES + 15;
+    localparam int LAST_TAKE  = WAKE_CYCLES + WORDS - 1;
     localparam int STEP_BITS  = $clog2(LAST_TAKE + 1);
 
     localparam logic [15:0] CRC_POLYNOMIAL = 16'h1021;
     localparam logic [15:0] CRC_INITIAL    = 16'hFFFF;
 
-    logic                 wake_meta, wake_sync, wake_last;
-    logic                 margin_meta, margin_sync;
-    logic                 running;
-    logic [STEP_BITS-1:0] step;
-    logic                 issue, take, start;
-    logic [3:0]           issue_word, take_word;
-    logic                 enable;
-    logic [15:0]          crc;
-    logic                 gated_clock;
+    if (WORDS != 16 && WORDS != 32)
+        $error("humtrim_seq: WORDS must be 16 or 32");
+
+    logic                    wake_meta, wake_sync, wake_last;
+    logic                    margin_meta, margin_sync;
+    logic                    running;
+    logic [STEP_BITS-1:0]    step;
+    logic                    issue, take, start;
+    logic [ADDRESS_BITS-1:0] issue_word, take_word;
+    logic                    enable;
+    logic [15:0]             crc;
+    logic                    gated_clock;
 
     // CRC-16 of one more word, MSB first
     function automatic logic [15:0] crc_next(input logic [15:0] value, input logic [15:0] word);
@@ -79,8 +84,8 @@ module humtrim_seq #(
     assign issue      = running && wake_sync && step >= STEP_BITS'(FIRST_TAKE - 1)
                         && step <= STEP_BITS'(LAST_TAKE - 1);
     assign take       = running && step >= STEP_BITS'(FIRST_TAKE);
-    assign issue_word = 4'(step - STEP_BITS'(FIRST_TAKE - 1));
-    assign take_word  = 4'(step - STEP_BITS'(FIRST_TAKE));
+    assign issue_word = ADDRESS_BITS'(step - STEP_BITS'(FIRST_TAKE - 1));
+    assign take_word  = ADDRESS_BITS'(step - STEP_BITS'(FIRST_TAKE));
 
     // sequence control
     always_ff @(posedge clk or negedge rst_n)
@@ -111,8 +116,8 @@ module humtrim_seq #(
         if (!rst_n)
             shadow <= '0;
         else
-            for (int word = 0; word < 16; word++)
-                if (take && take_word == 4'(word))
+            for (int word = 0; word < WORDS; word++)
+                if (take && take_word == ADDRESS_BITS'(word))
                     shadow[16*word +: 16] <= d;
 
     // check word
@@ -126,7 +131,7 @@ module humtrim_seq #(
                 check_ok <= 1'b0;
             end
         end else if (take) begin
-            if (take_word == 4'd15)
+            if (take_word == ADDRESS_BITS'(WORDS - 1))
                 check_ok <= d == crc;
             else
                 crc <= crc_next(crc, d);
@@ -138,7 +143,7 @@ module humtrim_seq #(
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) begin
             enable <= 1'b0;
-            addr   <= 4'd0;
+            addr   <= '0;
             mr     <= 1'b0;
         end else begin
             enable <= issue;

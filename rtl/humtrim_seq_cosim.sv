@@ -3,17 +3,19 @@
 `timescale 1ns / 1ps
 
 module humtrim_seq_cosim #(
-    parameter int WAKE_CYCLES = 4
+    parameter int WAKE_CYCLES = 4,
+    parameter int WORDS       = 16,
+    localparam int ADDRESS_BITS = $clog2(WORDS)
 ) (
-    input  logic [19:0] pins_in,
-    output logic [8:0]  pins_out
+    input  logic [19:0]             pins_in,
+    output logic [ADDRESS_BITS+4:0] pins_out
 );
 
-    logic         clk, rst_n, wake, margin;
-    logic [15:0]  d;
-    logic         pd, mclk, mr, done, check_ok;
-    logic [3:0]   addr;
-    logic [255:0] shadow;
+    logic                    clk, rst_n, wake, margin;
+    logic [15:0]             d;
+    logic                    pd, mclk, mr, done, check_ok;
+    logic [ADDRESS_BITS-1:0] addr;
+    logic [16*WORDS-1:0]     shadow;
 
     // pin order, first bit of each vector is its MSB
     // pd leaves inverted because d_cosim drives 0 on every output until the
@@ -21,7 +23,7 @@ module humtrim_seq_cosim #(
     assign {clk, rst_n, wake, margin, d} = pins_in;
     assign pins_out = {~pd, mclk, addr, mr, done, check_ok};
 
-    humtrim_seq #(.WAKE_CYCLES(WAKE_CYCLES)) seq (
+    humtrim_seq #(.WAKE_CYCLES(WAKE_CYCLES), .WORDS(WORDS)) seq (
         .clk      (clk),
         .rst_n    (rst_n),
         .wake     (wake),
@@ -39,7 +41,7 @@ module humtrim_seq_cosim #(
     // shadow readout
     //
     // The Icarus shim passes each port through one 32-bit VPI word, so the
-    // 256 shadow bits cannot leave as d_cosim outputs. We print them instead,
+    // shadow bits cannot leave as d_cosim outputs. We print them instead,
     // at the first falling clock edge after pd rises, word 0 first. With
     // +shadow_file:NAME in sim_args the line also goes to that file, flushed at
     // once so that the deck can read it before ngspice exits. The plusarg takes
@@ -64,7 +66,7 @@ module humtrim_seq_cosim #(
             report_due  = 1'b0;
             shadow_line = $sformatf("humtrim_seq shadow t=%0.1fns done=%b check_ok=%b mr=%b",
                                     report_time, done, check_ok, mr);
-            for (int word = 0; word < 16; word++)
+            for (int word = 0; word < WORDS; word++)
                 shadow_line = {shadow_line, $sformatf(" %h", shadow[16*word +: 16])};
             $display("%s", shadow_line);
             if (shadow_fd != 0) begin

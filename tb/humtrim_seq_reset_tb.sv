@@ -8,22 +8,26 @@
 `define HUMTRIM_CODE_FILE ""
 `endif
 
-module humtrim_seq_reset_tb;
+module humtrim_seq_reset_tb #(
+    parameter int WORDS = 16
+);
 
-    localparam int  WAKE_CYCLES = 4;
-    localparam real PERIOD_NS   = 50.0;
-    localparam int  OUTPUT_BITS = 1 + 1 + 4 + 1 + 1 + 1 + 256;
+    localparam int  ADDRESS_BITS = $clog2(WORDS);
+    localparam int  WAKE_CYCLES  = 4;
+    localparam real PERIOD_NS    = 50.0;
+    localparam int  SHADOW_BITS  = 16 * WORDS;
+    localparam int  OUTPUT_BITS  = 1 + 1 + ADDRESS_BITS + 1 + 1 + 1 + SHADOW_BITS;
 
-    logic         clk = 1'b0;
-    logic         rst_n;
-    logic         wake;
-    logic         margin;
-    logic [15:0]  d;
-    logic         pd, mclk, mr, done, check_ok;
-    logic [3:0]   addr;
-    logic [255:0] shadow;
+    logic                    clk = 1'b0;
+    logic                    rst_n;
+    logic                    wake;
+    logic                    margin;
+    logic [15:0]             d;
+    logic                    pd, mclk, mr, done, check_ok;
+    logic [ADDRESS_BITS-1:0] addr;
+    logic [SHADOW_BITS-1:0]  shadow;
 
-    humtrim_seq #(.WAKE_CYCLES(WAKE_CYCLES)) dut (
+    humtrim_seq #(.WAKE_CYCLES(WAKE_CYCLES), .WORDS(WORDS)) dut (
         .clk      (clk),
         .rst_n    (rst_n),
         .wake     (wake),
@@ -38,7 +42,7 @@ module humtrim_seq_reset_tb;
         .shadow   (shadow)
     );
 
-    humtrim_model #(.CODE_FILE(`HUMTRIM_CODE_FILE), .PARAM_FILE("")) macro (
+    humtrim_model #(.CODE_FILE(`HUMTRIM_CODE_FILE), .PARAM_FILE(""), .WORDS(WORDS)) macro (
         .PD  (pd),
         .CLK (mclk),
         .A   (addr),
@@ -100,12 +104,12 @@ module humtrim_seq_reset_tb;
         // a full sequence, then a second one from a new rising edge
         wait_edges(4);
         #13 wake = 1'b1;
-        wait_edges(2 * (WAKE_CYCLES + 16));
+        wait_edges(2 * (WAKE_CYCLES + WORDS));
         #9 wake = 1'b0;
         wait_edges(4);
         #21 wake = 1'b1;
         margin = 1'b1;
-        wait_edges(2 * (WAKE_CYCLES + 16));
+        wait_edges(2 * (WAKE_CYCLES + WORDS));
         margin = 1'b0;
 
         // reset during a sequence, wake held high through it
@@ -116,17 +120,18 @@ module humtrim_seq_reset_tb;
         #31 rst_n = 1'b0;
         wait_edges(2);
         #6 rst_n = 1'b1;
-        wait_edges(2 * (WAKE_CYCLES + 16));
+        wait_edges(2 * (WAKE_CYCLES + WORDS));
 
         // a short reset while the clock is high
         #4 rst_n = 1'b0;
         #8 rst_n = 1'b1;
-        wait_edges(2 * (WAKE_CYCLES + 16));
+        wait_edges(2 * (WAKE_CYCLES + WORDS));
 
         $display({"humtrim_seq_reset_tb: %s, done %b, check_ok %b, unknown at some sample: ",
                   "pd %b mclk %b addr %b mr %b done %b check_ok %b, %0d shadow bits"},
-                 `HUMTRIM_CODE_FILE, done, check_ok, unknown[264], unknown[263], unknown[262:259], unknown[258],
-                 unknown[257], unknown[256], count_unknown() - $countones(unknown[264:256]));
+                 `HUMTRIM_CODE_FILE, done, check_ok, unknown[OUTPUT_BITS-1], unknown[OUTPUT_BITS-2],
+                 unknown[SHADOW_BITS+3+:ADDRESS_BITS], unknown[SHADOW_BITS+2], unknown[SHADOW_BITS+1],
+                 unknown[SHADOW_BITS], count_unknown() - $countones(unknown[OUTPUT_BITS-1:SHADOW_BITS]));
         $display("samples = %0d", samples);
         $display("x_outputs = %0d", count_unknown());
         $finish;

@@ -8,12 +8,14 @@
 `define HUMTRIM_CODE_FILE ""
 `endif
 
-module humtrim_seq_tb;
+module humtrim_seq_tb #(
+    parameter int WORDS = 16
+);
 
     localparam string CODE_FILE = `HUMTRIM_CODE_FILE;
 
+    localparam int  ADDRESS_BITS    = $clog2(WORDS);
     localparam int  WAKE_CYCLES     = 4;
-    localparam int  WORDS           = 16;
     localparam real PERIOD_NS       = 50.0;
     localparam real TOLERANCE_NS    = 0.001;
     localparam int  SEQUENCE_CYCLES = WAKE_CYCLES + WORDS;
@@ -30,16 +32,16 @@ module humtrim_seq_tb;
     localparam logic [15:0] FLIP_BIT    = 16'h0020;
     localparam logic [15:0] STUCK_BIT   = 16'h0100;
 
-    logic         clk    = 1'b0;
-    logic         rst_n;
-    logic         wake   = 1'b0;
-    logic         margin = 1'b0;
-    logic [15:0]  macro_d, d;
-    logic         pd, mclk, mr, done, check_ok;
-    logic [3:0]   addr;
-    logic [255:0] shadow;
+    logic                    clk    = 1'b0;
+    logic                    rst_n;
+    logic                    wake   = 1'b0;
+    logic                    margin = 1'b0;
+    logic [15:0]             macro_d, d;
+    logic                    pd, mclk, mr, done, check_ok;
+    logic [ADDRESS_BITS-1:0] addr;
+    logic [16*WORDS-1:0]     shadow;
 
-    humtrim_seq #(.WAKE_CYCLES(WAKE_CYCLES)) dut (
+    humtrim_seq #(.WAKE_CYCLES(WAKE_CYCLES), .WORDS(WORDS)) dut (
         .clk      (clk),
         .rst_n    (rst_n),
         .wake     (wake),
@@ -54,7 +56,7 @@ module humtrim_seq_tb;
         .shadow   (shadow)
     );
 
-    humtrim_model #(.CODE_FILE(`HUMTRIM_CODE_FILE), .PARAM_FILE("")) macro (
+    humtrim_model #(.CODE_FILE(`HUMTRIM_CODE_FILE), .PARAM_FILE(""), .WORDS(WORDS)) macro (
         .PD  (pd),
         .CLK (mclk),
         .A   (addr),
@@ -63,8 +65,8 @@ module humtrim_seq_tb;
     );
 
     // output faults
-    string       corruption = "none";
-    logic [3:0]  read_address = '0;
+    string                   corruption = "none";
+    logic [ADDRESS_BITS-1:0] read_address = '0;
 
     always @(posedge mclk) read_address = addr;
 
@@ -220,8 +222,8 @@ module humtrim_seq_tb;
         check(pd === 1'b0, "mclk rises only while pd is low");
         check(now - release_time > WAKE_CYCLES * PERIOD_NS - TOLERANCE_NS,
               $sformatf("mclk rises %0d cycles or more after the release", WAKE_CYCLES));
-        check(addr === 4'(reads), $sformatf("read %0d is of word %0d, address %h", reads, reads, addr));
-        check(reads < WORDS, "no more than 16 reads a sequence");
+        check(addr === ADDRESS_BITS'(reads), $sformatf("read %0d is of word %0d, address %h", reads, reads, addr));
+        check(reads < WORDS, $sformatf("no more than %0d reads a sequence", WORDS));
         check(mr === sequence_mr, "mr held through the sequence");
         check(check_ok === 1'b0, "check_ok low while a sequence runs");
         if (reads > 0) check(near(now - last_read_time, PERIOD_NS), "one read a cycle");
@@ -537,6 +539,7 @@ module humtrim_seq_tb;
         stop_and_restart(1, 4);
         stop_and_restart(8, 29);
         stop_and_restart(13, 47);
+        if (WORDS > 16) stop_and_restart(WORDS - 3, 38);
 
         // margin read, with margin moved at awkward moments
         margin_sequence(1'b1, 0, 13);

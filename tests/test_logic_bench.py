@@ -121,3 +121,61 @@ def test_missing_kit_fails_with_no_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "no_kit"))
     assert logic_bench.main([str(TRIM), "--out", str(tmp_path / "run")]) != 0
     assert figures(capsys.readouterr().out) == {}
+
+
+# the 32-word sequencer
+
+TRIM32 = ROOT / "codes32" / "trim.hex"
+
+
+def test_clean_32_word_sequencer_passes(tmp_path, capsys):
+    assert logic_bench.main(["--words", "32", str(TRIM32), "--out", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["failures"] == "0"
+    assert found["x_outputs"] == "0"
+    assert int(found["checks"]) > 2000
+    compile_log = (tmp_path / "trim" / "bench_compile.log").read_text()
+    assert "humtrim_seq_tb.WORDS=32" in compile_log
+
+
+def test_32_words_run_every_file_of_codes32(tmp_path, capsys):
+    assert logic_bench.main(["--words", "32", "--out", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    names = {path.stem for path in (ROOT / "codes32").glob("*.hex")}
+    assert {name.removeprefix("failures_") for name in found if name.startswith("failures_")} == names
+    assert found["failures"] == "0"
+
+
+@pytest.mark.parametrize("words, code", [("32", TRIM), ("16", ROOT / "codes32" / "trim.hex")])
+def test_code_of_the_other_size_fails_with_no_figures(words, code, tmp_path, capsys):
+    assert logic_bench.main(["--words", words, str(code), "--out", str(tmp_path)]) != 0
+    assert figures(capsys.readouterr().out) == {}
+
+
+def test_empty_code_folder_fails_with_no_figures(tmp_path, capsys):
+    (tmp_path / "codes").mkdir()
+    assert logic_bench.main(["--words", "32", "--codes", str(tmp_path / "codes"), "--out", str(tmp_path)]) != 0
+    assert figures(capsys.readouterr().out) == {}
+
+
+def test_check_word_taken_at_word_15_fails_at_32_words(tmp_path, capsys):
+    source = (ROOT / "rtl" / "humtrim_seq.sv").read_text()
+    last = "if (take_word == ADDRESS_BITS'(WORDS - 1))"
+    assert source.count(last) == 1
+    variant = tmp_path / "humtrim_seq.sv"
+    variant.write_text(source.replace(last, "if (take_word == ADDRESS_BITS'(15))"))
+    arguments = [str(TRIM32), "--sequencer", str(variant)]
+    assert logic_bench.main(["--words", "32", *arguments, "--out", str(tmp_path / "run32")]) == 0
+    assert int(figures(capsys.readouterr().out)["failures"]) > 0
+    # the same edit is no change at 16 words
+    assert logic_bench.main([str(TRIM), "--sequencer", str(variant), "--out", str(tmp_path / "run16")]) == 0
+    assert figures(capsys.readouterr().out)["failures"] == "0"
+
+
+def test_unreset_shadow_counts_all_512_bits(tmp_path, capsys):
+    source = (ROOT / "rtl" / "humtrim_seq.sv").read_text()
+    variant = tmp_path / "humtrim_seq.sv"
+    variant.write_text(source.replace("shadow <= '0;", "shadow <= shadow;"))
+    assert logic_bench.main(["--words", "32", str(TRIM32), "--sequencer", str(variant),
+                             "--out", str(tmp_path / "run")]) == 0
+    assert figures(capsys.readouterr().out)["x_outputs"] == "512"

@@ -54,8 +54,44 @@ def test_every_template_has_a_title_and_both_includes():
     for deck in sorted((ROOT / "benches" / "model").glob("*.sp")):
         text = deck.read_text()
         assert text.startswith("* humtrim model bench"), deck
-        model_bench.fill_deck(text, {"header": "h", "netlist": "n", "root": ".", "vtrip": "1", "top": "",
-                                     "margin": "0", "wave": "read"})
+        for words in (16, 32):
+            filled = model_bench.fill_deck(text, {
+                "header": "h", "netlist": "n", "root": ".", "vtrip": "1", "top": "", "margin": "0", "wave": "read",
+                "words": words, "select": "vdrv", "sense": "rbl", "columns": ""})
+            assert ".if" not in filled and ".endif" not in filled
+            if deck.stem not in model_bench.ONLY_32:
+                assert ("humtrim32_" in filled) == (words == 32 and "humtrim32_" in text), deck
+
+
+# ---- the size blocks of the templates ------------------------------------------------------
+
+SIZED = "* t\nA\n.if (words == 32)\nB32\n.else\nB16\n.endif\nC\n.IF (words==32)\nD32\n.ENDIF\n"
+
+
+def test_size_blocks_resolved_for_each_size():
+    assert model_bench.select_size(SIZED, 32).split("\n") == ["* t", "A", "B32", "C", "D32", ""]
+    assert model_bench.select_size(SIZED, 16).split("\n") == ["* t", "A", "B16", "C", ""]
+    # a template without blocks needs no size
+    assert model_bench.select_size("* t\nA\n", None) == "* t\nA\n"
+
+
+@pytest.mark.parametrize("text", [
+    "* t\n.if (words == 32)\nA\n",                                   # no .endif
+    "* t\nA\n.endif\n",                                              # .endif alone
+    "* t\n.else\nA\n.endif\n",                                      # .else alone
+    "* t\n.if (words == 32)\n.if (words == 32)\n.endif\n.endif\n", # nested
+    "* t\n.if (words == 32)\n.else\n.else\n.endif\n",              # two .else
+    "* t\n.if (words == 16)\nA\n.endif\n",                          # another test
+    "* t\n.if (words == 32)\nA\n.elseif (words == 16)\nB\n.endif\n",
+])
+def test_garbled_size_blocks_fail(text):
+    with pytest.raises(MeasureError):
+        model_bench.select_size(text, 32)
+
+
+def test_size_block_without_a_size_fails():
+    with pytest.raises(MeasureError, match="size"):
+        model_bench.select_size(SIZED, None)
 
 
 # ---- charges, energy and the comparison --------------------------------------------------
@@ -164,6 +200,29 @@ def test_replica_parameters():
     assert found["i_replica_ua"] == pytest.approx(2e-16 / 20e-9 * 1e6)
 
 
+def test_replica_parameters_32_words():
+    figures = {"supply": VDD, "dummy_rise": 30.2e-9, "bitline_trip": 30.4e-9, "sense_trip": 30.43e-9,
+               "done_rise": 30.55e-9, "bitline_low": 0.0, "replica_read": -3.5e-14, "replica_idle": -1e-16,
+               "precharge_read": -4.51e-14, "precharge_idle": -1e-16}
+    found = model_bench.replica_parameters(figures, 32)
+    assert found["t_mux_ns"] == pytest.approx(0.03)
+    assert found["t_det_ns"] == pytest.approx(0.12)
+    # the 16-word replica has no gate, and its detector is timed from the bitline itself
+    assert "t_mux_ns" not in model_bench.replica_parameters(figures, 16)
+    assert model_bench.replica_parameters(figures, 16)["t_det_ns"] == pytest.approx(0.15)
+    figures["sense_trip"] = 30.38e-9
+    with pytest.raises(MeasureError, match="swapped"):
+        model_bench.replica_parameters(figures, 32)
+
+
+def test_select_charge_known_answer_and_sign():
+    held = {"charge_reads": -5.0e-13, "charge_idle": -1e-16}
+    toggled = {"charge_reads": -6.2e-13, "charge_idle": -1e-16}
+    assert model_bench.select_control_parameters(held, toggled)["q_select_fc"] == pytest.approx(60.0)
+    with pytest.raises(MeasureError, match="A0"):
+        model_bench.select_control_parameters(toggled, held)
+
+
 def test_replica_capacitance_uses_the_swing():
     figures = {"supply": VDD, "dummy_rise": 30.2e-9, "bitline_trip": 30.4e-9, "done_rise": 30.55e-9,
                "bitline_low": 0.9, "replica_read": -3.5e-14, "replica_idle": 0.0, "precharge_read": -2.25e-14,
@@ -212,16 +271,21 @@ def ramp(time, at, start, end, width=40e-12):
     return start + (end - start) * np.clip((time - at) / width + 0.5, 0, 1)
 
 
-def bitline_waves(trip_delays=None, output_delays=None, floor=0.0, latch_error=None):
+def bitline_waves(trip_delays=None, output_delays=None, floor=0.0, latch_error=None, words=16, c_mux=3e-15,
+                  mux_lag=0.0):
     """Word line 14 rising 0.3 ns into reads 2 to 4, its zero bitlines falling to floor, D following the strobe.
 
     trip_delays[bit] is the word line to that bitline's crossing of the trip point, output_delays[bit] the strobe
-    to that output's crossing of VDD/2 in read 2.
+    to that output's crossing of VDD/2 in read 2. At 32 words the bitlines are the sense inputs behind the mux
+    (c_mux each), mux_lag behind the array's bitlines CLn, and the row's other word discharges eight more
+    bitlines of 10 fF.
     """
-    code = [0xAAAA if word % 2 else 0x5555 for word in range(16)]
+    size = model_bench.SIZES[words]
+    code = [0xAAAA if word % 2 else 0x5555 for word in range(words)]
     time = np.arange(0, 130e-9, 10e-12)
-    starts = [10e-9 + 20e-9 * read for read in range(4)]
-    words = [code[15], code[14], code[14], code[14]]
+    starts = [10e-9 + 20e-9 * read for read in range(len(size.bitline_words))]
+    words = [code[word] for word in size.bitline_words]
+    selected = code[size.bitline_words[1]]
     trip = 0.9
     trip_delays = trip_delays or {}
     output_delays = output_delays or {}
@@ -230,20 +294,25 @@ def bitline_waves(trip_delays=None, output_delays=None, floor=0.0, latch_error=N
         columns["v(sae)"] += ramp(time, start + 1.5e-9, 0, VDD) - ramp(time, start + 2.6e-9, 0, VDD)
     for start in starts[1:]:
         columns["v(wl14)"] += ramp(time, start + 0.3e-9, 0, VDD) - ramp(time, start + 2.5e-9, 0, VDD)
-    for bit in range(16):
+    def bitline(bit, lag):
         level = np.full_like(time, VDD)
-        if not (code[14] >> bit) & 1:
+        if not (selected >> bit) & 1:
             for start in starts[1:]:
                 # a linear fall through the trip point at the given delay after the word line
-                cross = start + 0.3e-9 + trip_delays.get(bit, 0.2e-9)
+                cross = start + 0.3e-9 + trip_delays.get(bit, 0.2e-9) + lag
                 slope = (VDD - trip) / 0.1e-9
                 fall = np.clip(VDD - slope * (time - (cross - 0.1e-9)), floor, VDD)
                 fall[time < cross - 0.1e-9] = VDD
                 fall[time > start + 3e-9] = VDD
                 level = np.minimum(level, fall)
-        columns[f"v(bl{bit})"] = level
+        return level
+
+    for bit in range(16):
+        columns[f"v(bl{bit})"] = bitline(bit, mux_lag if size.words == 32 else 0.0)
+        if size.words == 32:
+            columns[f"v(cl{2 * bit + (size.bitline_words[1] & 1)})"] = bitline(bit, 0.0)
         out = np.full_like(time, VDD * ((words[0] >> bit) & 1))
-        for read in range(1, 4):
+        for read in range(1, len(words)):
             old, new = (words[read - 1] >> bit) & 1, (words[read] >> bit) & 1
             if old != new:
                 delay = output_delays.get(bit, 0.4e-9) if read == 1 else 0.4e-9
@@ -254,6 +323,8 @@ def bitline_waves(trip_delays=None, output_delays=None, floor=0.0, latch_error=N
     figures = {"supply": VDD, "precharge_read": -8 * 10e-15 * VDD - 1e-16, "precharge_idle": -1e-16,
                "sense_toggled": -2.6e-13, "sense_held": -2.2e-13, "sense_unstrobed": -0.2e-13 - 1e-16,
                "sense_idle": -1e-16}
+    if size.words == 32:
+        figures["precharge_read"] = -(16 * 10e-15 + 8 * c_mux) * VDD - 1e-16
     return figures, columns, code, trip
 
 
@@ -293,6 +364,53 @@ def test_wrong_latched_word_fails():
         model_bench.bitline_parameters(figures, waves, code, trip)
 
 
+def test_bitline_known_answers_32_words():
+    figures, waves, code, trip = bitline_waves(words=32)
+    found = model_bench.bitline_parameters(figures, waves, code, trip, model_bench.SIZES[32], 3.0)
+    # sixteen bitlines of the row, once the eight sense inputs behind the mux are taken off
+    assert found["c_bl_ff"] == pytest.approx(10.0, rel=1e-3)
+    # 13 fF over 0.9 V in 0.2 ns
+    assert found["i_cell_ua"] == pytest.approx(58.5, rel=0.01)
+    assert found["q_bit_fc"] == pytest.approx(2.5)
+    # without the mux's term the eight sense inputs' charge is spread over sixteen bitlines
+    unmuxed = model_bench.bitline_parameters(figures, waves, code, trip, model_bench.SIZES[32])
+    assert unmuxed["c_bl_ff"] == pytest.approx(11.5, rel=1e-3)
+
+
+def test_32_word_cell_current_is_timed_on_the_array_bitline():
+    figures, waves, code, trip = bitline_waves(words=32, mux_lag=0.1e-9)
+    found = model_bench.bitline_parameters(figures, waves, code, trip, model_bench.SIZES[32], 3.0)
+    assert found["i_cell_ua"] == pytest.approx(58.5, rel=0.01)
+    # the sense inputs, 0.1 ns behind, would have given two thirds of it
+    del waves["v(cl2)"]
+    with pytest.raises(MeasureError, match=r"v\(cl2\)"):
+        model_bench.bitline_parameters(figures, waves, code, trip, model_bench.SIZES[32], 3.0)
+
+
+def test_mux_above_the_whole_restore_fails():
+    figures, waves, code, trip = bitline_waves(words=32)
+    with pytest.raises(MeasureError, match="bitlines took"):
+        model_bench.bitline_parameters(figures, waves, code, trip, model_bench.SIZES[32], 60.0)
+
+
+COLMUX = {"supply": VDD, "charge_selected": -(16 * 20e-15 + 16 * 3e-15) * VDD, "charge_unselected": -16 * 20e-15 * VDD,
+          "sense_low": 0.01, "sense_held": 1.79}
+
+
+def test_colmux_known_answer():
+    assert model_bench.colmux_parameters(COLMUX)["c_mux_ff"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("change", [
+    {"charge_selected": COLMUX["charge_unselected"], "charge_unselected": COLMUX["charge_selected"]},
+    {"sense_low": 0.9},
+    {"sense_held": 0.9},
+])
+def test_colmux_swapped_windows_or_stuck_inputs_fail(change):
+    with pytest.raises(MeasureError):
+        model_bench.colmux_parameters(COLMUX | change)
+
+
 def test_bitline_that_never_trips_fails():
     figures, waves, code, trip = bitline_waves()
     waves["v(bl3)"] = np.full_like(waves["time"], VDD)
@@ -302,5 +420,11 @@ def test_bitline_that_never_trips_fails():
 
 def test_outside_signoff_refuses(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    assert model_bench.main() == 1
+    assert model_bench.main([]) == 1
+    assert model_bench.main(["--words", "32"]) == 1
     assert "=" not in capsys.readouterr().out
+
+
+def test_unknown_size_refused():
+    with pytest.raises(SystemExit):
+        model_bench.main(["--words", "24"])

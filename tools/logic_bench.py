@@ -15,6 +15,9 @@ from romcode import CodeError, code_name, read_code  # noqa: E402
 SEQUENCER = ROOT / "rtl" / "humtrim_seq.sv"
 MODEL = ROOT / "model" / "humtrim_model.sv"
 
+# code folder of each macro size
+CODE_FOLDERS = {16: ROOT / "codes", 32: ROOT / "codes32"}
+
 # The sequencer instantiates the kit's clock gate, so Icarus reads the kit's own Verilog, as the Makefile's rtl
 # target does. UNIT_DELAY is left empty, so a kit cell adds no 1 ns step.
 KIT_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY="]
@@ -69,12 +72,13 @@ def kit_files():
     return [str(path) for path in files]
 
 
-def build_bench(kind, code_path, sequencer, folder):
-    """Compile one testbench on one code file; its image."""
+def build_bench(kind, code_path, sequencer, folder, words=16):
+    """Compile one testbench on one code file for a macro of `words` words; its image."""
     source, top, _ = BENCHES[kind]
     image = folder / f"{kind}.vvp"
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(image), f'-DHUMTRIM_CODE_FILE="{code_path}"',
-               *KIT_DEFINES, *kit_files(), str(source), str(sequencer), str(MODEL)]
+    command = ["iverilog", "-g2012", "-s", top, "-P", f"{top}.WORDS={words}", "-o", str(image),
+               f'-DHUMTRIM_CODE_FILE="{code_path}"', *KIT_DEFINES, *kit_files(), str(source), str(sequencer),
+               str(MODEL)]
     image.unlink(missing_ok=True)
     built = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / f"{kind}_compile.log").write_text(" ".join(command) + "\n" + built.stdout + built.stderr)
@@ -105,37 +109,48 @@ def run_bench(kind, image, code_path, folder, run="", plusargs=()):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("codes", nargs="*", help="code files (default: every codes/*.hex)")
+    parser.add_argument("codes", nargs="*", help="code files (default: every .hex file of the code folder)")
+    parser.add_argument("--words", type=int, choices=sorted(CODE_FOLDERS), default=16,
+                        help="macro size, the sequencer's WORDS (default 16)")
+    parser.add_argument("--codes", dest="code_folder",
+                        help="code folder (default: codes for 16 words, codes32 for 32)")
     parser.add_argument("--sequencer", default=str(SEQUENCER), help="sequencer source")
     parser.add_argument("--out", help="run folder (default: $SIGNOFF_DIR, else build/logic)")
     arguments = parser.parse_args(argv)
 
-    out = arguments.out or os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic")
+    words = arguments.words
+    default_out = ROOT / "build" / ("logic" if words == 16 else f"logic{words}")
+    out = arguments.out or os.environ.get("SIGNOFF_DIR") or str(default_out)
     folder = pathlib.Path(out).resolve()
-    codes = [pathlib.Path(path).resolve() for path in arguments.codes] or sorted((ROOT / "codes").glob("*.hex"))
+    code_folder = pathlib.Path(arguments.code_folder or CODE_FOLDERS[words])
+    if not code_folder.is_absolute():
+        code_folder = ROOT / code_folder
+    codes = [pathlib.Path(path).resolve() for path in arguments.codes] or sorted(code_folder.glob("*.hex"))
     sequencer = pathlib.Path(arguments.sequencer).resolve()
 
     totals = {"failures": 0, "checks": 0, "x_outputs": 0}
     lines = []
     try:
         if not codes:
-            raise BenchError("no code files")
+            raise BenchError(f"no code files in {code_folder}")
         if not sequencer.exists():
             raise BenchError(f"{sequencer}: missing")
         for code_path in codes:
             name = code_name(code_path)
-            read_code(code_path)
-            code_folder = folder / name
-            code_folder.mkdir(parents=True, exist_ok=True)
-            image = build_bench("bench", code_path, sequencer, code_folder)
+            count = len(read_code(code_path))
+            if count != words:
+                raise BenchError(f"{code_path}: {count} words, but the bench runs a {words}-word sequencer")
+            run_folder = folder / name
+            run_folder.mkdir(parents=True, exist_ok=True)
+            image = build_bench("bench", code_path, sequencer, run_folder, words)
             failures = 0
             for fault in FAULTS:
                 run = "" if fault == "none" else f"_{fault}"
-                bench = run_bench("bench", image, code_path, code_folder, run, [f"+corrupt={fault}"])
+                bench = run_bench("bench", image, code_path, run_folder, run, [f"+corrupt={fault}"])
                 failures += bench["failures"]
                 totals["checks"] += bench["checks"]
-            reset = run_bench("reset", build_bench("reset", code_path, sequencer, code_folder), code_path,
-                              code_folder)
+            reset = run_bench("reset", build_bench("reset", code_path, sequencer, run_folder, words), code_path,
+                              run_folder)
             totals["failures"] += failures
             totals["x_outputs"] += reset["x_outputs"]
             lines.append(f"failures_{name} = {failures}")

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Model bench: block benches at one corner, the model's parameters from them, and the model against a transistor read."""
 
+import argparse
+import dataclasses
 import math
 import os
 import pathlib
@@ -21,20 +23,37 @@ from waves import MeasureError, first_crossing, read_wrdata, vector  # noqa: E40
 DECKS = ROOT / "benches" / "model"
 MODEL = ROOT / "model" / "humtrim_model.sv"
 MODEL_READ = ROOT / "model" / "humtrim_model_read.sv"
-CODE = ROOT / "codes" / "alternating.hex"
 TOP = "alternating"
 BITS = 16
 
-# the transistor read: words 15, 14, 15 with CLK rising at 300, 350 and 400 ns, the last two timed, and the
-# rail's recovery after them inside the reads' window
-WORDS = (15, 14, 15)
+
+@dataclasses.dataclass(frozen=True)
+class Size:
+    """What the benches of one macro size read and where."""
+    words: int
+    code: pathlib.Path
+    # transistor read, CLK rising at 300, 350 and 400 ns, the last two timed
+    read_words: tuple
+    # bitline bench, reads every 20 ns from 10 ns, the last with no strobe
+    bitline_words: tuple
+    keepers: int
+
+
+SIZES = {
+    16: Size(16, ROOT / "codes" / "alternating.hex", (15, 14, 15), (15, 14, 14, 14), 16),
+    32: Size(32, ROOT / "codes32" / "alternating.hex", (31, 28, 31), (31, 28, 28, 28), 32),
+}
+
+# the column mux bench drives 16 bitlines, with their sense inputs behind them and without
+MUX_BITS = 16
+ONLY_32 = ("colmux",)
+
+# the rail's recovery after the two timed reads lies inside the reads' window
 TIMED_READS = 2
 WINDOW = 200e-9
 
-# the bitline bench: reads every 20 ns from 10 ns, word 15, then word 14 three times, the last with no strobe
 BITLINE_FIRST = 10e-9
 BITLINE_PERIOD = 20e-9
-BITLINE_WORDS = (15, 14, 14, 14)
 SENSE_IDLE = 20e-9
 
 # idle windows of the other benches
@@ -42,17 +61,20 @@ CONTROL_IDLE = 40e-9
 DECODER_IDLE = 40e-9
 REPLICA_IDLE = 20e-9
 HEADER_WAKE = 1e-6
-KEEPERS = 16
 
 # the model's parameters, in the order the parameter file lists them
 PARAMETERS = (
     "vdd_v", "t_ctrl_ns", "t_dec_ns", "c_rbl_ff", "v_trip_v", "i_cell_ua", "t_det_ns", "t_strobe_ns", "t_out_ns",
     "q_ctrl_fc", "q_dec_fc", "c_bl_ff", "q_bit_fc", "q_rbl_fc", "q_sense_fc", "q_out_fc", "i_on_ua", "i_pd_na",
-    "c_vddv_pf", "t_rail_ns", "i_keep_ua", "t_release_ns", "q_margin_fc",
+    "c_vddv_pf", "t_rail_ns", "i_keep_ua", "t_release_ns", "q_margin_fc", "t_mux_ns", "c_mux_ff", "q_select_fc",
 )
+
+# the 16-word macro has no column mux
+NO_MUX = {"t_mux_ns": 0.0, "c_mux_ff": 0.0, "q_select_fc": 0.0}
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 PLACEHOLDER = re.compile(r"@(\w+)@")
+SIZE_TEST = re.compile(r"^\.if\s*\(\s*words\s*==\s*32\s*\)\s*$", re.I)
 
 
 # ---- deck output -----------------------------------------------------------------------
@@ -84,11 +106,46 @@ def read_figures(log, names):
     return found
 
 
+def select_size(text, words):
+    """A template's text with each .if (words == 32) ... [.else ...] .endif block resolved for this size.
+
+    ngspice would resolve them too, but it reads the subcircuits of both branches first, so every cell of both
+    macros would have to be in the netlist.
+    """
+    kept = []
+    part = None
+    for number, line in enumerate(text.split("\n"), start=1):
+        directive = (line.strip().lower().split() or [""])[0]
+        if directive == ".if":
+            if part is not None:
+                raise MeasureError(f"line {number}: .if inside .if")
+            if not SIZE_TEST.match(line.strip()):
+                raise MeasureError(f"line {number}: only .if (words == 32) is understood: {line.strip()}")
+            if words not in SIZES:
+                raise MeasureError(f"line {number}: the template needs a macro size, 16 or 32, not {words}")
+            part = "if"
+        elif directive in (".else", ".elseif"):
+            if part != "if" or directive == ".elseif":
+                raise MeasureError(f"line {number}: {line.strip()} out of place")
+            part = "else"
+        elif directive == ".endif":
+            if part is None:
+                raise MeasureError(f"line {number}: .endif without .if")
+            part = None
+        elif part is None or (part == "if") == (words == 32):
+            kept.append(line)
+    if part is not None:
+        raise MeasureError("an .if has no .endif")
+    return "\n".join(kept)
+
+
 def fill_deck(text, fields):
-    """A template's text with every @name@ replaced; the header and netlist must both be included."""
+    """A template's text with its size blocks resolved and every @name@ replaced; the header and netlist must both
+    be included."""
     for needed in ("header", "netlist"):
         if f".include @{needed}@" not in text:
             raise MeasureError(f"the template does not include @{needed}@")
+    text = select_size(text, fields.get("words"))
 
     def value(match):
         if match.group(1) not in fields:
@@ -179,7 +236,9 @@ def decoder_parameters(figures):
     }
 
 
-def replica_parameters(figures):
+def replica_parameters(figures, words=16):
+    """The replica's terms. At 32 words its detector sees RSB behind the mux's always-on gate, and the gate's delay
+    at the trip point is a term of its own."""
     supply = figures["supply"]
     swing = supply - figures["bitline_low"]
     if not swing > 0:
@@ -187,12 +246,20 @@ def replica_parameters(figures):
     restore = per_read(drawn(figures["precharge_read"]), drawn(figures["precharge_idle"]))
     detector = per_read(drawn(figures["replica_read"]), drawn(figures["replica_idle"]))
     idle = drawn(figures["replica_idle"]) + drawn(figures["precharge_idle"])
-    return {
+    found = {
         "c_rbl_ff": restore / swing * 1e15,
-        "t_det_ns": positive_delay("RBL at the trip point to RDONE", figures["bitline_trip"], figures["done_rise"]),
         "q_rbl_fc": (restore + detector) * 1e15,
         "i_replica_ua": idle_current(idle, REPLICA_IDLE) * 1e6,
     }
+    if words == 32:
+        found["t_mux_ns"] = positive_delay("RBL to RSB at the trip point", figures["bitline_trip"],
+                                           figures["sense_trip"])
+        found["t_det_ns"] = positive_delay("RSB at the trip point to RDONE", figures["sense_trip"],
+                                           figures["done_rise"])
+    else:
+        found["t_det_ns"] = positive_delay("RBL at the trip point to RDONE", figures["bitline_trip"],
+                                           figures["done_rise"])
+    return found
 
 
 def margin_control_parameters(normal, margin):
@@ -204,14 +271,24 @@ def margin_control_parameters(normal, margin):
     return {"q_margin_fc": extra * 1e15}
 
 
-def keeper_parameters(figures):
+def select_control_parameters(held, toggled):
+    """The charge of a change of the column select (both select lines and the mux's gates), from the 32-word
+    control's bench with A0 held and with A0 toggling at every read."""
+    extra = (per_read(drawn(toggled["charge_reads"]), drawn(toggled["charge_idle"]), 2)
+             - per_read(drawn(held["charge_reads"]), drawn(held["charge_idle"]), 2))
+    if not extra > 0:
+        raise MeasureError(f"a change of A0 cost the control {extra * 1e15:.4g} fC")
+    return {"q_select_fc": extra * 1e15}
+
+
+def keeper_parameters(figures, keepers=16):
     """A keeper's current into a discharged bitline, from the precharge row's supply with the keepers on and off."""
     on, off = -figures["current_on"], -figures["current_off"]
     if off < 0 or not on > off:
         raise MeasureError(f"the keepers drew {on:.4g} A on and {off:.4g} A off")
     if not 0 <= figures["bitline_low"] < figures["supply"] / 10:
         raise MeasureError(f"the bitlines sat at {figures['bitline_low']:.4g} V, not discharged")
-    return {"i_keep_ua": (on - off) / KEEPERS * 1e6}
+    return {"i_keep_ua": (on - off) / keepers * 1e6}
 
 
 def header_parameters(figures):
@@ -241,13 +318,37 @@ def read_level(waves, name, at):
     return float(np.interp(at, time, vector(waves, name)))
 
 
-def bitline_parameters(figures, waves, code, trip):
-    """Cell, bitline and sense-stage parameters from the bitline bench."""
+def colmux_parameters(figures):
+    """The charge behind a selected bitline (the mux's output, its gates' far side and a sense input), from the
+    same bitline edges with the mux passing them and holding the other column."""
+    supply = figures["supply"]
+    if not figures["sense_low"] < supply / 10:
+        raise MeasureError(f"the selected sense inputs fell only to {figures['sense_low']:.4g} V")
+    if not figures["sense_held"] > supply * 0.9:
+        raise MeasureError(f"the unselected sense inputs fell to {figures['sense_held']:.4g} V")
+    extra = drawn(figures["charge_selected"]) - drawn(figures["charge_unselected"])
+    if not extra > 0:
+        raise MeasureError(f"the sense inputs behind the mux took {extra * 1e15:.4g} fC")
+    return {"c_mux_ff": extra / MUX_BITS / supply * 1e15}
+
+
+def array_bitline(size, word, bit):
+    """Name in the bitline bench's waves of the array bitline that holds bit `bit` of word `word`."""
+    return f"v(bl{bit})" if size.words == 16 else f"v(cl{2 * bit + (word & 1)})"
+
+
+def bitline_parameters(figures, waves, code, trip, size=SIZES[16], c_mux_ff=0.0):
+    """Cell, bitline and sense-stage parameters from the bitline bench.
+
+    BLn in the waves is the sense input of bit n: the bitline itself at 16 words, the mux's output at 32, where
+    the array's bitlines are CLn and c_mux_ff of each discharged sense input is taken off the bitlines' restore
+    charge. The cell current is timed on the array's bitline, so the mux's delay stays a term of its own.
+    """
     supply = figures["supply"]
     half = supply / 2
     time = vector(waves, "time")
-    starts = [BITLINE_FIRST + read * BITLINE_PERIOD for read in range(len(BITLINE_WORDS))]
-    expected = [code[word] for word in BITLINE_WORDS]
+    starts = [BITLINE_FIRST + read * BITLINE_PERIOD for read in range(len(size.bitline_words))]
+    expected = [code[word] for word in size.bitline_words]
 
     # every read must latch its word
     for read, (start, word) in enumerate(zip(starts, expected)):
@@ -256,9 +357,13 @@ def bitline_parameters(figures, waves, code, trip):
             if (level > half) != bool((word >> bit) & 1):
                 raise MeasureError(f"read {read + 1} latched D{bit} at {level:.3f} V, expected word {word:04x}")
 
-    # read 2 toggles every output and discharges the zeros of its word
+    # Read 2 toggles every output and discharges the zeros of its row. At 32 words the row's other word
+    # discharges its own bitlines, which the mux keeps from the sense stage.
     word, previous = expected[1], expected[0]
     zeros = zero_bits(word)
+    bitlines = len(zeros)
+    if size.words == 32:
+        bitlines += len(zero_bits(code[size.bitline_words[1] ^ 1]))
     toggles = bin(word ^ previous).count("1")
     if not zeros or toggles != BITS:
         raise MeasureError("read 2 must discharge some bitlines and toggle every output")
@@ -270,9 +375,10 @@ def bitline_parameters(figures, waves, code, trip):
         raise MeasureError("no word-line or strobe rise in read 2")
     trips = []
     for bit in zeros:
-        crossing = first_crossing(time, vector(waves, f"v(bl{bit})"), trip, "fall", start, end)
+        name = array_bitline(size, size.bitline_words[1], bit)
+        crossing = first_crossing(time, vector(waves, name), trip, "fall", start, end)
         if crossing is None:
-            raise MeasureError(f"BL{bit} never falls through the trip point in read 2")
+            raise MeasureError(f"{name[2:-1].upper()} never falls through the trip point in read 2")
         trips.append(crossing)
     outputs = []
     for bit in range(BITS):
@@ -289,9 +395,13 @@ def bitline_parameters(figures, waves, code, trip):
     if not swing > 0:
         raise MeasureError("the bitlines never fell in read 3")
     precharge_idle = drawn(figures["precharge_idle"])
-    restore = per_read(drawn(figures["precharge_read"]), precharge_idle, len(zeros))
-    c_bl = restore / swing
-    i_cell = c_bl * (supply - trip) / (positive_delay("word line to the slowest bitline", word_line, max(trips)) * 1e-9)
+    restore = per_read(drawn(figures["precharge_read"]), precharge_idle)
+    c_mux = c_mux_ff * 1e-15
+    c_bl = (restore / swing - len(zeros) * c_mux) / bitlines
+    if not c_bl > 0:
+        raise MeasureError(f"the bitlines took {c_bl * 1e15:.4g} fF each once the mux's outputs were taken off")
+    slowest = positive_delay("word line to the slowest bitline", word_line, max(trips)) * 1e-9
+    i_cell = (c_bl + c_mux) * (supply - trip) / slowest
 
     # read 3 strobes and discharges, read 4 only discharges
     sense_idle = drawn(figures["sense_idle"])
@@ -347,14 +457,15 @@ def error_pct(model, reference):
 
 # ---- the two reads -----------------------------------------------------------------------
 
-def run_model(parameters, folder, margin=False):
+def run_model(parameters, folder, margin=False, size=SIZES[16]):
     """The model in Icarus on the read pattern: access (ns), energy (pJ) and idle power (uW)."""
     name = "model_read_margin" if margin else "model_read"
     image = folder / f"{name}.vvp"
     image.unlink(missing_ok=True)
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image), f'-DMODEL_CODE_FILE="{CODE}"', f'-DMODEL_PARAM_FILE="{parameters}"',
-         f"-DMODEL_MARGIN=1'b{int(margin)}", str(MODEL_READ), str(MODEL)], capture_output=True, text=True)
+        ["iverilog", "-g2012", "-o", str(image), f'-DMODEL_CODE_FILE="{size.code}"',
+         f'-DMODEL_PARAM_FILE="{parameters}"', f"-DMODEL_MARGIN=1'b{int(margin)}", f"-DMODEL_WORDS={size.words}",
+         str(MODEL_READ), str(MODEL)], capture_output=True, text=True)
     (folder / f"{name}_compile.log").write_text(compile_run.stdout + compile_run.stderr)
     if compile_run.returncode != 0 or compile_run.stdout.strip() or compile_run.stderr.strip():
         raise MeasureError(f"iverilog failed or warned, see {folder / (name + '_compile.log')}")
@@ -373,9 +484,9 @@ def run_model(parameters, folder, margin=False):
     }
 
 
-def spice_read(figures, waves, code):
+def spice_read(figures, waves, code, size=SIZES[16]):
     """Access (ns), energy (pJ) and idle power (uW) of the transistor read."""
-    times = access.access_times(waves, [code[word] for word in WORDS])
+    times = access.access_times(waves, [code[word] for word in size.read_words])
     supply = figures["supply"]
     reads, idle = drawn(figures["charge_reads"]), drawn(figures["charge_idle"])
     return {
@@ -385,7 +496,11 @@ def spice_read(figures, waves, code):
     }
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--words", type=int, choices=sorted(SIZES), default=16, help="macro size (default 16)")
+    size = SIZES[parser.parse_args(argv).words]
+
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
         if not os.environ.get(name):
             print(f"model_bench: {name} is not set; run it through signoff sim", file=sys.stderr)
@@ -393,10 +508,14 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    fields = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"], "root": ROOT}
+    columns = "" if size.words == 16 else " ".join(f"v(cl{column})" for column in range(2 * BITS))
+    fields = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"], "root": ROOT,
+              "words": size.words, "sense": "rsb" if size.words == 32 else "rbl", "columns": columns}
 
     try:
-        code = read_code(CODE)
+        code = read_code(size.code)
+        if len(code) != size.words:
+            raise MeasureError(f"{size.code}: {len(code)} words, {size.words} expected")
 
         # block benches
         trip = run_deck("trip", folder, fields, ["supply", "trip_v"])
@@ -404,36 +523,48 @@ def main():
         fields["vtrip"] = f"{parts['v_trip_v']:.6g}"
         control_names = ["supply", "clock_rise", "enable_rise", "done_rise", "strobe_rise", "enable_fall",
                          "charge_reads", "charge_idle"]
-        control = run_deck("control", folder, fields | {"margin": "0"}, control_names)
+        # At 32 words A0 is held in the control's main runs, and a third run toggles it.
+        held = {"select": "vdrv"}
+        control = run_deck("control", folder, fields | held | {"margin": "0"}, control_names)
         parts |= control_parameters(control)
-        parts |= margin_control_parameters(control, run_deck("control", folder, fields | {"margin": "vdrv"},
+        parts |= margin_control_parameters(control, run_deck("control", folder, fields | held | {"margin": "vdrv"},
                                                              control_names, "control_margin"))
+        if size.words == 32:
+            toggled = {"select": "a0_in", "margin": "0"}
+            parts |= select_control_parameters(control, run_deck("control", folder, fields | toggled, control_names,
+                                                                 "control_select"))
+        else:
+            parts |= NO_MUX
         parts |= decoder_parameters(run_deck("decoder", folder, fields, [
             "supply", "enable_rise", "dummy_rise", "charge_reads", "charge_idle"]))
+        if size.words == 32:
+            parts |= colmux_parameters(run_deck("colmux", folder, fields, [
+                "supply", "charge_selected", "charge_unselected", "sense_low", "sense_held"]))
         bitline = run_deck("bitline", folder, fields, [
             "supply", "precharge_read", "precharge_idle", "sense_toggled", "sense_held", "sense_unstrobed",
             "sense_idle"])
-        parts |= bitline_parameters(bitline, read_wrdata(folder / "bitline.txt"), code, parts["v_trip_v"])
+        parts |= bitline_parameters(bitline, read_wrdata(folder / "bitline.txt"), code, parts["v_trip_v"], size,
+                                    parts["c_mux_ff"])
         parts |= replica_parameters(run_deck("replica", folder, fields, [
-            "supply", "dummy_rise", "bitline_trip", "done_rise", "bitline_low", "replica_read", "replica_idle",
-            "precharge_read", "precharge_idle"]))
+            "supply", "dummy_rise", "bitline_trip", "sense_trip", "done_rise", "bitline_low", "replica_read",
+            "replica_idle", "precharge_read", "precharge_idle"]), size.words)
         parts |= header_parameters(run_deck("header", folder, fields, [
             "supply", "current_down", "release", "rail_up", "charge_wake", "current_on"]))
         parts |= keeper_parameters(run_deck("keeper", folder, fields, [
-            "supply", "current_off", "current_on", "bitline_low"]))
+            "supply", "current_off", "current_on", "bitline_low"]), size.keepers)
 
         parameters = model_parameters(trip["supply"], parts)
         parameter_file = folder / "humtrim_model.params"
         parameter_file.write_text(parameter_text(parameters, os.environ["SIGNOFF_CORNER"]))
 
         # the model and the transistors on the same reads, normal and margin
-        fields["top"] = macro_top(TOP, ROOT / "spice" / "generated")
+        fields["top"] = macro_top(TOP, ROOT / "spice" / "generated", size.words)
         compared = {}
         for mode, margin in (("", False), ("_margin", True)):
-            model = run_model(parameter_file, folder, margin)
+            model = run_model(parameter_file, folder, margin, size)
             run_fields = fields | {"margin": "vdrv" if margin else "0", "wave": f"read{mode}"}
             read = run_deck("read", folder, run_fields, ["supply", "charge_reads", "charge_idle"], f"read{mode}")
-            spice = spice_read(read, read_wrdata(folder / f"read{mode}.txt"), code)
+            spice = spice_read(read, read_wrdata(folder / f"read{mode}.txt"), code, size)
             compared[mode] = (model, spice)
         errors = [(f"{figure}{mode}_err_pct", error_pct(model[f"{figure}_{unit}"], spice[f"{figure}_{unit}"]))
                   for mode, (model, spice) in compared.items() for figure, unit in (("access", "ns"), ("energy", "pj"))]

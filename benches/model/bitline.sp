@@ -12,6 +12,7 @@ Vdriver vdrv 0 {vdd}
 * Reads every 20 ns from 10 ns: word 15, then word 14 three times, the last with no strobe.
 * Read 2 toggles every D, read 3 toggles none, and read 4 only discharges the bitlines, so the differences give
 * each charge apart. Every window from read 2 on holds the same word, because the outputs' leakage depends on it.
+* In the 32-word macro the reads are of word 31 (row 15, odd columns) and then word 28 (row 14, even columns).
 Vprecharge_in pre_in 0 pulse(0 {vdd} 9.7n 0.1n 0.1n 3.2n 20n 4)
 Vword15 word15_in 0 pwl(0 0 10n 0 10.1n {vdd} 12.5n {vdd} 12.6n 0)
 Vword14 word14_in 0 pulse(0 {vdd} 30n 0.1n 0.1n 2.4n 20n 3)
@@ -39,10 +40,27 @@ Xdriver11 vdrv wl11 vdrv 0 humtrim_decoder_driver
 Xdriver12 vdrv wl12 vdrv 0 humtrim_decoder_driver
 Xdriver13 vdrv wl13 vdrv 0 humtrim_decoder_driver
 
+* The 32-word array's bitlines are CL0 to CL31, and BL0 to BL15 are the mux's outputs, the sense inputs.
+* The mux's pfet wells sit on the precharge supply, with the array's cells.
+.if (words == 32)
+Vselect sel_in 0 pwl(0 0 20n 0 20.1n {vdd})
+Xselect0 sel_in 0 0 vdrv vdrv sel0 sky130_fd_sc_hd__buf_2
+Xselect1 sel_in 0 0 vdrv vdrv sel1 sky130_fd_sc_hd__inv_1
+Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ cl0 cl1 cl2 cl3 cl4 cl5 cl6 cl7 cl8 cl9 cl10 cl11 cl12 cl13 cl14 cl15
++ cl16 cl17 cl18 cl19 cl20 cl21 cl22 cl23 cl24 cl25 cl26 cl27 cl28 cl29 cl30 cl31 0 humtrim32_array_alternating
+Xprecharge pre_n vprecharge cl0 cl1 cl2 cl3 cl4 cl5 cl6 cl7 cl8 cl9 cl10 cl11 cl12 cl13 cl14 cl15
++ cl16 cl17 cl18 cl19 cl20 cl21 cl22 cl23 cl24 cl25 cl26 cl27 cl28 cl29 cl30 cl31 vprecharge vprecharge
++ humtrim32_precharge
+Xmux sel0 sel1 cl0 cl1 cl2 cl3 cl4 cl5 cl6 cl7 cl8 cl9 cl10 cl11 cl12 cl13 cl14 cl15
++ cl16 cl17 cl18 cl19 cl20 cl21 cl22 cl23 cl24 cl25 cl26 cl27 cl28 cl29 cl30 cl31 vprecharge
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 mux_replica vprecharge 0 humtrim32_colmux
+.else
 Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 0 humtrim_array_alternating
 Xprecharge pre_n vprecharge bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 vprecharge vprecharge
 + humtrim_precharge
+.endif
 Xsense bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + sae d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vsense 0 humtrim_sense
 
@@ -58,7 +76,7 @@ Xclamps vload clamp_rail 0 0 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 set num_threads=1
 save i(vprecharge) i(vsense) v(vsense) v(sae) v(wl14) v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7)
 + v(bl8) v(bl9) v(bl10) v(bl11) v(bl12) v(bl13) v(bl14) v(bl15) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
-+ v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
++ v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) @columns@
 tran 5p 110n 0 50p
 meas tran supply avg v(vsense) from=0 to=110n
 
@@ -76,6 +94,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata bitline.txt v(sae) v(wl14) v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7) v(bl8) v(bl9) v(bl10)
 + v(bl11) v(bl12) v(bl13) v(bl14) v(bl15) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11)
-+ v(d12) v(d13) v(d14) v(d15)
++ v(d12) v(d13) v(d14) v(d15) @columns@
 .endc
 .end

@@ -1,4 +1,6 @@
 * humtrim model bench: control, CLK to WLEN, RDONE to SAE and to WLEN falling, charge of a read, MR from @margin@
+* In the 32-word control A1 takes the 16-word control's A0, and A0 comes from @select@, held for the read's
+* charge or toggling with A1 for the column select's charge on top of it.
 .include @header@
 .include @netlist@
 
@@ -14,8 +16,6 @@ Vaddress0 a0_in 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 40n 0 40.2n {vdd})
 Vdummy dwl_in 0 pulse(0 {vdd} 11.5n 0.2n 0.2n 3n 20n 3)
 Vdone rdone_in 0 pulse(0 {vdd} 12.5n 0.2n 0.2n 4n 20n 3)
 Xclock clock_in 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
-Xa0 a0_in 0 0 vdrv vdrv a0 sky130_fd_sc_hd__buf_2
-Xa1 vdrv 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
 Xa2 vdrv 0 0 vdrv vdrv a2 sky130_fd_sc_hd__buf_2
 Xa3 vdrv 0 0 vdrv vdrv a3 sky130_fd_sc_hd__buf_2
 Xpd 0 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
@@ -23,15 +23,31 @@ Xmr @margin@ 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
 Xdummy dwl_in 0 0 vdrv vdrv dwl sky130_fd_sc_hd__buf_2
 Xdone rdone_in 0 0 vdrv vdrv rdone sky130_fd_sc_hd__buf_2
 
-Xdut clk a0 a1 a2 a3 mr pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen pre_n sae keep_n vblock 0 humtrim_ctrl
-
-* loads: decoder on AT, AB and WLEN, precharge on PRE_N, sense stage on SAE
+* loads: decoder on AT, AB and WLEN, precharge on PRE_N and KEEP_N, sense stage on SAE, mux on the selects
 Xdecoder at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + dwl_out vload 0 humtrim_decoder
-Xprecharge pre_n keep_n vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
-+ vload vload humtrim_precharge
 Xsense vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
 + sae d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vload 0 humtrim_sense
+
+.if (words == 32)
+Xa0 @select@ 0 0 vdrv vdrv a0 sky130_fd_sc_hd__buf_2
+Xa1 a0_in 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
+Xa4 vdrv 0 0 vdrv vdrv a4 sky130_fd_sc_hd__buf_2
+Xdut clk a0 a1 a2 a3 a4 mr pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 sel0 sel1 wlen pre_n sae keep_n vblock 0
++ humtrim32_ctrl
+Xprecharge pre_n keep_n vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ humtrim32_precharge
+Xmux sel0 sel1 vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 rsb vload 0 humtrim32_colmux
+.else
+Xa0 a0_in 0 0 vdrv vdrv a0 sky130_fd_sc_hd__buf_2
+Xa1 vdrv 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
+Xdut clk a0 a1 a2 a3 mr pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen pre_n sae keep_n vblock 0 humtrim_ctrl
+Xprecharge pre_n keep_n vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload humtrim_precharge
+.endif
 
 * Gear integration, because trapezoidal ringing on the supply currents spoils the charge integrals.
 .option method=gear

@@ -28,12 +28,26 @@ Xdut at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl
 + dwl vblock 0 humtrim_decoder
 
 * loads: the array on the word lines, the replica and the control on DWL
+.if (words == 32)
+Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ bl16 bl17 bl18 bl19 bl20 bl21 bl22 bl23 bl24 bl25 bl26 bl27 bl28 bl29 bl30 bl31 0 humtrim32_array_alternating
+Xprecharge pre_n vload bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ bl16 bl17 bl18 bl19 bl20 bl21 bl22 bl23 bl24 bl25 bl26 bl27 bl28 bl29 bl30 bl31 rbl vload humtrim32_precharge
+Xmux vload 0 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ bl16 bl17 bl18 bl19 bl20 bl21 bl22 bl23 bl24 bl25 bl26 bl27 bl28 bl29 bl30 bl31 rbl
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 rsb vload 0 humtrim32_colmux
+Xreplica dwl rbl rsb rdone vload 0 humtrim32_replica
+Xcontrol 0 0 0 0 0 0 0 0 rdone dwl c_at0 c_at1 c_at2 c_at3 c_ab0 c_ab1 c_ab2 c_ab3 c_sel0 c_sel1 c_wlen c_pre_n c_sae
++ c_keep_n vload 0 humtrim32_ctrl
+.else
 Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 0 humtrim_array_alternating
 Xprecharge pre_n vload bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vload humtrim_precharge
 Xreplica dwl rbl rdone vload 0 humtrim_replica
 Xcontrol 0 0 0 0 0 0 0 rdone dwl c_at0 c_at1 c_at2 c_at3 c_ab0 c_ab1 c_ab2 c_ab3 c_wlen c_pre_n c_sae c_keep_n vload 0
 + humtrim_ctrl
+.endif
 
 * Gear integration, because trapezoidal ringing on the supply currents spoils the charge integrals.
 .option method=gear

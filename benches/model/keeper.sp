@@ -27,8 +27,30 @@ Xlow13 0 0 0 vdrv vdrv bl13 sky130_fd_sc_hd__buf_2
 Xlow14 0 0 0 vdrv vdrv bl14 sky130_fd_sc_hd__buf_2
 Xlow15 0 0 0 vdrv vdrv bl15 sky130_fd_sc_hd__buf_2
 
+.if (words == 32)
+Xlow16 0 0 0 vdrv vdrv bl16 sky130_fd_sc_hd__buf_2
+Xlow17 0 0 0 vdrv vdrv bl17 sky130_fd_sc_hd__buf_2
+Xlow18 0 0 0 vdrv vdrv bl18 sky130_fd_sc_hd__buf_2
+Xlow19 0 0 0 vdrv vdrv bl19 sky130_fd_sc_hd__buf_2
+Xlow20 0 0 0 vdrv vdrv bl20 sky130_fd_sc_hd__buf_2
+Xlow21 0 0 0 vdrv vdrv bl21 sky130_fd_sc_hd__buf_2
+Xlow22 0 0 0 vdrv vdrv bl22 sky130_fd_sc_hd__buf_2
+Xlow23 0 0 0 vdrv vdrv bl23 sky130_fd_sc_hd__buf_2
+Xlow24 0 0 0 vdrv vdrv bl24 sky130_fd_sc_hd__buf_2
+Xlow25 0 0 0 vdrv vdrv bl25 sky130_fd_sc_hd__buf_2
+Xlow26 0 0 0 vdrv vdrv bl26 sky130_fd_sc_hd__buf_2
+Xlow27 0 0 0 vdrv vdrv bl27 sky130_fd_sc_hd__buf_2
+Xlow28 0 0 0 vdrv vdrv bl28 sky130_fd_sc_hd__buf_2
+Xlow29 0 0 0 vdrv vdrv bl29 sky130_fd_sc_hd__buf_2
+Xlow30 0 0 0 vdrv vdrv bl30 sky130_fd_sc_hd__buf_2
+Xlow31 0 0 0 vdrv vdrv bl31 sky130_fd_sc_hd__buf_2
+Xdut pre_n keep_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ bl16 bl17 bl18 bl19 bl20 bl21 bl22 bl23 bl24 bl25 bl26 bl27 bl28 bl29 bl30 bl31 vprecharge vprecharge
++ humtrim32_precharge
+.else
 Xdut pre_n keep_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 vprecharge vprecharge
 + humtrim_precharge
+.endif
 
 .control
 set num_threads=1
