@@ -5,8 +5,12 @@ CORNER ?= tt
 CODES := $(wildcard codes/*.hex)
 NAMES := $(basename $(notdir $(CODES)))
 NETLISTS := $(foreach name,$(NAMES),spice/generated/humtrim_$(name).sp spice/generated/humtrim_array_$(name).sp)
+CODES32 := $(wildcard codes32/*.hex)
+NAMES32 := $(basename $(notdir $(CODES32)))
+NETLISTS += $(foreach name,$(NAMES32),spice/generated/humtrim32_$(name).sp spice/generated/humtrim32_array_$(name).sp)
 COSIM := build/rtl/humtrim_seq_cosim.vvp
-CONFIGS := signoff/humtrim_core.toml signoff/humtrim.toml
+COSIM32 := build/rtl/humtrim_seq32_cosim.vvp
+CONFIGS := signoff/humtrim_core.toml signoff/humtrim.toml signoff/humtrim32_core.toml signoff/humtrim32.toml
 
 # layout/humtrim_core.tcl draws the arrays of the code files $(1), and the fixed cells, into $(2)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -23,8 +27,11 @@ netlists: $(NETLISTS)
 spice/generated/humtrim_%.sp spice/generated/humtrim_array_%.sp: codes/%.hex tools/romcode.py
 	$(PYTHON) tools/romcode.py $<
 
+spice/generated/humtrim32_%.sp spice/generated/humtrim32_array_%.sp: codes32/%.hex tools/romcode.py
+	$(PYTHON) tools/romcode.py $<
+
 # sequencer for co-simulation inside ngspice
-rtl: $(COSIM)
+rtl: $(COSIM) $(COSIM32)
 
 # The sequencer instantiates the kit's clock gate, so Icarus reads the kit's own Verilog. UNIT_DELAY is left
 # empty, so a kit cell adds no 1 ns step that the transistor benches do not have.
@@ -34,6 +41,11 @@ KIT_VERILOG := -DFUNCTIONAL -DUNIT_DELAY= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd
 $(COSIM): rtl/humtrim_seq.sv rtl/humtrim_seq_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s humtrim_seq_cosim -o $@ $(KIT_VERILOG) rtl/humtrim_seq_cosim.sv rtl/humtrim_seq.sv
+
+$(COSIM32): rtl/humtrim_seq.sv rtl/humtrim_seq_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s humtrim_seq_cosim -P humtrim_seq_cosim.WORDS=32 -o $@ $(KIT_VERILOG) rtl/humtrim_seq_cosim.sv \
+		rtl/humtrim_seq.sv
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -77,23 +89,31 @@ model-check:
 	mkdir -p build/model
 	iverilog -g2012 -Wall -o build/model/smoke.vvp model/humtrim_model_smoke.sv model/humtrim_model.sv
 	vvp -n build/model/smoke.vvp
+	iverilog -g2012 -Wall -P humtrim_model_smoke.WORDS=32 -o build/model/smoke32.vvp model/humtrim_model_smoke.sv \
+		model/humtrim_model.sv
+	vvp -n build/model/smoke32.vvp
 
-# the sequencer's bench and reset test around the model, for every code file
+# the sequencer's bench and reset test around the model, for every code file of both sizes
 logic:
 	$(PYTHON) tools/logic_bench.py --out build/logic
+	$(PYTHON) tools/logic_bench.py --words 32 --out build/logic32
 
-# the sequencer through the stock OpenROAD flow into build/flow, with its figures
+# the sequencer through the stock OpenROAD flow into build/flow, with its figures (FLOW_WORDS=32: humtrim32's
+# sequencer, into build/flow32)
 flow:
-	bash flow/run.sh
+	bash flow/run.sh $(FLOW_WORDS)
 
-# drawn core: every code's array, the precharge row and the replica column, with Magic's DRC count for each
-LAYOUT := $(foreach name,$(NAMES),build/layout/humtrim_array_$(name).gds) build/layout/humtrim_precharge.gds build/layout/humtrim_replica.gds
+# drawn core of both macros: every code's array, the precharge row and the replica column, with Magic's DRC
+# count for each
+LAYOUT := $(foreach name,$(NAMES),build/layout/humtrim_array_$(name).gds) build/layout/humtrim_precharge.gds build/layout/humtrim_replica.gds \
+	$(foreach name,$(NAMES32),build/layout/humtrim32_array_$(name).gds) build/layout/humtrim32_precharge.gds \
+	build/layout/humtrim32_replica.gds
 
 layout: $(LAYOUT)
 
-$(LAYOUT) &: layout/humtrim_core.tcl $(CODES)
+$(LAYOUT) &: layout/humtrim_core.tcl $(CODES) $(CODES32)
 	mkdir -p build/layout
-	$(call draw,$(CODES),build/layout)
+	$(call draw,$(CODES) $(CODES32),build/layout)
 	grep "drc errors" build/layout/magic.log
 
 # the core as placed, for the datasheet (KLayout's Python module)

@@ -1,6 +1,4 @@
-* humtrim read bench: 19 reads at 20 MHz alternating words 15 and 14, the last two timed
-.include ../spice/humtrim_blocks.sp
-.include ../spice/generated/humtrim_alternating.sp
+* read bench without its macro, included by read16.sp and read32.sp
 .include rig.sp
 
 * supplies
@@ -9,6 +7,7 @@ Vdriver vdrv 0 {vdd}
 
 * stimulus through kit buffers
 * CLK rises at 500 ns and every 50 ns after; A0 changes 25 ns ahead of each rise, so reads go 15, 14, 15, ...
+* (31, 30, 31, ... in the 32-word macro, the two words of the far row)
 Vclock clock_in 0 pulse(0 {vdd} 500n 0.2n 0.2n 24.8n 50n 19)
 Vaddress0 a0_in 0 pulse({vdd} 0 525n 0.2n 0.2n 49.8n 100n)
 Vpowerdown pd_in 0 0
@@ -17,10 +16,10 @@ Xa0 a0_in 0 0 vdrv vdrv a0 sky130_fd_sc_hd__buf_2
 Xa1 vdrv 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
 Xa2 vdrv 0 0 vdrv vdrv a2 sky130_fd_sc_hd__buf_2
 Xa3 vdrv 0 0 vdrv vdrv a3 sky130_fd_sc_hd__buf_2
+Xa4 vdrv 0 0 vdrv vdrv a4 sky130_fd_sc_hd__buf_2
 Xmr 0 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
 Xpd pd_in 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
 
-Xdut vdd 0 pd clk a0 a1 a2 a3 mr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 humtrim_alternating
 Xload d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdrv 0 rig_outputs
 

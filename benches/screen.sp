@@ -1,4 +1,4 @@
-* humtrim screen bench: the smallest drain resistance of a 0 that the normal and the margin read get wrong
+* screen bench: the smallest drain resistance of a 0 that the normal and the margin read get wrong
 .include @header@
 .include @netlist@
 
@@ -8,7 +8,7 @@
 Vrail vddv 0 {vdd}
 Vdriver vdrv 0 {vdd}
 
-* one read of word 15 through kit buffers, MR set by alter
+* one read of the last word through kit buffers, MR set by alter
 Vclock clock_in 0 pulse(0 {vdd} 4n 0.2n 0.2n 10n 25n 1)
 Vmargin margin_in 0 0
 Vlow low 0 0
@@ -17,10 +17,40 @@ Xaddress vdrv 0 0 vdrv vdrv address sky130_fd_sc_hd__buf_2
 Xpd low 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
 Xmargin margin_in 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
 
+* control and core of the configuration's macro, as in its column bench, with a weak 0 on bit 1 of the
+* word read. The column code leaves that cell without a drain contact, so the bench adds an array-sized nfet on
+* WL15 whose drain reaches the bitline through Rflaw, a resistive contact. It is part of the bench only.
+.if (words == 32)
+* control, A0 high for word 31 on the odd columns
+Xctrl clk address address address address address mr pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 sel0 sel1 wlen pre_n sae keep_n vddv 0 humtrim32_ctrl
+
+* core
+* Word 31 lies in row 15, and its bits 0 and 1 in columns 1 (16 contacts) and 3 (15 programmed cells, beside
+* column 2, which discharges). The sense bits see them through the mux as bl0 and bl1, and the detector sees the
+* replica bitline rcol as rbl, so every figure of the shared read is taken where the inverters see it.
+Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 col16 col17 col18 col19 col20 col21 col22 col23 col24 col25 col26 col27 col28 col29 col30 col31 0 humtrim32_array_column
+Xprecharge pre_n keep_n col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 col16 col17 col18 col19 col20 col21 col22 col23 col24 col25 col26 col27 col28 col29 col30 col31 rcol vddv humtrim32_precharge
+Xreplica dwl rcol rbl rdone vddv 0 humtrim32_replica
+Xmux sel0 sel1 col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 col16 col17 col18 col19 col20 col21 col22 col23 col24 col25 col26 col27 col28 col29 col30 col31 rcol bl0 bl1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 rbl vddv 0 humtrim32_colmux
+
+* weak 0 on bit 1 of word 31, column 3
+Xflaw flaw wl15 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Rflaw col3 flaw 1k
+.else
 * control
 Xctrl clk address address address address mr pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen pre_n sae keep_n vddv 0 humtrim_ctrl
 
-* word 15 and the dummy row, with the three idle low-predecode gates on WLEN
+* core
+Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 0 humtrim_array_column
+Xprecharge pre_n keep_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vddv humtrim_precharge
+Xreplica dwl rbl rdone vddv 0 humtrim_replica
+
+* weak 0 on bit 1 of word 15
+Xflaw flaw wl15 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Rflaw bl1 flaw 1k
+.endif
+
+* row 15 and the dummy row, with the three idle low-predecode gates on WLEN
 Xword wlen wl15 vddv 0 column_row
 Xdummy wlen dwl vddv 0 column_row
 Xidle0 wlen 0 0 idle0 vddv 0 humtrim_decoder_nand3
@@ -43,11 +73,6 @@ Xhold11 vddv wl11 vddv 0 humtrim_decoder_driver
 Xhold12 vddv wl12 vddv 0 humtrim_decoder_driver
 Xhold13 vddv wl13 vddv 0 humtrim_decoder_driver
 Xhold14 vddv wl14 vddv 0 humtrim_decoder_driver
-
-* core
-Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 0 humtrim_array_column
-Xprecharge pre_n keep_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vddv humtrim_precharge
-Xreplica dwl rbl rdone vddv 0 humtrim_replica
 
 * strobe line as in humtrim_sense: input stage, driver, wire, 16 bits
 XS1P saen sae vddv vddv sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -77,12 +102,6 @@ Xout0 d0 0 0 vdrv vdrv q0 sky130_fd_sc_hd__buf_2
 Xout1 d1 0 0 vdrv vdrv q1 sky130_fd_sc_hd__buf_2
 Cout0 d0 0 5f
 Cout1 d1 0 5f
-
-* weak 0 on BL1 word 15
-* The column code leaves this cell without a drain contact, so the bench adds an array-sized nfet on WL15
-* whose drain reaches BL1 through Rflaw, a resistive contact. It is part of the bench only.
-Xflaw flaw wl15 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Rflaw bl1 flaw 1k
 
 .control
 set num_threads=1

@@ -1,6 +1,4 @@
-* humtrim standby bench: power-down current from the power-on state, inputs low then high
-.include ../spice/humtrim_blocks.sp
-.include ../spice/generated/humtrim_trim.sp
+* standby bench without its macro, included by standby16.sp and standby32.sp
 .include rig.sp
 
 * supplies
@@ -15,10 +13,10 @@ Xa0 inputs_in 0 0 vdrv vdrv a0 sky130_fd_sc_hd__buf_2
 Xa1 inputs_in 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
 Xa2 inputs_in 0 0 vdrv vdrv a2 sky130_fd_sc_hd__buf_2
 Xa3 inputs_in 0 0 vdrv vdrv a3 sky130_fd_sc_hd__buf_2
+Xa4 inputs_in 0 0 vdrv vdrv a4 sky130_fd_sc_hd__buf_2
 Xmr inputs_in 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
 Xpd vdrv 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
 
-Xdut vdd 0 pd clk a0 a1 a2 a3 mr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 humtrim_trim
 Xload d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdrv 0 rig_outputs
 

@@ -1,6 +1,4 @@
-* humtrim wake bench: power-down release to the first correct word, the sequencer reading at 20 MHz
-.include ../spice/humtrim_blocks.sp
-.include ../spice/generated/humtrim_trim.sp
+* wake bench without its macro, included by wake16.sp and wake32.sp
 .include rig.sp
 .include sequencer_rig.sp
 
@@ -8,16 +6,20 @@
 Vmacro vdd 0 {vdd}
 Vdriver vdrv 0 {vdd}
 
-Xrig vdrv 0 pd clk a0 a1 a2 a3 mr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sequencer_rig
-Xdut vdd 0 pd clk a0 a1 a2 a3 mr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 humtrim_trim
+Xrig vdrv 0 pd clk a0 a1 a2 a3 a4 mr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sequencer_rig
+
 
 * power-on: the gated rail starts discharged
 .ic v(xdut.vddv)=0
 
+* the sequencer reads one word every 50 ns after its wait, so the run grows with the word count
+.param stop={words * 50n + 850n}
+.tran 0.1n {stop} 0 1n
+
 .control
 set num_threads=1
 save v(vdd) v(pd) v(clk) v(xdut.vddv) i(vmacro) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
-tran 0.1n 1650n 0 1n
+run
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(vdd) v(pd) v(clk) v(xdut.vddv) i(vmacro) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)

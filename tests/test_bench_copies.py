@@ -33,7 +33,8 @@ def same(copy, source):
         assert sizes == source[name], f"{name}: {sizes} in the bench, {source[name]} in the block"
 
 
-@pytest.mark.parametrize("bench", ["benches/core/array.sp", "benches/core/precharge.sp"])
+@pytest.mark.parametrize("bench", ["benches/core/array.sp", "benches/core/precharge.sp", "benches/core/array32.sp",
+                                   "benches/core/precharge32.sp"])
 def test_bitline_load_is_the_sense_inverter(bench):
     same(devices(bench, "bitline_sense"), devices("spice/humtrim_sense_inv.sp", "humtrim_sense_inv"))
 
@@ -43,7 +44,7 @@ def test_column_strobe_load_is_the_sense_bit():
 
 
 def test_column_strobe_driver_is_the_sense_stage():
-    copy = {name: sizes for name, sizes in devices("benches/column.sp").items() if name.startswith("XS")
+    copy = {name: sizes for name, sizes in devices("benches/column_read.sp").items() if name.startswith("XS")
             and name[2] in "12"}
     assert len(copy) == 4
     same(copy, devices("spice/humtrim_sense.sp", "humtrim_sense"))

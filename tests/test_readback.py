@@ -124,19 +124,33 @@ def test_macro_top_missing_fails(tmp_path):
         readback_bench.macro_top("absent", tmp_path)
 
 
-def test_rig_names_the_sequencer_image_once(tmp_path, monkeypatch):
+@pytest.mark.parametrize("words", [16, 32])
+def test_rig_names_the_sequencer_image_once(tmp_path, monkeypatch, words):
     import readback_bench
-    image = tmp_path / "image.vvp"
-    image.write_text("")
-    monkeypatch.setattr(readback_bench, "COSIM", image)
-    text = readback_bench.rig_text(tmp_path)
-    assert '"./sequencer.vvp"' in text
-    assert "$ROOT" not in text
-    assert (tmp_path / "sequencer.vvp").resolve() == image
+    images = {16: tmp_path / "humtrim_seq_cosim.vvp", 32: tmp_path / "humtrim_seq32_cosim.vvp"}
+    for image in images.values():
+        image.write_text("")
+    monkeypatch.setattr(readback_bench, "COSIM", images)
+    text = readback_bench.rig_text(tmp_path, words)
+    assert text.count('"./sequencer.vvp"') == 1
+    assert text.count("$ROOT/build/rtl/") == 1
+    other = images[48 - words].name
+    assert other in text and images[words].name not in text
+    assert (tmp_path / "sequencer.vvp").resolve() == images[words]
+    assert f".param words={words}" in text
+
+
+def test_readback_deck_body_follows_the_word_count():
+    import readback_bench
+    sixteen = readback_bench.body("trim", 16)
+    thirty_two = readback_bench.body("trim", 32)
+    assert "pd clk a0 a1 a2 a3 mr d0" in sixteen and "humtrim_trim" in sixteen
+    assert "pd clk a0 a1 a2 a3 a4 mr d0" in thirty_two and "humtrim32_trim" in thirty_two
+    assert "tran 0.1n 1650n" in sixteen and "tran 0.1n 2450n" in thirty_two
 
 
 def test_rig_without_sequencer_image_fails(tmp_path, monkeypatch):
     import readback_bench
-    monkeypatch.setattr(readback_bench, "COSIM", tmp_path / "absent.vvp")
+    monkeypatch.setattr(readback_bench, "COSIM", {16: tmp_path / "absent.vvp", 32: tmp_path / "absent32.vvp"})
     with pytest.raises(waves.MeasureError, match="make rtl"):
         readback_bench.rig_text(tmp_path)

@@ -129,18 +129,24 @@ def block(text, start, end):
     return text[text.index(start):text.index(end, text.index(start))]
 
 
-def test_screen_circuit_is_the_column_bench():
-    column = (ROOT / "benches" / "column.sp").read_text()
-    screen = screen_bench.TEMPLATE.read_text()
-    start = "* word 15 and the dummy row"
-    assert block(screen, start, "* weak 0 on BL1") == block(column, start, "* trip-point probe")
+@pytest.mark.parametrize("words, deck", [(16, "column.sp"), (32, "column32.sp")])
+def test_screen_circuit_is_the_column_bench(words, deck):
+    column = (ROOT / "benches" / deck).read_text()
+    read = (ROOT / "benches" / "column_read.sp").read_text()
+    screen = screen_bench.select_size(screen_bench.TEMPLATE.read_text(), words)
+    assert block(screen, "Xctrl", "* weak 0 on bit 1") == block(column, "Xctrl", ".include column_read.sp")
+    start = "* row 15 and the dummy row"
+    assert block(screen, start, "* strobe line") == block(read, start, "* strobe line")
     assert ".include column_parts.sp" in column
     assert ".include @root@/benches/column_parts.sp" in screen
 
 
-def test_template_fills():
+@pytest.mark.parametrize("words, flaw", [(16, "Rflaw bl1 flaw"), (32, "Rflaw col3 flaw")])
+def test_template_fills(words, flaw):
     fields = {"header": "h.spice", "netlist": "n.spice", "root": ".", "vdd": 1.8, "half": 0.9, "low": 3.0,
-              "high": 6.0, "trials": 11}
+              "high": 6.0, "trials": 11, "words": words}
     text = screen_bench.fill_deck(screen_bench.TEMPLATE.read_text(), fields)
     assert "@" not in text.replace("alter @vmargin[dc]", "")
     assert "repeat 11" in text and "foreach mode 0 1.8" in text
+    assert text.count("Rflaw ") == 1 and flaw in text
+    assert ".if" not in text and ".endif" not in text

@@ -136,21 +136,21 @@ def test_command_fails_without_shadow(tmp_path, monkeypatch, capsys):
 
 
 def test_known_rail_figures():
-    settle, peak, margin = wake.rail(wake_run(TRIM, [3e-9] * 16))
+    settle, peak, margin = wake.rail(wake_run(TRIM, [3e-9] * 16), 16)
     assert settle == pytest.approx(SETTLE, abs=0.1e-9)
     assert peak == pytest.approx(2e-3, rel=1e-3)
     assert margin == pytest.approx(FIRST - RELEASE - SETTLE, abs=0.1e-9)
 
 
 def test_slower_rail_settles_twice_as_late():
-    settle, _, margin = wake.rail(wake_run(TRIM, [3e-9] * 16, rail=lambda time: charge(time, tau=2 * TAU)))
+    settle, _, margin = wake.rail(wake_run(TRIM, [3e-9] * 16, rail=lambda time: charge(time, tau=2 * TAU)), 16)
     assert settle == pytest.approx(2 * SETTLE, abs=0.1e-9)
     assert margin == pytest.approx(FIRST - RELEASE - 2 * SETTLE, abs=0.1e-9)
 
 
 def test_rail_after_the_first_clock_gives_a_negative_margin():
     late = lambda time: charge(time, tau=(FIRST - RELEASE + 50e-9) / np.log(20))
-    settle, _, margin = wake.rail(wake_run(TRIM, [3e-9] * 16, rail=late))
+    settle, _, margin = wake.rail(wake_run(TRIM, [3e-9] * 16, rail=late), 16)
     assert settle == pytest.approx(FIRST - RELEASE + 50e-9, abs=0.1e-9)
     assert margin == pytest.approx(-50e-9, abs=0.1e-9)
 
@@ -163,7 +163,7 @@ def test_last_entry_into_the_band_counts(depths):
         for at, depth in zip((500e-9, 600e-9), depths):
             level = level - VDD * depth * np.clip(1 - np.abs(time - at) / 20e-9, 0, None)
         return level
-    settle, _, _ = wake.rail(wake_run(TRIM, [3e-9] * 16, rail=rail))
+    settle, _, _ = wake.rail(wake_run(TRIM, [3e-9] * 16, rail=rail), 16)
     # the later dip is out of the band while depth (1 - |t - 600 ns| / 20 ns) > 0.05
     leaves = 20e-9 * (1 - BAND_SHARE / depths[1])
     assert settle == pytest.approx(600e-9 + leaves - RELEASE, abs=0.1e-9)
@@ -174,13 +174,13 @@ def test_read_dips_and_power_down_leave_the_settling_time():
     def rail(time):
         level = charge(time) - VDD * 0.08 * np.clip(1 - np.abs(time - (FIRST + 5e-9)) / 3e-9, 0, None)
         return np.where(time > 1500e-9, 0.5 * VDD, level)
-    settle, _, _ = wake.rail(wake_run(TRIM, [3e-9] * 16, rail=rail))
+    settle, _, _ = wake.rail(wake_run(TRIM, [3e-9] * 16, rail=rail), 16)
     assert settle == pytest.approx(SETTLE, abs=0.1e-9)
 
 
 def test_rail_overshoot_counts_as_outside():
     overshoot = lambda time: charge(time, tau=20e-9) + VDD * 0.1 * np.clip(1 - np.abs(time - 600e-9) / 20e-9, 0, None)
-    settle, _, _ = wake.rail(wake_run(TRIM, [3e-9] * 16, rail=overshoot))
+    settle, _, _ = wake.rail(wake_run(TRIM, [3e-9] * 16, rail=overshoot), 16)
     assert settle == pytest.approx(600e-9 + 10e-9 - RELEASE, abs=0.1e-9)
 
 
@@ -189,20 +189,20 @@ def test_rail_timed_from_the_fall_of_pd():
     run = wake_run(TRIM, [3e-9] * 16)
     time = run["time"]
     run["v(pd)"] = edge(time, 100e-9, 0, VDD) - edge(time, RELEASE, 0, VDD)
-    settle, _, _ = wake.rail(run)
+    settle, _, _ = wake.rail(run, 16)
     assert settle == pytest.approx(SETTLE, abs=0.1e-9)
 
 
 @pytest.mark.parametrize("heights", [(3e-3, 1e-3), (1e-3, 3e-3)])
 def test_highest_inrush_peak_is_taken(heights):
     current = lambda time: pulse(time, RELEASE + 20e-9, heights[0]) + pulse(time, RELEASE + 200e-9, heights[1])
-    _, peak, _ = wake.rail(wake_run(TRIM, [3e-9] * 16, current=current))
+    _, peak, _ = wake.rail(wake_run(TRIM, [3e-9] * 16, current=current), 16)
     assert peak == pytest.approx(3e-3, rel=1e-3)
 
 
 def test_inrush_before_the_release_is_left_out():
     current = lambda time: pulse(time, 100e-9, 5e-3) + pulse(time, RELEASE + 20e-9, 2e-3)
-    _, peak, _ = wake.rail(wake_run(TRIM, [3e-9] * 16, current=current))
+    _, peak, _ = wake.rail(wake_run(TRIM, [3e-9] * 16, current=current), 16)
     assert peak == pytest.approx(2e-3, rel=1e-3)
 
 
@@ -210,18 +210,18 @@ def test_current_into_the_source_fails():
     """ngspice gives the current drawn from a source as negative, so a positive pulse alone is a swapped sign."""
     current = lambda time: -pulse(time, RELEASE + 20e-9, 2e-3)
     with pytest.raises(waves.MeasureError, match="no current"):
-        wake.rail(wake_run(TRIM, [3e-9] * 16, current=current))
+        wake.rail(wake_run(TRIM, [3e-9] * 16, current=current), 16)
 
 
 def test_rail_that_never_settles_fails():
     """A rail that charges to 90% of VDD stays outside the band."""
     with pytest.raises(waves.MeasureError, match="never settles"):
-        wake.rail(wake_run(TRIM, [3e-9] * 16, rail=lambda time: 0.9 * charge(time)))
+        wake.rail(wake_run(TRIM, [3e-9] * 16, rail=lambda time: 0.9 * charge(time)), 16)
 
 
 def test_rail_charged_before_the_release_fails():
     with pytest.raises(waves.MeasureError, match="already within"):
-        wake.rail(wake_run(TRIM, [3e-9] * 16, rail=lambda time: np.full_like(time, VDD)))
+        wake.rail(wake_run(TRIM, [3e-9] * 16, rail=lambda time: np.full_like(time, VDD)), 16)
 
 
 @pytest.mark.parametrize("name", ["v(xdut.vddv)", "i(vmacro)"])
@@ -229,7 +229,7 @@ def test_missing_rail_vector_fails(name):
     run = wake_run(TRIM, [3e-9] * 16)
     del run[name]
     with pytest.raises(waves.MeasureError, match="no vector"):
-        wake.rail(run)
+        wake.rail(run, 16)
 
 
 def test_command_prints_rail_figures(tmp_path, monkeypatch, capsys):

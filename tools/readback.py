@@ -6,15 +6,15 @@ import sys
 from typing import NamedTuple
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from romcode import WORDS, BITS  # noqa: E402
+from romcode import BITS, SIZES  # noqa: E402
 from waves import MeasureError  # noqa: E402
 
 LINE = re.compile(r"humtrim_seq shadow t=(\S+)ns done=([01xz]) check_ok=([01xz]) mr=([01xz]) "
-                  r"((?:[0-9a-fxz]{4} ){15}[0-9a-fxz]{4})\s*$", re.I)
+                  r"((?:[0-9a-fxz]{4} )*[0-9a-fxz]{4})\s*$", re.I)
 
 
 class Load(NamedTuple):
-    """One line of the sequencer: when PD rose again, its flags, and the 16 shadow words (None if unknown)."""
+    """One line of the sequencer: when PD rose again, its flags, and the 16 or 32 shadow words (None if unknown)."""
     time: float
     done: bool
     check_ok: bool
@@ -42,7 +42,10 @@ def read_loads(path):
             time = float(match[1])
         except ValueError:
             raise MeasureError(f"{path}:{number}: time '{match[1]}' is not a number") from None
-        words = [int(word, 16) if re.fullmatch(r"[0-9a-f]{4}", word, re.I) else None for word in match[5].split()]
+        shown = match[5].split()
+        if len(shown) not in SIZES:
+            raise MeasureError(f"{path}:{number}: {len(shown)} shadow words, 16 or 32 expected")
+        words = [int(word, 16) if re.fullmatch(r"[0-9a-f]{4}", word, re.I) else None for word in shown]
         found.append(Load(time, match[2] == "1", match[3] == "1", match[4] == "1", words))
     return found
 
@@ -62,14 +65,16 @@ def errors(shadow, code):
     """Bits of the last completed sequence that differ from the code; all of them if done never rose."""
     completed = [words for _, done, words in shadow if done]
     if not completed:
-        return WORDS * BITS
+        return len(code) * BITS
     last = completed[-1]
+    if len(last) != len(code):
+        raise MeasureError(f"{len(last)} shadow words against a code of {len(code)}")
     return sum(BITS if read is None else bin(read ^ want).count("1") for read, want in zip(last, code))
 
 
 def table(shadow, code):
     completed = [words for _, done, words in shadow if done]
-    last = completed[-1] if completed else [None] * WORDS
+    last = completed[-1] if completed else [None] * len(code)
     lines = ["word  code  shadow"]
     for word, (want, read) in enumerate(zip(code, last)):
         shown = "----" if read is None else f"{read:04X}"

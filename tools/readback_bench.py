@@ -19,16 +19,21 @@ import readback  # noqa: E402
 from romcode import CodeError, code_name, read_code  # noqa: E402
 from waves import MeasureError  # noqa: E402
 
-COSIM = ROOT / "build" / "rtl" / "humtrim_seq_cosim.vvp"
+# sequencer images by word count, as benches/sequencer_rig.sp names them
+COSIM = {
+    16: ROOT / "build" / "rtl" / "humtrim_seq_cosim.vvp",
+    32: ROOT / "build" / "rtl" / "humtrim_seq32_cosim.vvp",
+}
 DATA = " ".join(f"d{bit}" for bit in range(16))
 
+# the sequencer reads a word every 50 ns after its wait
 BODY = f"""
 * supplies
 Vmacro vdd 0 {{vdd}}
 Vdriver vdrv 0 {{vdd}}
 
-Xrig vdrv 0 pd clk a0 a1 a2 a3 mr {DATA} sequencer_rig
-Xdut vdd 0 pd clk a0 a1 a2 a3 mr {DATA} humtrim_NAME
+Xrig vdrv 0 pd clk a0 a1 a2 a3 a4 mr {DATA} sequencer_rig
+Xdut vdd 0 pd clk @address@ mr {DATA} @top@
 
 * power-on: the gated rail starts discharged
 .ic v(xdut.vddv)=0
@@ -36,34 +41,45 @@ Xdut vdd 0 pd clk a0 a1 a2 a3 mr {DATA} humtrim_NAME
 .control
 set num_threads=1
 save v(pd) v(xdut.vddv)
-tran 0.1n 1650n 0 1n
+tran 0.1n @stop@ 0 1n
 .endc
 """
 
 
-def macro_top(name, folder):
+def prefix(words):
+    return "humtrim" if words == 16 else "humtrim32"
+
+
+def body(name, words):
+    return (BODY.replace("@top@", f"{prefix(words)}_{name}")
+            .replace("@address@", "a0 a1 a2 a3" + " a4" * (words == 32))
+            .replace("@stop@", f"{850 + 50 * words}n"))
+
+
+def macro_top(name, folder, words=16):
     """The generated top of one code, without its include of the array, which the netlist already holds."""
-    path = folder / f"humtrim_{name}.sp"
+    path = folder / f"{prefix(words)}_{name}.sp"
     if not path.exists():
         raise MeasureError(f"{path}: missing; run tools/romcode.py first")
     return "\n".join(line for line in path.read_text().split("\n") if not line.lower().startswith(".include"))
 
 
-def rig_text(run_folder):
-    """The bench rigs, with the sequencer image linked into the run folder.
+def rig_text(run_folder, words=16):
+    """The bench rigs for a macro of this many words, with its sequencer image linked into the run folder.
 
     ngspice lowers the case of a path in sim_args, so the image is given by a short relative name.
     """
-    if not COSIM.exists():
-        raise MeasureError(f"{COSIM}: missing; run make rtl first")
+    image = COSIM[words]
+    if not image.exists():
+        raise MeasureError(f"{image}: missing; run make rtl first")
     link = run_folder / "sequencer.vvp"
     link.unlink(missing_ok=True)
-    link.symlink_to(COSIM)
+    link.symlink_to(image)
     rig = (ROOT / "benches" / "sequencer_rig.sp").read_text()
-    rig, count = re.subn(r"\$ROOT/build/rtl/humtrim_seq_cosim\.vvp", "./sequencer.vvp", rig)
+    rig, count = re.subn(rf"\$ROOT/build/rtl/{re.escape(image.name)}", "./sequencer.vvp", rig)
     if count != 1:
-        raise MeasureError("benches/sequencer_rig.sp no longer names the sequencer image once")
-    return (ROOT / "benches" / "rig.sp").read_text() + "\n" + rig
+        raise MeasureError(f"benches/sequencer_rig.sp no longer names {image.name} once")
+    return (ROOT / "benches" / "rig.sp").read_text() + "\n" + rig + f"\n.param words={words}\n"
 
 
 def margin_text(rig):
@@ -75,20 +91,20 @@ def margin_text(rig):
 
 def run_one(code_path, header, netlist, tops, folder, margin=False):
     name = code_name(code_path)
-    read_code(code_path)
+    words = len(read_code(code_path))
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
     (run_folder / "shadow.txt").unlink(missing_ok=True)
     deck = run_folder / "deck.sp"
-    rig = rig_text(run_folder)
+    rig = rig_text(run_folder, words)
     deck.write_text("\n".join([
         f"* humtrim readback of {name}" + " in margin read" * margin,
         header,
         netlist,
-        macro_top(name, tops),
+        macro_top(name, tops, words),
         rig,
         margin_text(rig) if margin else "",
-        BODY.replace("humtrim_NAME", f"humtrim_{name}"),
+        body(name, words),
         ".end",
     ]) + "\n")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_folder, capture_output=True, text=True)

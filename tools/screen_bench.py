@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Screen bench: the smallest series drain resistance of a 0 that the normal read and the margin read get wrong."""
 
+import argparse
 import math
 import os
 import pathlib
@@ -11,7 +12,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import plainrun  # noqa: E402
-from model_bench import fill_deck  # noqa: E402
+from model_bench import fill_deck, select_size  # noqa: E402
 from waves import MeasureError  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "screen.sp"
@@ -113,7 +114,10 @@ def figures(log, vdd, steps=STEPS):
     return result
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--words", type=int, choices=(16, 32), default=16, help="word count of the macro")
+    arguments = parser.parse_args(argv)
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if not os.environ.get(name):
             print(f"screen_bench: {name} is not set; run it through signoff sim", file=sys.stderr)
@@ -124,6 +128,7 @@ def main():
     fields = {
         "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"], "root": ROOT,
         "vdd": f"{vdd:g}", "half": f"{vdd / 2:g}", "low": LOW, "high": HIGH, "trials": STEPS + 2,
+        "words": arguments.words,
     }
     try:
         deck = folder / "screen.sp"

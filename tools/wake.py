@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import readback  # noqa: E402
-from romcode import BITS, WORDS, CodeError, read_code  # noqa: E402
+from romcode import BITS, CodeError, read_code  # noqa: E402
 from waves import MeasureError, crossings, read_wrdata, vector  # noqa: E402
 
 RAIL = "v(xdut.vddv)"
@@ -18,8 +18,8 @@ SUPPLY_CURRENT = "i(vmacro)"
 BAND = 0.05
 
 
-def reads(waves):
-    """(release, [(clock rise, capture time)] for the 16 reads after it)."""
+def reads(waves, count):
+    """(release, [(clock rise, capture time)] for the count reads after it)."""
     time = vector(waves, "time")
     half = vector(waves, "v(vdd)").max() / 2
     falls = crossings(time, vector(waves, "v(pd)"), half, "fall")
@@ -28,8 +28,8 @@ def reads(waves):
     release = falls[0]
     rises = crossings(time, vector(waves, "v(clk)"), half, "rise")
     rises = rises[rises > release]
-    if rises.size != WORDS:
-        raise MeasureError(f"{rises.size} clock rises after the release, {WORDS} expected")
+    if rises.size != count:
+        raise MeasureError(f"{rises.size} clock rises after the release, {count} expected")
     period = float(np.median(np.diff(rises)))
     captures = list(rises[1:]) + [rises[-1] + period]
     if captures[-1] > time[-1]:
@@ -72,12 +72,13 @@ def inrush(waves, release):
     return drawn.max()
 
 
-def rail(waves):
-    """(settling time, inrush peak, wait margin), times in s from the release and the current in A.
+def rail(waves, count):
+    """(settling time, inrush peak, wait margin) of a sequence of count reads, times in s from the release and the
+    current in A.
 
     The margin is the first clock rise after the release less the rail's settling time.
     """
-    release, windows = reads(waves)
+    release, windows = reads(waves, count)
     first_clock = windows[0][0]
     settle = rail_settle(waves, release, first_clock)
     return settle, inrush(waves, release), first_clock - release - settle
@@ -111,7 +112,7 @@ def wake(waves, shadow, code):
 
     The wake time runs to the first read after which every read is right, on the pins and in the shadow register.
     """
-    release, windows = reads(waves)
+    release, windows = reads(waves, len(code))
     completed = [words for _, done, words in shadow if done]
     if not completed:
         raise MeasureError("the sequencer never raised done")
@@ -139,7 +140,7 @@ def main(argv=None):
         code = read_code(arguments.code)
         waves = read_wrdata(folder / arguments.file)
         seconds, wrong, first_clock = wake(waves, readback.read_shadow(folder / arguments.shadow), code)
-        settle, peak, margin = rail(waves)
+        settle, peak, margin = rail(waves, len(code))
     except (MeasureError, CodeError) as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
