@@ -47,7 +47,7 @@ Xhold13 vddv wl13 vddv 0 humtrim_decoder_driver
 Xhold14 vddv wl14 vddv 0 humtrim_decoder_driver
 
 * core and mux
-* Row 15 of the column code discharges columns 0, 1 and 2. Word 31 puts column 1 on sb0 and column 3 on sb1,
+* Row 15 of the column code discharges columns 1, 2 and 4. Word 31 puts column 1 on sb0 and column 3 on sb1,
 * word 30 columns 0 and 2.
 Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 col16 col17 col18 col19 col20 col21 col22 col23 col24 col25 col26 col27 col28 col29 col30 col31 0 humtrim32_array_column
 Xprecharge pre_n keep_n col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 col16 col17 col18 col19 col20 col21 col22 col23 col24 col25 col26 col27 col28 col29 col30 col31 rcol vddv humtrim32_precharge
@@ -189,7 +189,7 @@ while k < 4
   let k = k + 1
 end
 
-* data out: word 31 reads 0 and 1 on bits 0 and 1, word 30 reads 0 and 0
+* data out: word 31 reads 0 and 1 on bits 0 and 1, word 30 reads 1 and 0
 meas tran d0_31 find v(d0) at=19n
 meas tran d1_31 find v(d1) at=19n
 meas tran d0_30 find v(d0) at=39n
@@ -197,7 +197,7 @@ meas tran d1_30 find v(d1) at=39n
 meas tran d0_31b find v(d0) at=59n
 meas tran d1_31b find v(d1) at=59n
 let words_ok = 0
-if d0_31 < half & d1_31 > half & d0_30 < half & d1_30 < half & d0_31b < half & d1_31b > half
+if d0_31 < half & d1_31 > half & d0_30 > half & d1_30 < half & d0_31b < half & d1_31b > half
   let words_ok = 1
 end
 print clk_to_sel_ns sel_before_wl_ns mux_delay_ps replica_mux_delay_ps bitline_ns sense_input_ns replica_ns
