@@ -119,6 +119,7 @@ $(LAYOUT) &: layout/humtrim_core.tcl $(CODES) $(CODES32)
 # the core as placed, for the datasheet (KLayout's Python module)
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout doc/layout.png
+	$(PYTHON_EXE) tools/layout_png.py build/layout doc/layout32.png --macro humtrim32
 
 # A long power-down entry from a powered rail at fs against the standby figure, recorded with failures.
 # The record is written whatever the run gives, and the target fails after it if the run or the comparison did.

@@ -8,6 +8,8 @@
 # placed at 0 0. In humtrim, columns sit at x = 0.9 * bit and the replica pair at columns 16 and 17. humtrim32
 # has 32 columns, two words side by side in each row, and a substrate strap takes one column's place after
 # column 15. Two rows share a source row, so a pair of rows takes 1.44 um and the dummy row is row -1 below row 0.
+# Every bitline has a metal 2 shield half a pitch to each side, on VSS in the array and the replica and on VDDV in
+# the precharge row.
 
 # cell grid (um)
 set pitch 0.9
@@ -231,6 +233,28 @@ proc strap {x first_gap last_gap} {
         [expr {$x + 0.17}] [expr {$last_gap * $pair + 1.145}]
 }
 
+# Shields sit half a pitch either side of each bitline. Positions are rounded to the nanometre, so a shield that
+# two neighbours share is drawn once.
+proc shield_positions {first last} {
+    global pitch
+    set positions {}
+    for {set column $first} {$column <= $last} {incr column} {
+        foreach side {-0.5 0.5} {
+            lappend positions [format %.3f [expr {[column_x $column] + $side * $pitch}]]
+        }
+    }
+    return [lsort -real -unique $positions]
+}
+
+# metal 2 shield from y0 to y1, with a via and its metal 2 pad onto the metal 1 rail at each tie height
+proc shield {x y0 y1 ties} {
+    paint_box metal2 [expr {$x - 0.07}] $y0 [expr {$x + 0.07}] $y1
+    foreach y $ties {
+        paint_box metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        square via1 $x $y 0.13
+    }
+}
+
 proc read_code {path} {
     set file [open $path]
     set text [read $file]
@@ -320,8 +344,12 @@ proc array_cell {name words nfet out} {
             [expr {$contact + 0.145}] [expr {[row_y $row] + 0.145}]
     }
 
+    # The shield between the last column and the replica pair is drawn here and in the replica, so that each
+    # cell's own extraction sees it. The source rows run on under its vias, over the replica's own rows.
+    set ties {}
     for {set row 0} {$row < $rows} {incr row 2} {
-        source_row [source_y $row] 0 [expr {$columns - 1}] [expr {$strap_left - 0.17}] $array_right
+        source_row [source_y $row] 0 [expr {$columns - 1}] [expr {$strap_left - 0.17}] [expr {$array_right + 0.2}]
+        lappend ties [source_y $row]
     }
     # no tap in the top gap, where its p+ implant would come too close to the precharge row's
     strap $strap_left -1 6
@@ -339,6 +367,11 @@ proc array_cell {name words nfet out} {
         set x [column_x $column]
         paint_box metal2 [expr {$x - 0.13}] [expr {[drain_y 0] - 0.16}] [expr {$x + 0.13}] $array_top
         pin BL$column metal2 [expr {$x - 0.13}] [expr {$array_top - 0.26}] [expr {$x + 0.13}] $array_top
+    }
+
+    # bitline shields on VSS
+    foreach x [shield_positions 0 [expr {$columns - 1}]] {
+        shield $x [expr {[drain_y 0] - 0.16}] $array_top $ties
     }
 
     return [write_cell $cell $out]
@@ -399,7 +432,7 @@ proc precharge_cell {pfet keeper out} {
     for {set column 0} {$column < $bitlines} {incr column} {
         square mcon [column_x $column] $source 0.085
     }
-    paint_box metal1 [expr {$strap_left - 0.145}] [expr {$source - 0.145}] [expr {$right + 0.4}] [expr {$source + 0.145}]
+    paint_box metal1 [expr {$strap_left - 0.145}] [expr {$source - 0.145}] [expr {$right + 0.65}] [expr {$source + 0.145}]
     ntap $strap_left $tap_y
     paint_box metal1 [expr {$strap_left - 0.145}] $source [expr {$strap_left + 0.145}] $tap_y
     if {$strap_middle ne ""} {
@@ -410,6 +443,17 @@ proc precharge_cell {pfet keeper out} {
     ntap $right $tap_y
     paint_box metal1 [expr {$replica - 0.145}] $source [expr {$right + 0.145}] [expr {$tap_y + 0.145}]
     pin VDDV metal1 -0.4 [expr {$source - 0.145}] 0.4 [expr {$source + 0.145}]
+
+    # Bitline shields go on VDDV, the only rail in this row. Those beside a data bitline run up past the keepers
+    # with it, and the replica pair's own stop at the rail.
+    set data_shields [shield_positions 0 [expr {$columns - 1}]]
+    foreach x [shield_positions 0 [expr {$bitlines - 1}]] {
+        if {$x in $data_shields} {
+            shield $x $array_top [expr {$keeper_drain + 0.16}] [list $source]
+        } else {
+            shield $x $array_top [expr {$source + 0.16}] [list $source]
+        }
+    }
 
     return [write_cell $cell $out]
 }
@@ -501,7 +545,7 @@ proc replica_cell {nfet detector_cells out} {
 
     # sources and substrate
     for {set row 0} {$row < $rows} {incr row 2} {
-        source_row [source_y $row] $active $outer $array_right [expr {$strap_right + 0.17}]
+        source_row [source_y $row] $active $outer [expr {$array_right - 0.2}] [expr {$strap_right + 0.17}]
     }
     source_row [source_y -1] 0 $outer [expr {$strap_left - 0.17}] [expr {$strap_right + 0.17}]
     ptap $strap_left -1.75
@@ -532,6 +576,25 @@ proc replica_cell {nfet detector_cells out} {
     pin RBL metal2 [expr {$x - 0.13}] [expr {$array_top - 0.26}] [expr {$x + 0.13}] $array_top
     if {$ways > 1} {
         pin RSB metal2 [expr {$input - 0.13}] [expr {$array_top - 0.26}] [expr {$input + 0.13}] $array_top
+    }
+
+    # Both bitlines of the pair are shielded on each side as a data bitline is, so that the pair and a data bitline
+    # gain ground capacitance in the same proportion. Shields under the RBL join stop a metal 2 space short of it.
+    if {$ways == 1} {
+        set join_right [expr {$input + 0.13}]
+    } else {
+        set join_right [expr {[column_x $outer] + 0.13}]
+    }
+    set ties [list [source_y -1]]
+    for {set row 0} {$row < $rows} {incr row 2} {
+        lappend ties [source_y $row]
+    }
+    foreach shield_x [shield_positions $active $outer] {
+        set top $array_top
+        if {$shield_x + 0.07 + 0.14 > $x - 0.13 && $shield_x - 0.07 - 0.14 < $join_right} {
+            set top [expr {$array_top - 0.4}]
+        }
+        shield $shield_x [expr {[source_y -1] - 0.16}] $top $ties
     }
 
     # detector: inverter outputs to the next inputs, rails with their taps
