@@ -48,4 +48,23 @@ Xodd15 BL31 SB15 SEL1 SEL0 VDDV VSS humtrim32_colmux_gate
 * replica path, always on
 * The detector sits behind the same gate as a sense inverter, so RDONE keeps pace with a data bit.
 Xreplica RBL RSB VDDV VSS VDDV VSS humtrim32_colmux_gate
+
+* stub from each gate to its sense bit or the detector, the same on every output
+CSB0 SB0 VSS 1.5f
+CSB1 SB1 VSS 1.5f
+CSB2 SB2 VSS 1.5f
+CSB3 SB3 VSS 1.5f
+CSB4 SB4 VSS 1.5f
+CSB5 SB5 VSS 1.5f
+CSB6 SB6 VSS 1.5f
+CSB7 SB7 VSS 1.5f
+CSB8 SB8 VSS 1.5f
+CSB9 SB9 VSS 1.5f
+CSB10 SB10 VSS 1.5f
+CSB11 SB11 VSS 1.5f
+CSB12 SB12 VSS 1.5f
+CSB13 SB13 VSS 1.5f
+CSB14 SB14 VSS 1.5f
+CSB15 SB15 VSS 1.5f
+CRSB RSB VSS 1.5f
 .ends humtrim32_colmux

@@ -46,8 +46,8 @@ def crc16(values, width=BITS):
 def read_code_file(path):
     """(words, check word declared) of a code file, word 0 first.
 
-    A check word is declared by a whole-line comment `// check word: crc16` before the first word. Word 15 is
-    then the CRC-16 of words 0 to 14, in address order. Any other whole-line comment that starts with
+    A check word is declared by a whole-line comment `// check word: crc16` before the first word. The last word
+    (15 or 31) is then the CRC-16 of the words before it, in address order. Any other whole-line comment that starts with
     `check word` is refused, so a misspelt declaration never passes as plain text.
     """
     path = pathlib.Path(path)

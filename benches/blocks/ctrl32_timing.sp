@@ -132,6 +132,8 @@ save v(vddv) v(clk) v(a0) v(a1) v(at0) v(ab0) v(sel0) v(sel1) v(wlen) v(dwl) v(r
 tran 0.05n 100n
 meas tran supply find v(vddv) at=0
 let half = supply / 2
+let high = 0.9 * supply
+let low = 0.1 * supply
 
 * second read, CLK rise at 70 ns
 meas tran clock_rise when v(clk)=$&half rise=2
@@ -149,7 +151,9 @@ meas tran address_in find v(a1) at=90n
 meas tran column_in find v(a0) at=90n
 meas tran select_true find v(sel1) at=90n
 meas tran select_bar find v(sel0) at=90n
-meas tran select_settle when v(sel0)=$&half fall=1 from=$&clock_rise
+* both select lines, to 10% and 90%: SEL1 is one stage further from the flop than SEL0
+meas tran select_rise when v(sel1)=$&high rise=1 from=$&clock_rise
+meas tran select_fall when v(sel0)=$&low fall=1 from=$&clock_rise
 meas tran keep_on when v(keep_n)=$&half fall=2
 meas tran keep_off when v(keep_n)=$&half rise=2
 meas tran dummy_fall when v(dwl)=$&half fall=2
@@ -162,7 +166,7 @@ let pre_n_to_wlen_ns = (enable_rise - precharge_rise) * 1e9
 let wlen_to_dwl_ns = (dummy_rise - enable_rise) * 1e9
 let wlen_to_rdone_ns = (done_rise - enable_rise) * 1e9
 let clk_to_idle_ns = (done_fall - clock_rise) * 1e9
-let clk_to_sel_ns = (select_settle - clock_rise) * 1e9
+let clk_to_sel_ns = (max(select_rise, select_fall) - clock_rise) * 1e9
 let dwl_to_keep_on_ns = (keep_on - dummy_rise) * 1e9
 let dwl_fall_to_keep_off_ns = (keep_off - dummy_fall) * 1e9
 let address_ok = 0
