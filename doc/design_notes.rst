@@ -233,3 +233,45 @@ the flow's own output buffer drove the macro's CLK instead. ``flow/keep.tcl`` no
 before the floorplan. Marking the clock gate itself don't-touch as well stopped clock-tree synthesis with
 ODB-0370, so only the buffer is kept. The gating check's slack was also first printed in ns twice converted, about
 1e9 too large, and is now taken as the report gives it.
+
+A conditional in a signed-off deck lost the kit's resistor parameters
+---------------------------------------------------------------------
+
+The first humtrim32 benches shared one deck per bench and chose the macro with ``.if (words == 32)`` around its
+include and instance lines. Every run of such a deck failed. With any ``.if`` in the deck, ngspice keeps all of the
+kit's model sections, and the kit's resistor parameters (``rrdl``, ``cp1f`` and others) come out undefined. sign-off
+also hands a bench only the library cells its deck visibly instantiates, so the cells of the other branch were
+missing too. Each shared bench is now a body without its macro (``benches/read.sp``, ``power.sp``, ``standby.sp``,
+``standby_long.sp``, ``wake.sp``), and a thin deck for each size (``read16.sp``, ``read32.sp`` and so on) includes
+the size's blocks, the body and the generated top, and places the macro. The column bench does the same with
+``column.sp`` and ``column32.sp`` around ``column_read.sp``. Decks that our Python fills (the model and screen
+benches) keep the ``.if (words == 32)`` blocks, which the filler resolves before ngspice sees the deck.
+
+Latch-up tap reach across the 32-column array
+---------------------------------------------
+
+The 16-word array's taps sit at its two sides. Drawn 32 columns wide, the middle columns were out of the kit's
+latch-up tap reach (LU.2), with 384 errors in the DRC of the 32-word array. A tap strap now takes the place of
+one column pitch between columns 15 and 16 in the array, the dummy row and the precharge row, so the columns stay
+aligned from row to row. The 16-word cells are drawn as before, and KLayout finds no difference between their
+old and new GDS.
+
+Magic dropped half of a two-rectangle implant hint
+--------------------------------------------------
+
+The 32-word replica first carried an n-implant hint of two rectangles. Magic 8.3.629 dropped the second one, and
+DRC then found a gap in the implant. The hint is now one rectangle per cell, with a 0.02 um strip in the
+replica where the two met.
+
+Droop from two discharging neighbours
+-------------------------------------
+
+The column code first discharged only one neighbour of the bitline that reads 1. With both neighbours discharging,
+as any code may do, the droop at ff reached 270 mV for humtrim and 242 mV for humtrim32 on the extracted core,
+against 250 mV. Converting the array's bitline-to-bitline capacitors to ground in a copy of the extracted netlist
+gave 43 mV, halving them gave 159 mV, and 1 fF more to ground on every bitline gave 259 mV, so the coupling had to
+go rather than be diluted. Every bitline now has a metal 2 shield half a pitch to each side, tied to the VSS source
+rows (to VDDV in the precharge row), and the droop at ff is 64 mV and 51 mV (column bench at ff, extracted core).
+Each data bitline carries about a quarter more capacitance, so the drawn array discharges and the precharge row
+restores 8 to 16% slower, well inside their rows. The shield between the last data column and the replica pair is
+drawn in both cells, because sign-off extracts each cell alone.

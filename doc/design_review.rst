@@ -6,7 +6,7 @@ the kit, and a second review of the plan added three cases (C1 to C3). After the
 that circuit found D1 to D5, and a review of the remaining plan (drawn core, crossings, model, sequencer checks and
 datasheet) found P1 to P5, and a lesser note on the flow's hold check became P6. Once the specification was signed
 off, a review of the signed-off macro found V1 to V4, and a review of the plan for the margin read, the check word
-and the 32-word macro found M1 to M4. Each finding below names the
+and the 32-word macro found M1 to M4. A review of the built 32-word macro found W1 to W7. Each finding below names the
 failing case, how serious it is, the fix taken, and the test or run that covers it. A case covered by a bench is
 covered at every corner of the locked limits unless the row says otherwise.
 
@@ -250,3 +250,59 @@ covered at every corner of the locked limits unless the row says otherwise.
      - MR is taken by a flop of the control on the CLK rise, with A's setup and hold, and the sequencer changes it
        only while PD is high.
      - sequencer bench (mr never changes while pd is low); column bench and screen in margin read
+   * - W1
+     - The column bench discharged only one neighbour of the bitline that reads 1, but any code can discharge both
+       (0x5555 does it on every 1). With both neighbours discharging, the droop at ff was 270 mV for humtrim and
+       242 mV for humtrim32 on the extracted core, against 250 mV (``signoff sim`` of the column bench at ff with
+       the codes changed). Inside the array the bitlines coupled 0.97 and 0.64 fF to their neighbours against
+       1.79 fF to VSS, most of it metal 2 sidewall.
+     - serious
+     - The column codes now discharge both neighbours of the sensed 1 (word 15 = 0xFFFA, and word 30 = 0xFFF9 at
+       32 words). Every bitline has a grounded metal 2 shield half a pitch to each side, in the array, around the
+       replica pair and, on VDDV, in the precharge row, at the same pitch. BL1 then couples 0.34 and 0.03 fF to its
+       neighbours, and the droop at ff fell to 64 mV and 51 mV. The replica pair gains ground capacitance in the
+       same proportion as a data bitline (x1.62 against x1.66), so its ratio holds.
+     - column bench (``bitline_droop`` at every corner, both macros); core configurations (DRC, LVS, block
+       rows)
+   * - W2
+     - The column mux's block bench expected word 30 of the column code to read 0 on both bits, so it printed
+       ``words_ok = 0`` on a good circuit at ss, -40 C and could not have told a swapped select from a good one.
+     - serious (bench)
+     - The bench now expects the code's word 30 (bit 0 high, bit 1 low), and its comment names the columns that
+       row 15 discharges. It printed ``words_ok = 1`` at ss, -40 C after the fix (run by hand, schematic).
+     - ``benches/blocks/colmux_read.sp``, run by hand while designing
+   * - W3
+     - The column select settles only 0.15 to 0.27 ns before the word line opens (colmux block bench at ss, sf,
+       fs and ff, schematic), and the column bench holds A0 high in both of its reads, so no row sees a select
+       edge before a read.
+     - minor
+     - No change. Every read of the sequencer's load changes A0, so the readback at every corner reads all 32
+       words each behind a select edge, and a late select would read the other word of the row.
+     - readback (``readback_typical``, ``readback``), ``readback_margin`` at fs and ss
+   * - W4
+     - The control's block bench timed CLK to select on SEL0 falling at half rail, the line one stage nearer the
+       column flop's slave, so its figure (0.27 ns at tt) was the early edge.
+     - minor
+     - It now takes the later of SEL1 rising to 90% and SEL0 falling to 10%, 0.44 ns at tt (run by hand,
+       schematic).
+     - ``benches/blocks/ctrl32_timing.sp``, run by hand while designing
+   * - W5
+     - The column bench takes no figure of the 1 behind the mux. With nfet-only data gates (a copy, ss, -40 C,
+       schematic) SB1 reached only 1.04 V and the 1 kept 270 mV over the trip point against 763 mV, while
+       ``margin_mv`` and ``latch_margin_mv`` did not move.
+     - minor
+     - No new row. A weak 1 at the sense input is read right with 270 mV to spare in that copy, and the droop row
+       holds the undischarged bitline's fall at every corner.
+     - column bench (``bitline_droop``)
+   * - W6
+     - The mux schematic carried no wire from each gate to its sense bit or to the detector.
+     - minor
+     - 1.5 fF on each of SB0 to SB15 and on RSB, equal on data and replica so the replica keeps its ratio.
+     - every humtrim32 macro bench
+   * - W7
+     - The 32-column word-line bench holds the cells' drains on VSS or open, so the Miller charge of cells on a
+       falling bitline is missing.
+     - minor
+     - No change. The far end reaches 90% of VDD 0.84 ns after WLEN at ss, -40 C against the 2.5 ns allowed
+       before the drivers would grow, and the macro benches carry the extracted array with every cell.
+     - ``benches/blocks/decoder32_wordline.sp``; read, column and readback benches on the extracted array

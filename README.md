@@ -9,6 +9,13 @@ changes one drawn array and one generated netlist and nothing in the periphery.
 For production test the macro has a margin read (pin MR), in which every programmed cell must prove a current
 against a keeper, and the last word of a trim code is a CRC-16 check word that the sequencer compares on every load.
 
+humtrim32 is the same macro with 32 words, for derivatives that need more trim. Its array keeps the 16 rows and has
+32 columns: word w lies in row w >> 1 and bit i of word w in column 2i + (w & 1), so a 2:1 column mux of
+transmission gates, selected by a fifth address flop on A0, passes one column of each pair to the sense stage. Each
+bitline still carries 16 cells. The replica bitline reaches its detector through one always-on gate of the same
+size, so the strobe waits for what a data bit sees. The decoder, sense stage, header and sequencer RTL are shared,
+and both macros are held to every row of the same locked limits.
+
 The read is self-timed. A CLK rise latches the address, ends precharge and opens one word line together with a
 dummy row. A replica column, one array cell against about twice a data bitline's capacitance, discharges alongside
 the selected word, and a twin of the sense inverter turns it into RDONE. RDONE fires the sense strobe, clears the
@@ -213,18 +220,18 @@ module draws the layout picture.
 | command | what it does |
 |---|---|
 | `make check` | the test command: builds the netlists, the co-simulation sequencer and every drawn cell, runs pytest, the control's power-up run and the model's smoke test, then `signoff run` on every configuration in `signoff/`, printing `signoff/pending` |
-| `make readback CODE=codes/NAME.hex CORNER=ss` | generates the netlists for any code file, draws and extracts its array, runs the whole macro with the sequencer at the corner, and prints the shadow register beside the code file and `errors = N` |
-| `make layout` | draws every code's array, the precharge row and the replica column into `build/layout/` |
-| `make layout-png` | redraws `doc/layout.png` from the GDS |
+| `make readback CODE=codes/NAME.hex CORNER=ss` | generates the netlists for any code file of 16 or 32 words, draws and extracts its array, runs the whole macro (humtrim or humtrim32, by the code's size) with its sequencer at the corner, and prints the shadow register beside the code file and `errors = N` |
+| `make layout` | draws every code's array, the precharge row and the replica column of both macros into `build/layout/` |
+| `make layout-png` | redraws `doc/layout.png` and `doc/layout32.png` from the GDS |
 | `make crossings` | the crossings above, writing `doc/crossings.rst` |
 | `make standby-long` | the power-down entry from a powered rail at fs, 85 C, writing `doc/records/standby_long.rst` |
 | `make margin-corners` | the screen at ss, sf, fs and ff, and the margin read's column bench and readback at tt, ff and sf, writing `doc/records/margin_corners.rst` |
 | `make crossings-wake` | the wake bench alone at the crossings, writing `doc/records/crossings_wake.rst` |
 | `make readback-extremes` | the extreme codes at ss and fs, writing `doc/records/readback_extremes.rst` |
 | `make datasheet-runs` | the runs behind the datasheet's curves, writing `doc/records/datasheet_runs.rst` and the plots in `doc/plots/` |
-| `make logic` | the sequencer's self-checking testbench and reset test around the model, for every code file |
+| `make logic` | the sequencer's self-checking testbench and reset test around the model, for every code file of both sizes |
 | `make model-check` | compiles the model and runs its smoke test in Icarus |
-| `make flow` | the sequencer through the stock OpenROAD flow for sky130hd into `build/flow/`, printing routing violations and slack |
+| `make flow` | the sequencer through the stock OpenROAD flow for sky130hd into `build/flow/`, printing routing violations and slack (`FLOW_WORDS=32`: humtrim32's sequencer, into `build/flow32/`) |
 
 `bash .ci/run` installs the Python packages and runs `make check`. In the run above it took 36.4 minutes of wall
 time on 8 cores and 233 CPU minutes, 6.4 minutes over the 30-minute aim. The column bench dominates: 150 mismatch
@@ -245,12 +252,19 @@ bitline low, and a 1 keeps its transistor with a floating drain. `tools/romcode.
 draws `humtrim_array_NAME` from the same file. The generated netlists are committed beside the generator, and a test
 checks that they match it. A bad file stops the generator with its line and the reason, and nothing is written.
 
+A file of 32 words is a humtrim32 code. Its check word, where declared, is word 31, the CRC-16 of words 0 to 30, and
+the generator writes `humtrim32_array_NAME.sp` and `humtrim32_NAME.sp`. Any other word count is refused. `codes32/`
+holds the same six codes at 32 words. Its `alternating` puts 0x5555 and 0xAAAA in the two words of every row, so
+each read discharges 16 bitlines, and its `column` code makes word 30 the complement of word 31 in bits 0 and 1, so a
+select that takes the wrong column of a pair reads both bits of the column bench wrong. Word 30 also discharges both
+neighbours of the column that word 31 reads as 1.
+
 | code | use |
 |---|---|
 | `trim` | a trim set (bandgap, LDOs, oscillator, current limits, protection thresholds, derivative ID) with its CRC check word |
 | `trim_complement` | its complement, every word including the check word, for the readback of every bit in both states; it declares no check word |
 | `alternating` | words alternate 0x5555 and 0xAAAA, for access time and read power |
-| `column` | bit 0 programmed in every word, bit 1 in every word but 15, for the column bench |
+| `column` | bit 0 programmed in every word, bit 1 in every word but 15 and bit 2 in word 15 only, for the column bench: word 15 reads 1 on BL1 with both of its neighbours discharging |
 | `all_programmed` | every cell programmed, every bitline at its heaviest |
 | `none_programmed` | no cell programmed, only the replica discharges |
 
@@ -267,5 +281,6 @@ checks that they match it. A bad file stops the generator with its line and the 
 | `flow/` | the sequencer's settings, constraints and script for the stock OpenROAD flow |
 | `tools/` | the code-file generator, the measurements and the record writers |
 | `tests/` | pytest, `cases/` for our own inputs, `faults/` for the planted faults |
-| `signoff/` | the two configurations, the locked limits copies and the pending list |
+| `codes32/` | the code files of humtrim32 |
+| `signoff/` | the four configurations (each macro and its drawn core), the locked limits copies and the pending list |
 | `doc/` | the datasheet, the design review, design notes, crossings, `records/` of the make targets, the plots and the layout picture |
