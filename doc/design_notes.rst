@@ -275,3 +275,21 @@ rows (to VDDV in the precharge row), and the droop at ff is 64 mV and 51 mV (col
 Each data bitline carries about a quarter more capacitance, so the drawn array discharges and the precharge row
 restores 8 to 16% slower, well inside their rows. The shield between the last data column and the replica pair is
 drawn in both cells, because sign-off extracts each cell alone.
+
+Guard band at ff lost with the neighbours' help
+-----------------------------------------------
+
+With the shields in, the first CI run on the new core failed one row of our own: at ff, -40 C the normal read got a
+weak 0 wrong from 68.2 kOhm, under the guard band of 2 R_s (70 kOhm). Before, a discharging neighbour had coupled
+about 100 mV of help onto the weak bitline, so the 90.6 kOhm of the earlier runs flattered the normal read. At ff
+the strobe comes soonest and the latch closes about 0.5 ns after it, and a weak 0 must reach the trip point by
+then.
+
+The fix holds the word line open longer without moving the strobe. Two long-channel inverters (0.42/0.5) were
+first put after the clear gate, on the RD flop's clear input. That moved the 16-word guard to 81.3 kOhm but left
+humtrim32 at 67.3 kOhm, and at L 1 or with four inverters it did not move at all (screen bench at ff, -40 C,
+extracted core). A probe of the 32-word screen deck at 70 kOhm showed why. The RD flop also clears through its
+master on the undelayed clear_bar while CLK is high, and RD fell 0.09 ns before the delayed clear arrived. The two
+inverters now delay RDONE into the clear gate instead, so both paths wait. RD then falls 0.14 ns later, the latch
+closes 0.13 ns later, and the weak column is at 0.92 V instead of 1.02 V when it closes. The strobe still takes
+RDONE directly, so the access time and the sense margin at the strobe are unchanged.

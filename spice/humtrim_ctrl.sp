@@ -74,9 +74,16 @@ Xmargin MR ck ckb margin margin_bar VDDV VSS humtrim_ctrl_flop
 
 * RD clear from RDONE or PD, series pfets doubled
 * PD holds RD clear while the rail is still up after power-down, so a late CLK cannot start a read.
-Xclear_pa clear_mid RDONE VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* Two long-channel inverters hold RDONE back from the clear, so the word line stays open about 0.1 ns longer and a
+* weak 0 gets that much longer to reach the trip point before the latch closes. The strobe takes RDONE directly,
+* so neither the strobe nor the access time moves.
+Xhold_p1 done_bar RDONE VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhold_n1 done_bar RDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhold_p2 done_late done_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhold_n2 done_late done_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xclear_pa clear_mid done_late VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xclear_pb clear_bar PD clear_mid VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xclear_na clear_bar RDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xclear_na clear_bar done_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xclear_nb clear_bar PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xclear clear_bar clear VDDV VSS humtrim_ctrl_inv2
 
