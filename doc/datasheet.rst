@@ -6,7 +6,9 @@ chip, on sky130A with the kit's sky130_fd_pr devices. The power-up sequencer of 
 20 MHz into a shadow register, and the macro then sits powered down behind its own pfet header. Its read is
 self-timed: a replica column with a dummy row discharges alongside the selected word and fires the sense strobe, so
 the macro needs no timing input other than the rising edge of CLK. The code is programmed by the drain contacts of
-the array, and a new derivative changes the drawn array and nothing else.
+the array, and a new derivative changes the drawn array and nothing else. humtrim32, the same macro with 32 words
+and a column mux for derivatives that need more trim, is described in its own section below, side by side with
+humtrim.
 
 Every figure below says whether it comes from the schematic, from the extracted core or from the model, and names
 the run that made it. "Extracted core" means that the array, precharge row and replica column were simulated from
@@ -98,7 +100,7 @@ Characteristics
 ---------------
 
 Each row is the worst value over the corners that sign-off runs for it, from ``signoff run`` in the ``.ci/run`` of
-commit f4afc3b in a fresh clone (2026-12-25). Rows marked own are the project's, each with its reason in
+commit 35df386 in a fresh clone (2026-12-25). Rows marked own are the project's, each with its reason in
 ``signoff/humtrim.toml``. The margin is the distance from the worst value to the limit. Rows on
 the transistors were run on the extracted core, which signoff labels "met on the schematic" because the
 periphery is schematic, and the drawn cells' own rows come from the core configuration. A stretch row is a goal
@@ -123,30 +125,30 @@ of the specification that gates nothing.
      - met
    * - Sense margin at the strobe, slowest discharging bitline to trip point, mean - 3 sigma
      - at least 150 mV
-     - 592 mV
+     - 599 mV
      - sf, 30 samples
-     - 442 mV
+     - 449 mV
      - extracted core
      - met
-   * - Droop of an undischarged bitline with 15 programmed cells, word-line rise to strobe
+   * - Droop of an undischarged bitline with 15 programmed cells and both neighbours discharging, word-line rise to strobe
      - at most 250 mV
-     - 176 mV
+     - 64 mV
      - ff
-     - 73.6 mV
+     - 186 mV
      - extracted core
      - met
    * - Average supply power, one word per microsecond, alternating patterns
      - at most 6 uW
-     - 2.09 uW
+     - 2.16 uW
      - tt
-     - 3.91 uW
+     - 3.84 uW
      - extracted core
      - met
    * - Whole-macro supply current in power-down, header and clamps included
      - at most 50 nA
      - 0.0199 nA
      - ff
-     - 50.0 nA
+     - 50 nA
      - extracted core
      - met
    * - Power-down release to the first correct word, worst temperature
@@ -172,9 +174,9 @@ of the specification that gates nothing.
      - met (stretch)
    * - Main figure: energy per word read
      - at most 3 pJ
-     - 2.02 pJ
+     - 2.09 pJ
      - tt
-     - 0.975 pJ
+     - 0.91 pJ
      - extracted core
      - met (stretch)
    * - Trim code and complement read back by the sequencer, typical corner
@@ -193,16 +195,16 @@ of the specification that gates nothing.
      - met
    * - Real-number model against transistors: access time
      - at most 15 %
-     - 1.90 %
+     - 2.51 %
      - ff
-     - 13.1 %
+     - 12.5 %
      - model against extracted core
      - met
    * - Real-number model against transistors: read energy
      - at most 15 %
-     - 8.03 %
+     - 4.57 %
      - ff
-     - 6.97 %
+     - 10.4 %
      - model against extracted core
      - met
    * - Sequencer bench failures around the macro model
@@ -242,9 +244,9 @@ of the specification that gates nothing.
      - met
    * - Own row: lowest VDDV below VDD through 19 reads at 20 MHz, share of VDD
      - at most 10 %
-     - 5.58 %
+     - 5.54 %
      - ff, 85 C
-     - 4.42 %
+     - 4.46 %
      - extracted core
      - met
    * - Own row: words read wrong by the sequencer after power-down release
@@ -256,16 +258,16 @@ of the specification that gates nothing.
      - met
    * - Own row: sense margin at the strobe, typical corner, no mismatch
      - at least 150 mV
-     - 844 mV
+     - 846 mV
      - tt
-     - 694 mV
+     - 696 mV
      - extracted core
      - met
    * - Own row: sense margin in margin read where the latch closes (SAE falling), mean - 3 sigma
      - at least 150 mV
-     - 484 mV
-     - ss (fs and ss), 30 samples
-     - 334 mV
+     - 446 mV
+     - ss (fs and ss run), 30 samples
+     - 296 mV
      - extracted core
      - met
    * - Own row: trim code and complement read back in margin read
@@ -277,58 +279,58 @@ of the specification that gates nothing.
      - met
    * - Own row: smallest drain resistance failed by the margin read, at most the screen level R_s
      - at most 35 kOhm
-     - 28.4 kOhm
+     - 27.6 kOhm
      - tt
-     - 6.6 kOhm
+     - 7.37 kOhm
      - extracted core
      - met
    * - Own row: smallest drain resistance failed by the normal read, at least 2 R_s, typical corner
      - at least 70 kOhm
      - 147 kOhm
      - tt
-     - 77 kOhm
+     - 77.2 kOhm
      - extracted core
      - met
    * - Own row: smallest drain resistance failed by the normal read, at least 2 R_s, fast corner, both temperatures
      - at least 70 kOhm
-     - 90.6 kOhm
+     - 99.5 kOhm
      - ff, -40 C
-     - 20.6 kOhm
+     - 29.5 kOhm
      - extracted core
      - met
    * - Own row: model against transistors in margin read, access time
      - at most 15 %
-     - 2.09 %
-     - ff
-     - 12.9 %
+     - 2.17 %
+     - sf
+     - 12.8 %
      - model against extracted core
      - met
    * - Own row: model against transistors in margin read, read energy
      - at most 15 %
-     - 7.23 %
-     - ff
-     - 7.77 %
+     - 4.08 %
+     - fs
+     - 10.9 %
      - model against extracted core
      - met
    * - Array: word line at half VDD at its far end to a fully contacted bitline at half VDD, last cell of the column, extracted
      - at most 1.5 ns
-     - 0.132 ns
+     - 0.146 ns
      - ss, 85 C
-     - 1.37 ns
+     - 1.35 ns
      - extracted
      - met
    * - Precharge: PRE_N at half VDD to every discharged bitline and the replica bitline back within 50 mV of VDDV, extracted
      - at most 10 ns
-     - 0.858 ns
+     - 0.993 ns
      - sf, -40 C
-     - 9.14 ns
+     - 9.01 ns
      - extracted
      - met
    * - Replica column: dummy word line at half VDD at its far end to RDONE at half VDD, extracted
      - at most 3 ns
-     - 0.480 ns
+     - 0.516 ns
      - ss, -40 C
-     - 2.52 ns
+     - 2.48 ns
      - extracted
      - met
 
@@ -351,8 +353,9 @@ A's setup and hold, and the sequencer changes it only while PD is high.
 
 The screen is characterised by a weak cell placed on the selected bitline of the single-column bench, a cell with
 a series drain resistance R, and by the smallest R that each read gets wrong (screen bench, bisection over
-1 kOhm to 1 MOhm). From the CI run above and ``make margin-corners`` (``records/margin_corners.rst``), extracted
-core:
+1 kOhm to 1 MOhm). The tt and ff rows are from the CI run above, and the ss, sf and fs rows from ``signoff sim``
+of the screen bench on the same commit, the screen runs of ``make margin-corners`` made by hand and not recorded
+(extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -362,22 +365,22 @@ core:
      - margin read fails from (kOhm)
    * - tt, 27 C
      - 147
-     - 28.4
+     - 27.6
    * - ff, -40 C
-     - 90.6
-     - 19.2
+     - 99.5
+     - 21.1
    * - ff, 85 C
-     - 125
-     - 22.6
+     - 143
+     - 25.1
    * - ss, -40 C
-     - 119
-     - 48.0
+     - 151
+     - 35.7
    * - sf, -40 C
-     - 111
-     - 50.0
+     - 141
+     - 43.1
    * - fs, 85 C
-     - 178
-     - 20.3
+     - 162
+     - 26.5
 
 The screen level is R_s = 35 kOhm at 1.80 V and 27 C: the margin read fails every drain resistance from R_s up, and
 the normal read reads every resistance up to 2 R_s right at every corner, least at ff, -40 C, where its strobe
@@ -389,11 +392,12 @@ The test flow is:
 3. Reject the part if ``check_ok`` is low after either load or the two shadow registers differ.
 
 No good cell fails the margin read. Taken where the latch closes (SAE falling), the margin in margin read was
-484 mV or more as mean - 3 sigma of 30 mismatch samples at every corner, and the trim code and its complement read
-back with 0 errors in margin read at every corner (CI run and ``make margin-corners``, extracted core). A margin
-read costs 2.41 pJ at tt against 2.02 pJ for a normal read (power bench, CI run, extracted core), about 0.1 pJ of
-it for KEEP_N's swing across the keepers' gates and the rest for the keepers' current into the discharged
-bitlines.
+446 mV or more as mean - 3 sigma of 30 mismatch samples at fs and ss in the CI run, and 484 mV or more at tt, ff
+and sf in ``make margin-corners`` on the design before the bitline shields and the held read clear
+(``records/margin_corners.rst``). The trim code and its complement read back with 0 errors in margin read at fs
+and ss in the CI run and at tt, ff and sf in that record (extracted core). A margin read costs 2.62 pJ at tt against
+2.09 pJ for a normal read (power bench, CI run, extracted core), about 0.1 pJ of it for KEEP_N's swing across the
+keepers' gates and the rest for the keepers' current into the discharged bitlines while the word line is open.
 
 Check word
 ----------
@@ -416,7 +420,8 @@ is slowest hot. At 1.80 V (tt) the two nearly cancel.
    :alt: access time against temperature at each corner
 
 Access time from ``make datasheet-runs`` (read bench at every corner and at -40, 27 and 85 C, extracted core,
-record in ``records/datasheet_runs.rst``):
+record in ``records/datasheet_runs.rst``). The record was made at commit 5a26ba1, before the bitline shields and
+the held read clear. Neither moves the strobe much, and the CI run above gives the same 2.62 ns at ss, -40 C.
 
 .. list-table::
    :header-rows: 1
@@ -453,8 +458,8 @@ core). The slowest access at ff has since grown by 0.04 ns, and the flow keeps 1
 Power
 -----
 
-A read costs about 2 pJ at tt. At one read a microsecond the average power is 2.09 uW at tt, and at the fast hot
-corners the powered leakage of the idle macro dominates, 12.6 of the 15.3 uW at ff and 85 C. That is why the
+A read costs about 2.1 pJ at tt. At one read a microsecond the average power is 2.16 uW at tt in the CI run above,
+and at the fast hot corners the powered leakage of the idle macro dominates, 12.6 of the 15.3 uW at ff and 85 C. That is why the
 sequencer powers the macro down as soon as the last word is taken. The specification sets average power at the
 typical corner only, and the other corners are given here for the chip's power budget.
 
@@ -489,7 +494,9 @@ typical corner only, and the other corners are given here for the chip's power b
      - 8.21
      - 5.51
 
-From ``make datasheet-runs`` (power bench at every corner, extracted core, record in ``records/datasheet_runs.rst``).
+From ``make datasheet-runs`` (power bench at every corner, extracted core, record in ``records/datasheet_runs.rst``)
+at commit 5a26ba1, before the bitline shields, which add about 3% to the energy of a read (2.09 against 2.03 pJ at
+tt).
 
 Power-down current, with the header, its PD buffer and the output clamps, from the same runs:
 
@@ -530,7 +537,8 @@ Sense margin
 
 The margin is the trip point of the sample's own sense inverter less the level of the slowest discharging bitline
 at the strobe. It is least at sf (fast nfet, slow pfet, 1.62 V, -40 C). Its spread over 30 fixed-seed mismatch
-samples (``make datasheet-runs``, extracted core) is:
+samples (``make datasheet-runs`` at commit 5a26ba1, before the bitline shields, extracted core) is below. The CI
+run above gives 599 mV as mean - 3 sigma at sf on the shielded core.
 
 .. image:: plots/margin_mismatch.png
    :alt: sense margin of 30 mismatch samples at sf
@@ -581,11 +589,11 @@ current from VDD. From the CI run above (wake bench, extracted core):
      - 202.1 / 201.9
      - 201.3 / 201.4
    * - rail settling (ns)
-     - 59.3 / 71.8
-     - 88.8 / 97.1
-     - 43.9 / 56.4
-     - 87.6 / 91.9
-     - 46.3 / 60.7
+     - 59.5 / 71.9
+     - 89.0 / 97.3
+     - 44.0 / 56.5
+     - 87.8 / 92.1
+     - 46.4 / 60.8
    * - inrush peak (mA)
      - 0.52 / 0.49
      - 0.29 / 0.32
@@ -596,7 +604,7 @@ current from VDD. From the CI run above (wake bench, extracted core):
      - 141 / 128
      - 111 / 103
      - 156 / 144
-     - 113 / 108
+     - 112 / 108
      - 154 / 139
 
 The wait's margin over the rail is least at ss, 85 C, 103 ns of the 200 ns. At the crossings it was 108 ns or
@@ -613,7 +621,10 @@ power-down draws I_pd, and each release charges C_vddv to VDD. A margin read add
 across the keepers' gates, and I_k t_keep for each discharged bitline, where t_keep is the time the keepers hold
 a discharged bitline: the replica's time and the release of WLEN, less half the bitline's fall. A discharging
 bitline is pulled down by I_cell - I_k in margin read, and a bit whose bitline would not reach the trip point before
-the strobe is driven unknown. The model bench sets every parameter from short
+the strobe is driven unknown. For humtrim32 (WORDS = 32) the model adds three terms of the column mux: its delay
+t_mux at the replica's trip point, the charge c_mux VDD behind each sensed bitline that discharges, and q_select
+when A0 changes, and it restores the discharged bitlines of both words of the row. The model bench sets every
+parameter from short
 block benches at the corner under test and compares the model with a transistor read of the same words. Its
 figures from the CI run above (model against extracted core):
 
@@ -629,49 +640,49 @@ figures from the CI run above (model against extracted core):
      - error (%)
      - idle power, model / transistors (uW)
    * - tt
-     - 1.559 / 1.553
-     - 0.4
-     - 2.09 / 2.02
-     - 3.5
-     - 2.42 / 2.36
-     - 2.5
+     - 1.558 / 1.544
+     - 0.9
+     - 2.15 / 2.09
+     - 3.0
+     - 2.65 / 2.59
+     - 2.4
      - 0.070 / 0.059
    * - ss
-     - 2.393 / 2.432
-     - 1.6
-     - 1.60 / 1.56
+     - 2.419 / 2.426
+     - 0.3
+     - 1.65 / 1.61
      - 2.6
-     - 1.84 / 1.82
-     - 1.2
+     - 2.02 / 1.98
+     - 1.9
      - 0.013 / 0.004
    * - ff
-     - 1.171 / 1.149
-     - 1.9
-     - 2.91 / 2.69
-     - 8.0
-     - 3.33 / 3.10
-     - 7.2
+     - 1.177 / 1.148
+     - 2.5
+     - 2.89 / 2.77
+     - 4.6
+     - 3.53 / 3.40
+     - 3.8
      - 13.1 / 13.0
    * - sf
-     - 1.980 / 1.999
-     - 0.9
-     - 1.57 / 1.53
-     - 3.0
-     - 1.76 / 1.72
-     - 2.1
+     - 2.012 / 2.042
+     - 1.5
+     - 1.62 / 1.58
+     - 2.7
+     - 1.91 / 1.87
+     - 2.3
      - 0.013 / 0.004
    * - fs
-     - 1.405 / 1.401
-     - 0.3
-     - 2.81 / 2.66
-     - 5.6
-     - 3.31 / 3.16
-     - 4.7
-     - 5.67 / 5.65
+     - 1.420 / 1.399
+     - 1.5
+     - 2.87 / 2.75
+     - 4.5
+     - 3.63 / 3.48
+     - 4.1
+     - 5.7 / 5.6
 
 Both sides take the read energy as the energy of the reads less the idle energy of the same run, and give the idle
 power apart. The transistor read's window holds the rail's recovery after the reads, because the header refills the
-decap for tens of nanoseconds after each read. In margin read the access errors were 0.3% to 2.1%, since the
+decap for tens of nanoseconds after each read. In margin read the access errors were 0.6% to 2.2%, since the
 strobe does not wait for the keepers.
 
 Sequencer
@@ -723,8 +734,10 @@ Layout
 .. image:: layout.png
    :alt: the drawn core, array of the trim code with its precharge row and replica column
 
-The array, precharge row and replica column are drawn from the kit's nfet_01v8 and pfet_01v8 generators. Each drawn
-cell has zero DRC errors in Magic and KLayout and an LVS match in the CI run above.
+The array, precharge row and replica column are drawn from the kit's nfet_01v8 and pfet_01v8 generators. Every
+bitline has a metal 2 shield half a pitch to each side, tied to VSS in the array and the replica and to VDDV in the
+precharge row, so that a bitline reading 1 between two discharging neighbours droops by tens of mV rather than by
+270 mV (design notes). Each drawn cell has zero DRC errors in Magic and KLayout and an LVS match in the CI run above.
 
 .. list-table::
    :header-rows: 1
@@ -732,12 +745,12 @@ cell has zero DRC errors in Magic and KLayout and an LVS match in the CI run abo
    * - cell
      - size (um)
      - area (um²)
-   * - array of any code, 16 x 16 cells with substrate taps
-     - 16.35 x 11.85
-     - 193.75
+   * - array of any code, 16 x 16 cells with substrate taps and shields
+     - 16.435 x 11.85
+     - 194.75
    * - precharge row, 16 + 2 pfets and 16 keepers
-     - 17.59 x 2.19
-     - 38.42
+     - 17.635 x 2.185
+     - 38.53
    * - replica column with its dummy row and detector
      - 23.41 x 13.43
      - 314.4
@@ -748,6 +761,190 @@ cell has zero DRC errors in Magic and KLayout and an LVS match in the CI run abo
 The decoder, control, sense and header are not drawn. From the device sizes of their schematics the whole macro is
 estimated at about 2,500 um², most of it the 10 pF MOS decap on VDDV (13 nfets of 20 x 5 um, 1,300 um² of gate).
 This is an estimate, not a drawn figure.
+
+humtrim32
+---------
+
+humtrim32 is the same macro with 32 words, for derivatives that need more trim. The array keeps its 16 rows and has
+twice the columns. Word w lies in row w >> 1, and bit i of word w in column 2i + (w & 1), so the two words of a row
+interleave bit by bit. A 2:1 column mux of CMOS transmission gates (``spice/humtrim32_colmux.sp``) passes one column
+of each pair to its sense bit, selected by a fifth address flop on A0 in the control (``spice/humtrim32_ctrl.sp``).
+Every bitline still carries 16 cells, so the droop, the sense margin and the margin read face the same cases as in
+humtrim. The decoder, sense stage and header are humtrim's own files, and the sequencer is the same RTL with
+WORDS = 32. The replica bitline reaches its detector through one gate of the mux's size that is always on, so the
+strobe still waits for what a data bit's inverter sees.
+
+The pins are humtrim's, with A[4:0] in place of A[3:0]. A[4:1] selects the row and A0 the column of each pair, with
+the same 5 ns setup and hold. Bit i of word w in the code file is D[i] when A = w, as in humtrim.
+
+Column select
+~~~~~~~~~~~~~
+
+The column flop drives SEL1 (A0 high) and SEL0 across the 32 columns. A new A0 must reach the mux before a cell
+turns on, and it does. In the column mux's block bench at ss, -40 C (``benches/blocks/colmux_read.sp``, schematic
+with estimated wires, run by hand), both select lines settled 0.69 ns after CLK and 0.27 ns before the word line
+began to open, and their edges dipped a precharged sense input by 16.4 mV and a bitline by 8.5 mV. Behind the mux the
+sense input crosses half rail 104 ps after its bitline, and the replica's gate adds 126 ps to RDONE, so the strobe
+still comes 0.42 ns after the slowest sense input has crossed half rail. Every read of the sequencer's load changes
+A0, so the readback rows read all 32 words behind a select edge at every corner.
+
+The 16-word decoder drives the 32-column word line unchanged. Its far end reaches 90% of VDD 0.84 ns after WLEN at
+ss, -40 C, with the poly at the kit's high sheet resistance (``benches/blocks/decoder32_wordline.sp``, schematic, run
+by hand), well inside the 2.5 ns we allowed before the drivers would have to grow.
+
+Side by side
+~~~~~~~~~~~~
+
+Both macros are held to every row of the same locked limits and to the same rows of our own. Each figure is the
+worst over the corners of its row, from ``signoff run`` in the ``.ci/run`` of commit 35df386 in a fresh clone,
+on the extracted core unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - humtrim
+     - humtrim32
+     - where (humtrim / humtrim32)
+   * - Drawn core as placed (array, precharge row, replica)
+     - 367 um²
+     - 601 um²
+     - GDS, core configurations
+   * - Access time, CLK rise to latched data (at most 25 ns)
+     - 2.62 ns
+     - 2.76 ns
+     - ss, -40 C
+   * - Energy per word read, tt (at most 3 pJ)
+     - 2.09 pJ
+     - 2.71 pJ
+     - tt
+   * - Average power, one read a microsecond, tt (at most 6 uW)
+     - 2.16 uW
+     - 2.78 uW
+     - tt
+   * - Power-down current (at most 50 nA)
+     - 0.0199 nA
+     - 0.02 nA
+     - ff
+   * - Release to the first correct word (at most 1000 ns)
+     - 203 ns
+     - 203 ns
+     - ss, -40 C
+   * - Sense margin at the strobe, mean - 3 sigma (at least 150 mV)
+     - 599 mV
+     - 596 mV
+     - sf
+   * - Bitline droop, both neighbours discharging (at most 250 mV)
+     - 64 mV
+     - 50.9 mV
+     - ff
+   * - VDDV dip through 19 reads (own, at most 10%)
+     - 5.54 %
+     - 6.7 %
+     - ff, 85 C
+   * - Margin in margin read, mean - 3 sigma, fs and ss (own, at least 150 mV)
+     - 446 mV
+     - 482 mV
+     - ss
+   * - Screen: smallest R the margin read fails, tt (own, at most 35 kOhm)
+     - 27.6 kOhm
+     - 29.6 kOhm
+     - tt
+   * - Guard: smallest R the normal read fails, ff (own, at least 70 kOhm)
+     - 99.5 kOhm
+     - 79.2 kOhm
+     - ff, -40 C
+   * - Model against transistors, access (at most 15%)
+     - 2.51 %
+     - 4.4 %
+     - ff / ss
+   * - Model against transistors, energy (at most 15%)
+     - 4.57 %
+     - 4.42 %
+     - ff
+
+Energy split
+~~~~~~~~~~~~
+
+A row holds two words, so a humtrim32 read discharges the zeros of both words of the row, although only one is
+sensed. The alternating code puts 0x5555 and 0xAAAA in every row, so each read discharges 16 bitlines, where humtrim
+discharges 8. The split below takes the model's parameters from the model bench at tt in the CI run above (model
+against extracted core) for a read of the alternating code with every output toggling and A0 changing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of a read
+     - humtrim (pJ)
+     - humtrim32 (pJ)
+   * - control: CLK buffer, flops, PRE_N, WLEN, SAE
+     - 0.553
+     - 0.603
+   * - column select lines and the mux's gates (A0 changes)
+     - none
+     - 0.104
+   * - decoder: predecode, one word line and the dummy row
+     - 0.319
+     - 0.385
+   * - bitlines restored (8 in humtrim, 16 in humtrim32)
+     - 0.292
+     - 0.609
+   * - sense inputs of the 8 zeros (behind the mux in humtrim32)
+     - 0.065
+     - 0.219
+   * - replica bitline and detector
+     - 0.146
+     - 0.158
+   * - strobe and the 16 latches
+     - 0.357
+     - 0.355
+   * - 16 outputs toggling
+     - 0.420
+     - 0.420
+   * - total, model
+     - 2.15
+     - 2.85
+   * - total, transistor read of the model bench
+     - 2.09
+     - 2.78
+
+Of the 0.70 pJ that humtrim32 adds, the second word's bitlines take 0.32 pJ, the mux 0.26 pJ (the select lines and
+the charge behind each sensed bitline that discharges) and the longer word line, the 34 precharge gates on PRE_N and the
+column flop the rest. Reading words in address order changes A0 at every read, so the select charge is paid on
+every word of the sequencer's load.
+
+Layout
+~~~~~~
+
+.. image:: layout32.png
+   :alt: the drawn humtrim32 core, 32-column array of the trim code with its precharge row and replica column
+
+The layout script draws humtrim32's array, precharge row and replica from a 32-word code file. A tap strap takes the
+place of one column between columns 15 and 16 in all three cells, to keep every device within the kit's latch-up
+tap reach. The core configuration ``signoff/humtrim32_core.toml`` holds them to DRC, LVS and the three block rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size (um)
+     - area (um²)
+   * - array of any 32-word code, 16 x 32 cells with taps, strap and shields
+     - 31.735 x 11.85
+     - 376.06
+   * - precharge row, 32 + 2 pfets and 32 keepers
+     - 32.935 x 2.185
+     - 71.96
+   * - replica column with its dummy row across 32 columns and the detector
+     - 38.71 x 13.43
+     - 519.88
+   * - core as placed
+     - 39.3 x 15.3
+     - 601
+
+The drawn rows of the core configuration (extracted, worst over the corners of the CI run above): bitline discharge
+0.169 ns (ss, 85 C, at most 1.5 ns), precharge restore 1.39 ns (sf, -40 C, at most 10 ns) and dummy word line to
+RDONE 0.665 ns (ss, 85 C, at most 3 ns), against 0.146, 0.993 and 0.516 ns for humtrim.
 
 Corners outside sign-off
 ------------------------

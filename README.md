@@ -52,82 +52,103 @@ bench. The decoder, control, sense and header stay schematic, with estimated wir
 
 ![The drawn core: array of the trim code, precharge row and replica column](doc/layout.png)
 
-The drawn cells' areas, as `signoff run signoff/humtrim_core.toml` printed them in the CI run below, with their
-bounding boxes from the same GDS. The replica's box spans the array's width because its dummy row runs across the
-array below word 0, so the three cells overlap in their boxes and the core as placed is smaller than their sum.
+The drawn cells' areas, as `signoff run` printed them for both core configurations in the CI run below, with
+their bounding boxes from the same GDS. The replica's box spans the array's width because its dummy row runs across
+the array below word 0, so the three cells overlap in their boxes and the core as placed is smaller than their sum.
+Every bitline has a metal 2 shield half a pitch to each side, tied to VSS (to VDDV in the precharge row), so a
+bitline that reads 1 is not pulled down by two discharging neighbours. In humtrim32 a substrate strap takes one
+column's place between columns 15 and 16 of all three cells.
 
-| cell | size | area |
-|---|---|---|
-| `humtrim_array_CODE` (16 x 16 cells, taps), any code | 16.35 x 11.85 um | 193.75 um² |
-| `humtrim_precharge` (16 + 2 pfets, 16 keepers) | 17.59 x 2.19 um | 38.42 um² |
-| `humtrim_replica` (replica column, dummy row, detector) | 23.41 x 13.43 um | 314.4 um² |
-| core as placed (`doc/layout.png`) | 24.0 x 15.3 um | 367 um² |
+| cell | humtrim size | humtrim area | humtrim32 size | humtrim32 area |
+|---|---|---|---|---|
+| array of any code (16 x 16 or 16 x 32 cells, taps, shields) | 16.435 x 11.85 um | 194.75 um² | 31.735 x 11.85 um | 376.06 um² |
+| precharge row (pfets, keepers and replica pfets) | 17.635 x 2.185 um | 38.53 um² | 32.935 x 2.185 um | 71.96 um² |
+| replica column, dummy row and detector | 23.41 x 13.43 um | 314.4 um² | 38.71 x 13.43 um | 519.88 um² |
+| core as placed (`doc/layout.png`, `doc/layout32.png`) | 24.0 x 15.3 um | 367 um² | 39.3 x 15.3 um | 601 um² |
+
+![The drawn humtrim32 core: 32-column array of the trim code, precharge row and replica column](doc/layout32.png)
 
 The rest of the macro is not drawn yet. A rough estimate from the device sizes of its schematics puts the whole macro near
 2,500 um², and most of that is the 10 pF MOS decap on VDDV (13 nfets of 20 x 5 um, 1,300 um² of gate and about 1,600 um² drawn).
-The core is about a seventh of the estimate.
+The core is about a seventh of the estimate. humtrim32 shares the decap and the periphery and adds its larger core
+(601 against 367 um²) and the column mux of 33 minimum transmission gates, which is not drawn either.
 
 ## Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its margin, the main curves and the
-model. The table below is the short form. Each figure is the worst value over the corners of its row, from
-`signoff run` in the `.ci/run` of commit f4afc3b in a fresh clone (2026-12-25). The array, precharge row and replica
-column were simulated from their extraction (C only) in every macro bench, and the decoder, control, sense and
-header from their schematics with estimated wire loads. signoff labels such a row "met on the schematic", because
-part of the circuit is schematic; the table says "extracted core" for it. signoff's verdict was SIGNOFF PASS on
-both configurations, and `signoff/pending` was empty. On `signoff/humtrim_core.toml` every drawn cell had zero DRC
-errors in Magic and KLayout, an LVS match, and its own row met.
+model. The table below is the short form for both macros. Each figure is the worst value over the corners of its
+row, from `signoff run` in the `.ci/run` of commit 35df386 in a fresh clone (2026-12-25), with the corner
+where it fell. The array, precharge row and replica column were simulated from their extraction (C only) in every
+macro bench, and the decoder, control, column mux, sense and header from their schematics with estimated wire loads.
+signoff labels such a row "met on the schematic", because part of the circuit is schematic; the table says
+"extracted core" for it. signoff's verdict was SIGNOFF PASS on all four configurations (`signoff/humtrim_core.toml`, `signoff/humtrim.toml`,
+`signoff/humtrim32_core.toml` and `signoff/humtrim32.toml`), and `signoff/pending` was empty. On both core
+configurations every drawn cell had zero DRC errors in Magic and KLayout, an LVS match, and its own rows met.
 
 The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf (fast nfet, slow pfet, 1.62 V, -40 C)
 and fs (slow nfet, fast pfet, 1.98 V, 85 C). Rows that ask for the worst temperature also run at 85 C and -40 C.
 The R and C corner names of the kit act only on its passive devices, and the macro has none, so they do not act on
 this design. The wiring spread is covered by the wire crossings below.
 
-| row | limit | worst | unit | where | status |
-|---|---|---|---|---|---|
-| Access time, CLK rise to latched data | at most 25 | 2.62 | ns | ss, -40 C | met, extracted core |
-| Sense margin at the strobe, mean - 3 sigma of 30 samples | at least 150 | 592 | mV | sf | met, extracted core |
-| Droop of an undischarged bitline, 15 programmed cells beside it | at most 250 | 176 | mV | ff | met, extracted core |
-| Average supply power, one read a microsecond | at most 6 | 2.09 | uW | tt | met, extracted core |
-| Power-down supply current, header and clamps included | at most 50 | 0.020 | nA | ff | met, extracted core |
-| Power-down release to the first correct word | at most 1000 | 203 | ns | ss, -40 C | met, extracted core |
-| Trim code and complement read back, typical corner | 0 errors | 0 | bits | tt | met, extracted core |
-| Trim code and complement read back, every corner | 0 errors | 0 | bits | all five | met, extracted core |
-| Stretch: access time at ss | at most 12 | 2.62 | ns | ss, -40 C | met, extracted core |
-| Stretch: power-down current at tt | at most 10 | 0.0079 | nA | tt | met, extracted core |
-| Stretch: energy per word read | at most 3 | 2.02 | pJ | tt | met, extracted core |
-| Model against transistors, access time | at most 15 | 1.90 | % | ff | met, model against extracted core |
-| Model against transistors, read energy | at most 15 | 8.03 | % | ff | met, model against extracted core |
-| Sequencer bench around the model, every code file | 0 failures | 0 | failures | Icarus | met, RTL |
-| Sequencer outputs unknown after reset | 0 | 0 | outputs | Icarus | met, RTL |
-| Sequencer routed by the stock flow | 0 violations | 0 | | sky130hd | met, routed |
-| Sequencer setup and hold slack, 5% derate | at least 0 | 18.5 / 0.208 | ns | fast Liberty for hold | met, routed |
-| Own row: VDDV dip through 19 reads at 20 MHz | at most 10 | 5.58 | % | ff, 85 C | met, extracted core |
-| Own row: words read wrong after power-down release | 0 | 0 | words | all | met, extracted core |
-| Own row: sense margin at tt without mismatch | at least 150 | 844 | mV | tt | met, extracted core |
-| Own row: margin in margin read where the latch closes, mean - 3 sigma of 30 samples | at least 150 | 484 | mV | ss (fs and ss run) | met, extracted core |
-| Own row: trim code and complement read back in margin read | 0 errors | 0 | bits | fs and ss | met, extracted core |
-| Own row: screen, smallest drain resistance the margin read fails | at most 35 (R_s) | 28.4 | kOhm | tt | met, extracted core |
-| Own row: guard, smallest drain resistance the normal read fails, tt | at least 70 (2 R_s) | 147 | kOhm | tt | met, extracted core |
-| Own row: guard, the same at ff, -40 C and 85 C | at least 70 (2 R_s) | 90.6 | kOhm | ff, -40 C | met, extracted core |
-| Own row: model against transistors in margin read, access time | at most 15 | 2.09 | % | ff | met, model against extracted core |
-| Own row: model against transistors in margin read, read energy | at most 15 | 7.23 | % | ff | met, model against extracted core |
-| Drawn array, bitline discharge (core configuration) | at most 1.5 | 0.13 | ns | ss, 85 C | met, extracted |
-| Drawn precharge, bitline restore (core configuration) | at most 10 | 0.86 | ns | sf, -40 C | met, extracted |
-| Drawn replica, dummy word line to RDONE (core configuration) | at most 3 | 0.48 | ns | ss, -40 C | met, extracted |
+| row | limit | unit | humtrim (where) | humtrim32 (where) | status |
+| --- | --- | --- | --- | --- | --- |
+| Access time, CLK rise to latched data | at most 25 | ns | 2.62 (ss, -40 C) | 2.76 (ss, -40 C) | met, extracted core |
+| Sense margin at the strobe, mean - 3 sigma of 30 samples | at least 150 | mV | 599 (sf) | 596 (sf) | met, extracted core |
+| Droop of an undischarged bitline, 15 programmed cells on it, both neighbours discharging | at most 250 | mV | 64 (ff) | 50.9 (ff) | met, extracted core |
+| Average supply power, one read a microsecond | at most 6 | uW | 2.16 (tt) | 2.78 (tt) | met, extracted core |
+| Power-down supply current, header and clamps included | at most 50 | nA | 0.0199 (ff) | 0.02 (ff) | met, extracted core |
+| Power-down release to the first correct word | at most 1000 | ns | 203 (ss, -40 C) | 203 (ss, -40 C) | met, extracted core |
+| Trim code and complement read back, typical corner | 0 errors | bits | 0 (tt) | 0 (tt) | met, extracted core |
+| Trim code and complement read back, every corner | 0 errors | bits | 0 (all five) | 0 (all five) | met, extracted core |
+| Stretch: access time at ss | at most 12 | ns | 2.62 (ss, -40 C) | 2.76 (ss, -40 C) | met, extracted core (stretch) |
+| Stretch: power-down current at tt | at most 10 | nA | 0.0079 (tt) | 0.0079 (tt) | met, extracted core (stretch) |
+| Stretch: energy per word read | at most 3 | pJ | 2.09 (tt) | 2.71 (tt) | met, extracted core (stretch) |
+| Model against transistors, access time | at most 15 | % | 2.51 (ff) | 4.4 (ss) | met, model against extracted core |
+| Model against transistors, read energy | at most 15 | % | 4.57 (ff) | 4.42 (ff) | met, model against extracted core |
+| Sequencer bench around the model, every code file | 0 failures |  | 0 (Icarus) | 0 (Icarus) | met, RTL |
+| Sequencer outputs unknown after reset | 0 |  | 0 (Icarus) | 0 (Icarus) | met, RTL |
+| Sequencer routed by the stock flow | 0 violations |  | 0 (sky130hd) | 0 (sky130hd) | met, routed sequencer |
+| Sequencer setup slack, 5% derate | at least 0 | ns | 18.5 (slow Liberty) | 18.3 (slow Liberty) | met, routed sequencer |
+| Sequencer hold slack, 5% derate | at least 0 | ns | 0.208 (fast Liberty) | 0.212 (fast Liberty) | met, routed sequencer |
+| Own row: VDDV dip through 19 reads at 20 MHz | at most 10 | % | 5.54 (ff, 85 C) | 6.7 (ff, 85 C) | met, extracted core |
+| Own row: words read wrong after power-down release | 0 | words | 0 (all, -40 C and 85 C) | 0 (all, -40 C and 85 C) | met, extracted core |
+| Own row: sense margin at tt without mismatch | at least 150 | mV | 846 (tt) | 845 (tt) | met, extracted core |
+| Own row: margin in margin read where the latch closes, mean - 3 sigma of 30 samples, fs and ss | at least 150 | mV | 446 (ss) | 482 (ss) | met, extracted core |
+| Own row: trim code and complement read back in margin read, fs and ss | 0 errors | bits | 0 (fs and ss) | 0 (fs and ss) | met, extracted core |
+| Own row: screen, smallest drain resistance the margin read fails, tt | at most 35 (R_s) | kOhm | 27.6 (tt) | 29.6 (tt) | met, extracted core |
+| Own row: guard, smallest drain resistance the normal read fails, tt | at least 70 (2 R_s) | kOhm | 147 (tt) | 111 (tt) | met, extracted core |
+| Own row: guard, the same at ff, -40 C and 85 C | at least 70 (2 R_s) | kOhm | 99.5 (ff, -40 C) | 79.2 (ff, -40 C) | met, extracted core |
+| Own row: model against transistors in margin read, access time | at most 15 | % | 2.17 (sf) | 5.77 (ss) | met, model against extracted core |
+| Own row: model against transistors in margin read, read energy | at most 15 | % | 4.08 (fs) | 6.16 (fs) | met, model against extracted core |
+| Drawn array, bitline discharge (core configuration) | at most 1.5 | ns | 0.146 (ss, 85 C) | 0.169 (ss, 85 C) | met, extracted |
+| Drawn precharge, bitline restore (core configuration) | at most 10 | ns | 0.993 (sf, -40 C) | 1.39 (sf, -40 C) | met, extracted |
+| Drawn replica, dummy word line to RDONE (core configuration) | at most 3 | ns | 0.516 (ss, -40 C) | 0.665 (ss, 85 C) | met, extracted |
 
-The five planted faults were caught. The strobe taken from the word line instead of RDONE
-(`tests/faults/strobe_from_word_line.patch`) gave a margin of -154 mV at tt on the extracted core. The header drawn
-at the minimum channel length (`tests/faults/header_minimum_length.patch`), which moves the model's power-down term,
-gave 288 nA of power-down current at ff. The code's bit order mirrored in the layout script
-(`tests/faults/mirrored_bit_order.patch`) failed LVS of the drawn trim array, a sequence started on wake's level
-alone (`tests/faults/start_on_wake_level.patch`) gave 361 failures in the sequencer's bench, and the keepers gated
-by the wrong polarity of MR (`tests/faults/keeper_wrong_polarity.patch`) let the margin read pass drain resistances
-up to 141 kOhm at tt against the 35 kOhm screen.
+The six planted faults were caught. The strobe taken from the word line instead of RDONE
+(`tests/faults/strobe_from_word_line.patch`) gave a margin of -200 mV at tt on the extracted core. The header drawn
+at the minimum channel length (`tests/faults/header_minimum_length.patch`) gave 289 nA of power-down current at ff.
+The code's bit order mirrored in the layout script (`tests/faults/mirrored_bit_order.patch`) failed LVS of the drawn
+trim array, a sequence started on wake's level alone (`tests/faults/start_on_wake_level.patch`) gave 361 failures in
+the sequencer's bench, and the keepers gated by the wrong polarity of MR (`tests/faults/keeper_wrong_polarity.patch`)
+let the margin read pass drain resistances up to 147 kOhm at tt against the 35 kOhm screen. In humtrim32 the column
+flop's outputs on the wrong select lines (`tests/faults/colmux_select_swapped.patch`) passed word 30's column to the
+sense bit that reads word 31's 0, so its bitline never fell and the column bench's margin row failed without a
+value at tt.
 
 The column bench also prints how much slower the replica bitline reaches the trip point than the slowest data
-bitline (replica_ratio). On the extracted core it was 1.64 (sf) to 2.05 (ff) at the five corners of this run. The
-drawn replica still strobes after every drawn bitline has crossed.
+bitline (replica_ratio). On the extracted core it was 1.87 (fs) to 2.38 (sf) for humtrim at the five corners of
+this run. For humtrim32 both edges are taken behind the mux (the sense input and RSB), and it was 1.45 to 1.53.
+The drawn replica still strobes after every drawn bitline has crossed.
+
+### humtrim32
+
+humtrim32 reads as humtrim does, with A0 choosing the column of each pair. The column flop's select lines settle
+0.69 ns after CLK and 0.27 ns before the word line opens at ss, -40 C (column mux block bench, schematic, run by
+hand), and every read of the sequencer's load follows a change of A0, so the readback rows read all 32 words behind
+a select edge. The mux adds 0.14 ns (2.76 against 2.62 ns at ss, -40 C) to the slowest access, and a read discharges the zeros of both words
+of its row, so a read of the alternating code costs 2.71 pJ against 2.09 pJ (the datasheet gives the split).
+A 32-word code the project had not used, `tests/cases/readback32.hex` (random words and their CRC), read back with
+0 errors and check_ok = 1 through `make readback` at tt on commit 35df386 (its own array drawn and extracted).
 
 ### Margin read
 
@@ -140,18 +161,21 @@ CLK rise, with A's 5 ns setup and hold. The replica has no keeper, so the strobe
 
 The screen bench places a weak 0 on the single-column bench's selected bitline, a cell with a series drain
 resistance R, and finds by bisection the smallest R that each read gets wrong. The screen level is R_s = 35 kOhm at
-tt, 27 C and 1.80 V: the margin read fails every R from 28.4 kOhm up, and the normal read reads every R up to
-147 kOhm at tt and 90.6 kOhm at ff, -40 C, where it tolerates the least, so the guard band of 2 holds with room.
+tt, 27 C and 1.80 V: the margin read fails every R from 27.6 kOhm up, and the normal read reads every R up to
+147 kOhm at tt and 99.5 kOhm at ff, -40 C, where it tolerates the least, so the guard band of 2 holds with room.
+humtrim32 gives 29.6, 111 and 79.2 kOhm, less at ff because its weak bitline also drives the mux and the sense input
+behind it.
 A test program loads the trim once normally and once with the sequencer's margin input set, and rejects a part
 whose check_ok is low in either load or whose two shadow registers differ. The screen must run at the typical
-corner, because the margin read's level moves with the corner (48 kOhm at ss and 50 kOhm at sf, both -40 C, in
-`make margin-corners`, record in `doc/records/margin_corners.rst`, extracted core).
+corner, because the margin read's level moves with the corner (35.7 kOhm at ss and 43.1 kOhm at sf, both -40 C,
+from `signoff sim` of the screen bench on commit 35df386, run by hand, extracted core).
 
-No good cell fails the margin read. The margin where the latch closes was 484 mV or more (mean - 3 sigma of 30
-samples) at fs and ss in the CI run and at tt, ff and sf in `make margin-corners`, and the trim code and its
-complement read back with 0 errors in margin read at every corner. A margin read costs 2.41 pJ at tt against
-2.02 pJ for a normal read (power bench in the CI run, extracted core), the keepers' current into the discharged
-bitlines and the swing of KEEP_N.
+No good cell fails the margin read. The margin where the latch closes was 446 mV or more (mean - 3 sigma of
+30 samples) at fs and ss in the CI run, and 484 mV or more at tt, ff and sf in `make margin-corners` on the design
+before the bitline shields and the held read clear. The trim code and its complement read back with 0 errors in
+margin read at fs and ss in the CI run, and at tt, ff and sf in `make margin-corners`. A margin read costs 2.62 pJ
+at tt against 2.09 pJ for a normal read (power bench in the CI run, extracted core), the keepers' current into the
+discharged bitlines while the word line is open and the swing of KEEP_N.
 
 ### Check word
 
@@ -197,7 +221,7 @@ worse case.
 ### Crossings
 
 `make crossings` ran each block's shortest benches once through `signoff sim`, outside CI, on commit 93d2c41, before
-the margin read's keepers and flop were added, at fs -40 C, sf 85 C, ff
+the margin read's keepers and flop and the bitline shields were added, for humtrim only, at fs -40 C, sf 85 C, ff
 1.62 V 85 C, ss 1.98 V, and at the two wire crossings (ss devices with the drawn cells' extracted capacitors scaled
 by 0.81, ff devices with them scaled by 1.19). Every row was met at every crossing on the extracted core, and every
 drawn cell met its row in the core configuration. The slowest access was 2.53 ns (ss on low C, -40 C), the least
@@ -233,12 +257,14 @@ module draws the layout picture.
 | `make model-check` | compiles the model and runs its smoke test in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow for sky130hd into `build/flow/`, printing routing violations and slack (`FLOW_WORDS=32`: humtrim32's sequencer, into `build/flow32/`) |
 
-`bash .ci/run` installs the Python packages and runs `make check`. In the run above it took 36.4 minutes of wall
-time on 8 cores and 233 CPU minutes, 6.4 minutes over the 30-minute aim. The column bench dominates: 150 mismatch
-runs for the sense margin and 60 for the margin read's no-false-fail row, about a quarter of the CPU time, followed by
-the readback (two macros with the sequencer at five corners), the wake and read benches at ten corner and
-temperature pairs each, and the model bench. The sequencer's flow takes about 2.5 minutes of wall time when run
-alone (`make flow`).
+`bash .ci/run` installs the Python packages and runs `make check`. In the run above, alone on the machine, it took
+58.5 minutes of wall time on 8 cores and 360 CPU minutes, 28.5 minutes over the 30-minute aim. humtrim32's
+sign-off takes 37 of those minutes and humtrim's 20, and the build, pytest and both core configurations the last
+2. In humtrim32 the readback (two macros with the co-simulated sequencer reading 32 words, at five corners), the
+wake bench (ten corner and temperature pairs of 2.45 us each with the sequencer) and the column bench (150 mismatch
+runs for the sense margin and 60 for the margin read) take about 160 CPU minutes together, followed by the read
+bench and the margin-read readback. The sequencer's flow takes about 2.5 minutes of wall time when run alone
+(`make flow`).
 
 ## Code files
 
