@@ -26,7 +26,7 @@ Xctrl clk address address address address address mr pd rdone dwl at0 at1 at2 at
 
 * core
 * Word 31 lies in row 15, and its bits 0 and 1 in columns 1 (16 contacts) and 3 (15 programmed cells, beside
-* column 2, which discharges). The sense bits see them through the mux as bl0 and bl1, and the detector sees the
+* columns 2 and 4, which discharge). The sense bits see them through the mux as bl0 and bl1, and the detector sees the
 * replica bitline rcol as rbl, so every figure of the shared read is taken where the inverters see it.
 Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 col16 col17 col18 col19 col20 col21 col22 col23 col24 col25 col26 col27 col28 col29 col30 col31 0 humtrim32_array_column
 Xprecharge pre_n keep_n col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 col16 col17 col18 col19 col20 col21 col22 col23 col24 col25 col26 col27 col28 col29 col30 col31 rcol vddv humtrim32_precharge

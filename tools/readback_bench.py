@@ -16,7 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import plainrun  # noqa: E402
 import readback  # noqa: E402
-from romcode import CodeError, code_name, read_code  # noqa: E402
+from romcode import CodeError, code_name, macro, read_code  # noqa: E402
 from waves import MeasureError  # noqa: E402
 
 # sequencer images by word count, as benches/sequencer_rig.sp names them
@@ -46,19 +46,15 @@ tran 0.1n @stop@ 0 1n
 """
 
 
-def prefix(words):
-    return "humtrim" if words == 16 else "humtrim32"
-
-
 def body(name, words):
-    return (BODY.replace("@top@", f"{prefix(words)}_{name}")
+    return (BODY.replace("@top@", f"{macro(words)}_{name}")
             .replace("@address@", "a0 a1 a2 a3" + " a4" * (words == 32))
             .replace("@stop@", f"{850 + 50 * words}n"))
 
 
 def macro_top(name, folder, words=16):
     """The generated top of one code, without its include of the array, which the netlist already holds."""
-    path = folder / f"{prefix(words)}_{name}.sp"
+    path = folder / f"{macro(words)}_{name}.sp"
     if not path.exists():
         raise MeasureError(f"{path}: missing; run tools/romcode.py first")
     return "\n".join(line for line in path.read_text().split("\n") if not line.lower().startswith(".include"))

@@ -8,7 +8,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
-from romcode import CodeError, code_name, read_code  # noqa: E402
+from romcode import CodeError, code_name, macro, read_code  # noqa: E402
 from wires import WireError, toml_text  # noqa: E402
 
 # by word count: the macro's configuration, its drawn cells and the cells of its readback
@@ -30,7 +30,7 @@ def readback_config(config, code_path, netlists, layouts):
     """A copy of config whose drawn cells and the code's array come from the given folders, faults left out."""
     name = code_name(code_path)
     words = len(read_code(code_path))
-    array = f"{'humtrim' if words == 16 else 'humtrim32'}_array_{name}"
+    array = f"{macro(words)}_array_{name}"
     copy = {key: value for key, value in config.items() if key != "fault"}
     copy["name"] = "humtrim_readback"
     library = dict(config["library"])

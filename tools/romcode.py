@@ -112,9 +112,9 @@ def junction(width):
     return f"ad={width * DIFF_EXT:.4g} as={width * DIFF_EXT:.4g} pd={2 * (width + DIFF_EXT):.4g} ps={2 * (width + DIFF_EXT):.4g}"
 
 
-def macro(words):
-    """Cell prefix of a macro of this many words."""
-    return "humtrim" if len(words) == 16 else "humtrim32"
+def macro(count):
+    """Cell prefix of a macro of count words."""
+    return "humtrim" if count == 16 else "humtrim32"
 
 
 def column_of(word, bit, count):
@@ -123,7 +123,7 @@ def column_of(word, bit, count):
 
 
 def array_netlist(name, words, source):
-    prefix = macro(words)
+    prefix = macro(len(words))
     columns = BITS * len(words) // ROWS
     wordlines = " ".join(f"WL{row}" for row in range(ROWS))
     bitlines = " ".join(f"BL{column}" for column in range(columns))
@@ -151,7 +151,7 @@ def array_netlist(name, words, source):
 
 
 def top_netlist(name, words, source):
-    prefix = macro(words)
+    prefix = macro(len(words))
     columns = BITS * len(words) // ROWS
     data = " ".join(f"D{bit}" for bit in range(BITS))
     wordlines = " ".join(f"WL{row}" for row in range(ROWS))
@@ -194,7 +194,7 @@ def generate(code_path, out_dir):
     """Write both netlists, or nothing if the code file is bad."""
     name = code_name(code_path)
     words = read_code(code_path)
-    prefix = macro(words)
+    prefix = macro(len(words))
     source = pathlib.Path(code_path).as_posix()
     out_dir = pathlib.Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)

@@ -54,7 +54,7 @@ Xprecharge pre_n keep_n col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 
 Xreplica dwl rcol rsb rdone vddv 0 humtrim32_replica
 Xmux sel0 sel1 col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 col16 col17 col18 col19 col20 col21 col22 col23 col24 col25 col26 col27 col28 col29 col30 col31 rcol sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 rsb vddv 0 humtrim32_colmux
 
-* bitline wire as extracted on the 16-word core (2.5 fF to ground, 1 fF to each neighbour, 5.8 fF on the
+* bitline wire as extracted on the 16-word core before the shields (2.5 fF to ground, 1 fF to each neighbour, 5.8 fF on the
 * replica bitline), since the 32-column schematics carry none
 Cw0 col0 0 2.5f
 Cw1 col1 0 2.5f
