@@ -10,7 +10,6 @@ NAMES32 := $(basename $(notdir $(CODES32)))
 NETLISTS += $(foreach name,$(NAMES32),spice/generated/humtrim32_$(name).sp spice/generated/humtrim32_array_$(name).sp)
 COSIM := build/rtl/humtrim_seq_cosim.vvp
 COSIM32 := build/rtl/humtrim_seq32_cosim.vvp
-CONFIGS := signoff/humtrim_core.toml signoff/humtrim.toml signoff/humtrim32_core.toml signoff/humtrim32.toml
 
 # layout/humtrim_core.tcl draws the arrays of the code files $(1), and the fixed cells, into $(2)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -51,8 +50,23 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off, and SIGNOFF FAIL fails the target.
+# The two macros run side by side, humtrim32 with twice the cores since its runs are longer. More than about six
+# ngspice runs at once share the caches and the memory bus so badly that each takes half as long again, so JOBS
+# stops at six. Each macro's log is printed whole once both are done.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+JOBS16 := $(shell echo $$(( $(JOBS) / 3 > 0 ? $(JOBS) / 3 : 1 )))
+JOBS32 := $(shell echo $$(( $(JOBS) - $(JOBS16) > 0 ? $(JOBS) - $(JOBS16) : 1 )))
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	mkdir -p build
+	status=0; \
+	{ signoff run -j $(JOBS16) signoff/humtrim_core.toml; core=$$?; signoff run -j $(JOBS16) signoff/humtrim.toml \
+		&& [ $$core -eq 0 ]; } \
+		> build/signoff-humtrim.log 2>&1 & sixteen=$$!; \
+	{ signoff run -j $(JOBS32) signoff/humtrim32_core.toml; core=$$?; signoff run -j $(JOBS32) signoff/humtrim32.toml \
+		&& [ $$core -eq 0 ]; } \
+		> build/signoff-humtrim32.log 2>&1 & thirty_two=$$!; \
+	wait $$sixteen || status=1; wait $$thirty_two || status=1; \
+	cat build/signoff-humtrim.log build/signoff-humtrim32.log; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: all test ctrl-powerup model-check signoff

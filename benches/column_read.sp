@@ -129,7 +129,7 @@ set step = "$&step"
 alter rprobe = 1
 alter @vclock[pulse] = [ 0 0 15n 0.2n 0.2n 10n 25n 2 ]
 alter @vdip[pwl] = [ 0 0 48n 0 52n $step ]
-tran 0.1n 100n 0 0.5n
+tran 0.1n 100n 0 1n
 meas tran down_full find v(probe) when v(xbit0.sn)=$half_full rise=1 from=2n to=22n
 meas tran up_full find v(probe) when v(xbit0.sn)=$half_full fall=1 from=22n to=42n
 meas tran down_low find v(probe) when v(xbit0.sn)=$half_low rise=1 from=60n to=80n

@@ -17,10 +17,10 @@
 
 .subckt sequencer_rig VDRV VSS PD CLK A0 A1 A2 A3 A4 MR D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 
-* 20 MHz clock, reset released at 100 ns, wake rising at 200 ns, margin read when the deck sets margin=1
+* 20 MHz clock, reset released at 50 ns, wake rising at 100 ns, margin read when the deck sets margin=1
 Vclock clock_in VSS pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
-Vreset reset_in VSS pwl(0 0 100n 0 100.2n {vdd})
-Vwake wake_in VSS pwl(0 0 200n 0 200.2n {vdd})
+Vreset reset_in VSS pwl(0 0 50n 0 50.2n {vdd})
+Vwake wake_in VSS pwl(0 0 100n 0 100.2n {vdd})
 Vmargin margin_in VSS {margin*vdd}
 
 Asystem [clock_in reset_in wake_in margin_in] [clock_l reset_l wake_l margin_l] to_logic

@@ -13,7 +13,7 @@ Xrig vdrv 0 pd clk a0 a1 a2 a3 a4 mr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d
 .ic v(xdut.vddv)=0
 
 * the sequencer reads one word every 50 ns after its wait, so the run grows with the word count
-.param stop={words * 50n + 850n}
+.param stop={words * 50n + 450n}
 .tran 0.1n {stop} 0 1n
 
 .control

@@ -146,7 +146,7 @@ def test_readback_deck_body_follows_the_word_count():
     thirty_two = readback_bench.body("trim", 32)
     assert "pd clk a0 a1 a2 a3 mr d0" in sixteen and "humtrim_trim" in sixteen
     assert "pd clk a0 a1 a2 a3 a4 mr d0" in thirty_two and "humtrim32_trim" in thirty_two
-    assert "tran 0.1n 1650n" in sixteen and "tran 0.1n 2450n" in thirty_two
+    assert "tran 0.1n 1250n" in sixteen and "tran 0.1n 2050n" in thirty_two
 
 
 def test_rig_without_sequencer_image_fails(tmp_path, monkeypatch):

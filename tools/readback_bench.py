@@ -49,7 +49,7 @@ tran 0.1n @stop@ 0 1n
 def body(name, words):
     return (BODY.replace("@top@", f"{macro(words)}_{name}")
             .replace("@address@", "a0 a1 a2 a3" + " a4" * (words == 32))
-            .replace("@stop@", f"{850 + 50 * words}n"))
+            .replace("@stop@", f"{450 + 50 * words}n"))
 
 
 def macro_top(name, folder, words=16):
