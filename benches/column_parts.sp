@@ -1,18 +1,4 @@
-* parts of the single-column benches: the row chain and the strobe load of an idle sense bit
-
-* row chain, as the decoder's dummy row
-* WLEN opens the row through the same NAND3, predriver, NAND2 and driver as in the decoder, with the predecode
-* line's three other row gates as load.
-.subckt column_row WLEN WL VDDV VSS
-Xselect WLEN VDDV VDDV rown VDDV VSS humtrim_decoder_nand3
-Xpredriver rown row VDDV VSS humtrim_decoder_predriver
-Crow row VSS 6f
-Xgate row VDDV wln VDDV VSS humtrim_decoder_nand2
-Xdriver wln WL VDDV VSS humtrim_decoder_driver
-Xload1 row VSS load1 VDDV VSS humtrim_decoder_nand2
-Xload2 row VSS load2 VDDV VSS humtrim_decoder_nand2
-Xload3 row VSS load3 VDDV VSS humtrim_decoder_nand2
-.ends column_row
+* parts of the single-column benches: the strobe load of an idle sense bit
 
 * strobe gates of a sense bit that reads 1
 * These are the devices of humtrim_sense_bit on SAEP and its local complement, with the data side held where

@@ -20,29 +20,8 @@ Xpd low 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
 Vmargin margin_in 0 {margin*vdd}
 Xmargin margin_in 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
 
-* row 15 and the dummy row, with the three idle low-predecode gates on WLEN
-Xword wlen wl15 vddv 0 column_row
-Xdummy wlen dwl vddv 0 column_row
-Xidle0 wlen 0 0 idle0 vddv 0 humtrim_decoder_nand3
-Xidle1 wlen 0 vddv idle1 vddv 0 humtrim_decoder_nand3
-Xidle2 wlen vddv 0 idle2 vddv 0 humtrim_decoder_nand3
-
-* unselected word lines held low by their own drivers
-Xhold0 vddv wl0 vddv 0 humtrim_decoder_driver
-Xhold1 vddv wl1 vddv 0 humtrim_decoder_driver
-Xhold2 vddv wl2 vddv 0 humtrim_decoder_driver
-Xhold3 vddv wl3 vddv 0 humtrim_decoder_driver
-Xhold4 vddv wl4 vddv 0 humtrim_decoder_driver
-Xhold5 vddv wl5 vddv 0 humtrim_decoder_driver
-Xhold6 vddv wl6 vddv 0 humtrim_decoder_driver
-Xhold7 vddv wl7 vddv 0 humtrim_decoder_driver
-Xhold8 vddv wl8 vddv 0 humtrim_decoder_driver
-Xhold9 vddv wl9 vddv 0 humtrim_decoder_driver
-Xhold10 vddv wl10 vddv 0 humtrim_decoder_driver
-Xhold11 vddv wl11 vddv 0 humtrim_decoder_driver
-Xhold12 vddv wl12 vddv 0 humtrim_decoder_driver
-Xhold13 vddv wl13 vddv 0 humtrim_decoder_driver
-Xhold14 vddv wl14 vddv 0 humtrim_decoder_driver
+* decoder, addressed by the control's flops
+Xdecoder at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl vddv 0 humtrim_decoder
 
 * strobe line as in humtrim_sense: input stage, driver, wire, 16 bits
 XS1P saen sae vddv vddv sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

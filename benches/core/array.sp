@@ -14,28 +14,11 @@ XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.
 Vrail vddv 0 {vdd}
 Vdriver vdrv 0 {vdd}
 
-* word 0 opens at 1 ns through a kit inverter and its own word-line driver
+* word 0 opens at 1 ns through the decoder, WLEN from a kit inverter and every address bit low
 * Word 0 is the row farthest from the precharge and sense end of the bitlines, and BL0 has all 16 contacts.
-Vword word_in 0 pwl(0 0 1n 0 1.1n {vdd})
-Xinput word_in 0 0 vdrv vdrv word_n sky130_fd_sc_hd__inv_1
-Xdriver0 word_n wl0 vddv 0 humtrim_decoder_driver
-
-* other word lines held low by their drivers
-Xhold1 vddv wl1 vddv 0 humtrim_decoder_driver
-Xhold2 vddv wl2 vddv 0 humtrim_decoder_driver
-Xhold3 vddv wl3 vddv 0 humtrim_decoder_driver
-Xhold4 vddv wl4 vddv 0 humtrim_decoder_driver
-Xhold5 vddv wl5 vddv 0 humtrim_decoder_driver
-Xhold6 vddv wl6 vddv 0 humtrim_decoder_driver
-Xhold7 vddv wl7 vddv 0 humtrim_decoder_driver
-Xhold8 vddv wl8 vddv 0 humtrim_decoder_driver
-Xhold9 vddv wl9 vddv 0 humtrim_decoder_driver
-Xhold10 vddv wl10 vddv 0 humtrim_decoder_driver
-Xhold11 vddv wl11 vddv 0 humtrim_decoder_driver
-Xhold12 vddv wl12 vddv 0 humtrim_decoder_driver
-Xhold13 vddv wl13 vddv 0 humtrim_decoder_driver
-Xhold14 vddv wl14 vddv 0 humtrim_decoder_driver
-Xhold15 vddv wl15 vddv 0 humtrim_decoder_driver
+Venable enable_in 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+Xenable enable_in 0 0 vdrv vdrv wlen sky130_fd_sc_hd__inv_1
+Xdecoder 0 0 0 0 vddv vddv vddv vddv wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl vddv 0 humtrim_decoder
 
 Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 0 humtrim_array_column
 

@@ -26,24 +26,8 @@ Xprecharge pre_n vddv bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl1
 
 * bitline loads: the array column code with every word line held low, the replica column with its dummy row low,
 * and the column mux with the even bitlines into their sense inverters, as with A0 low
-Xhold0 vddv wl0 vddv 0 humtrim_decoder_driver
-Xhold1 vddv wl1 vddv 0 humtrim_decoder_driver
-Xhold2 vddv wl2 vddv 0 humtrim_decoder_driver
-Xhold3 vddv wl3 vddv 0 humtrim_decoder_driver
-Xhold4 vddv wl4 vddv 0 humtrim_decoder_driver
-Xhold5 vddv wl5 vddv 0 humtrim_decoder_driver
-Xhold6 vddv wl6 vddv 0 humtrim_decoder_driver
-Xhold7 vddv wl7 vddv 0 humtrim_decoder_driver
-Xhold8 vddv wl8 vddv 0 humtrim_decoder_driver
-Xhold9 vddv wl9 vddv 0 humtrim_decoder_driver
-Xhold10 vddv wl10 vddv 0 humtrim_decoder_driver
-Xhold11 vddv wl11 vddv 0 humtrim_decoder_driver
-Xhold12 vddv wl12 vddv 0 humtrim_decoder_driver
-Xhold13 vddv wl13 vddv 0 humtrim_decoder_driver
-Xhold14 vddv wl14 vddv 0 humtrim_decoder_driver
-Xhold15 vddv wl15 vddv 0 humtrim_decoder_driver
+Xdecoder 0 0 0 0 vddv vddv vddv vddv 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl vddv 0 humtrim_decoder
 Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bl16 bl17 bl18 bl19 bl20 bl21 bl22 bl23 bl24 bl25 bl26 bl27 bl28 bl29 bl30 bl31 0 humtrim32_array_column
-Xdummy vddv dwl vddv 0 humtrim_decoder_driver
 Xreplica dwl rbl rsb rdone vddv 0 humtrim32_replica
 Xmux vddv 0 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bl16 bl17 bl18 bl19 bl20 bl21 bl22 bl23 bl24 bl25 bl26 bl27 bl28 bl29 bl30 bl31 rbl sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 rsb vddv 0 humtrim32_colmux
 Xsense0 sb0 sensed0 vddv 0 bitline_sense

@@ -14,31 +14,19 @@ Vdriver vdrv 0 {vdd}
 * each charge apart. Every window from read 2 on holds the same word, because the outputs' leakage depends on it.
 * In the 32-word macro the reads are of word 31 (row 15, odd columns) and then word 28 (row 14, even columns).
 Vprecharge_in pre_in 0 pulse(0 {vdd} 9.7n 0.1n 0.1n 3.2n 20n 4)
-Vword15 word15_in 0 pwl(0 0 10n 0 10.1n {vdd} 12.5n {vdd} 12.6n 0)
-Vword14 word14_in 0 pulse(0 {vdd} 30n 0.1n 0.1n 2.4n 20n 3)
 Vstrobe sae_in 0 pulse(0 {vdd} 11.5n 0.1n 0.1n 1.1n 20n 3)
 Xprecharge_n pre_in 0 0 vdrv vdrv pre_n sky130_fd_sc_hd__buf_2
 Xstrobe sae_in 0 0 vdrv vdrv sae sky130_fd_sc_hd__buf_2
-Xword15_n word15_in 0 0 vdrv vdrv word15_n sky130_fd_sc_hd__inv_1
-Xword14_n word14_in 0 0 vdrv vdrv word14_n sky130_fd_sc_hd__inv_1
 
-* word-line drivers of the decoder, the others holding their lines low
-Xdriver15 word15_n wl15 vdrv 0 humtrim_decoder_driver
-Xdriver14 word14_n wl14 vdrv 0 humtrim_decoder_driver
-Xdriver0 vdrv wl0 vdrv 0 humtrim_decoder_driver
-Xdriver1 vdrv wl1 vdrv 0 humtrim_decoder_driver
-Xdriver2 vdrv wl2 vdrv 0 humtrim_decoder_driver
-Xdriver3 vdrv wl3 vdrv 0 humtrim_decoder_driver
-Xdriver4 vdrv wl4 vdrv 0 humtrim_decoder_driver
-Xdriver5 vdrv wl5 vdrv 0 humtrim_decoder_driver
-Xdriver6 vdrv wl6 vdrv 0 humtrim_decoder_driver
-Xdriver7 vdrv wl7 vdrv 0 humtrim_decoder_driver
-Xdriver8 vdrv wl8 vdrv 0 humtrim_decoder_driver
-Xdriver9 vdrv wl9 vdrv 0 humtrim_decoder_driver
-Xdriver10 vdrv wl10 vdrv 0 humtrim_decoder_driver
-Xdriver11 vdrv wl11 vdrv 0 humtrim_decoder_driver
-Xdriver12 vdrv wl12 vdrv 0 humtrim_decoder_driver
-Xdriver13 vdrv wl13 vdrv 0 humtrim_decoder_driver
+* the decoder on the bench supply, rows 15 and then 14
+* WLEN leads the old word pulses by 0.3 ns, the decoder's extra gates ahead of the word-line driver, so each word
+* line still rises about 10 ns into its read.
+Vaddress0 address0_in 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+Venable enable_in 0 pulse(0 {vdd} 9.7n 0.1n 0.1n 2.4n 20n 4)
+Xaddress0 address0_in 0 0 vdrv vdrv at0 sky130_fd_sc_hd__buf_2
+Xaddress0_bar address0_in 0 0 vdrv vdrv ab0 sky130_fd_sc_hd__inv_2
+Xenable enable_in 0 0 vdrv vdrv wlen sky130_fd_sc_hd__buf_2
+Xdecoder at0 vdrv vdrv vdrv ab0 0 0 0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl vdrv 0 humtrim_decoder
 
 * The 32-word array's bitlines are CL0 to CL31, and BL0 to BL15 are the mux's outputs, the sense inputs.
 * The mux's pfet wells sit on the precharge supply, with the array's cells.

@@ -11,10 +11,13 @@ Vdriver vdrv 0 {vdd}
 
 * Two reads at 10 and 30 ns, the dummy row high for 2.3 ns, then 20 ns idle.
 Vprecharge_in pre_in 0 pulse(0 {vdd} 9.7n 0.1n 0.1n 3.2n 20n 2)
-Vdummy dummy_in 0 pulse(0 {vdd} 10n 0.1n 0.1n 2.3n 20n 2)
 Xprecharge_n pre_in 0 0 vdrv vdrv pre_n sky130_fd_sc_hd__buf_2
-Xdummy_n dummy_in 0 0 vdrv vdrv dummy_n sky130_fd_sc_hd__inv_1
-Xdriver dummy_n dwl vdrv 0 humtrim_decoder_driver
+
+* the dummy row through the decoder on the bench supply, every address bit low
+* WLEN leads the old dummy pulse by 0.3 ns, the decoder's extra gates ahead of the dummy-row driver.
+Venable enable_in 0 pulse(0 {vdd} 9.7n 0.1n 0.1n 2.3n 20n 2)
+Xenable enable_in 0 0 vdrv vdrv wlen sky130_fd_sc_hd__buf_2
+Xdecoder 0 0 0 0 vdrv vdrv vdrv vdrv wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl vdrv 0 humtrim_decoder
 
 * RDONE and DWL into the control
 .if (words == 32)
