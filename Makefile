@@ -116,6 +116,17 @@ $(LAYOUT) &: layout/humtrim_core.tcl $(CODES) $(CODES32)
 	$(call draw,$(CODES) $(CODES32),build/layout)
 	grep "drc errors" build/layout/magic.log
 
+# Power-down header, shared by both macros. It is added after the core's grouped rule, which would otherwise
+# claim it too.
+LAYOUT += build/layout/humtrim_header.gds
+layout: $(LAYOUT)
+
+build/layout/humtrim_header.gds: layout/humtrim_header.tcl
+	mkdir -p build/layout/header
+	HUMTRIM_OUT=build/layout $(MAGIC) layout/humtrim_header.tcl < /dev/null > build/layout/header/magic.log 2>&1 \
+		|| { tail -20 build/layout/header/magic.log; exit 1; }
+	grep "drc errors" build/layout/header/magic.log
+
 # the core as placed, for the datasheet (KLayout's Python module)
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout doc/layout.png

@@ -8,9 +8,10 @@ Xbuffer_n pd_bar PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 
 * gate driver, soft start
 * The long, narrow nfet discharges the header and clamp gates slowly, so the header turns on
-* gradually and the decap charges without a large inrush.
+* gradually and the decap charges without a large inrush. L 13 brings VDDV within 5% of VDD about
+* 90 ns after PD falls at ss, 85 C with humtrim32's gated domain, drawn; L 16 took 103 ns there.
 Xdriver_p header_gate pd_bar VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdriver_n header_gate pd_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdriver_n header_gate pd_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * header
 * L 0.5 takes the subthreshold leakage out of the standby figure, W 16 sets about 0.85 kOhm at ss, -40 C
