@@ -168,15 +168,14 @@ proc header_cell {out} {
     set buffer_p [device_cell humtrim_header_scratch sky130_fd_pr__pfet_01v8 w 0.42 l 0.5 {*}$small {*}$common]
     set driver_p [device_cell humtrim_header_scratch sky130_fd_pr__pfet_01v8 w 1 l 0.5 {*}$small {*}$common]
     set header [device_cell humtrim_header_scratch sky130_fd_pr__pfet_01v8 w $header_finger_w l $header_length \
-        nf $header_fingers topc 0 botc 1 {*}$common]
+        {*}$small {*}$common]
     set decap [device_cell humtrim_header_scratch sky130_fd_pr__nfet_01v8 w $decap_w l $decap_l \
         nf $decap_fingers topc 1 botc 0 {*}$common]
 
-    # A kit cell drawn without one row of gate contacts sits shifted towards it, by 0.155 um for the decap and
-    # 0.18 um for the header.
+    # The decap, drawn without its lower row of gate contacts, sits 0.155 um lower than its origin.
     set header_pitch [expr {$header_length + 0.29}]
     set header_half [expr {($header_fingers * $header_pitch + 0.29) / 2.0}]
-    set header_y [expr {$diffusion_top - $header_finger_w / 2.0 - 0.18}]
+    set header_y [expr {$diffusion_top - $header_finger_w / 2.0}]
     set header_bottom [expr {$diffusion_top - $header_finger_w}]
     set decap_pitch [expr {$decap_l + 0.29}]
     set decap_half [expr {($decap_fingers * $decap_pitch + 0.29) / 2.0}]
@@ -195,7 +194,11 @@ proc header_cell {out} {
     place $clamp $buffer_x $buffer_n_y
     place $buffer_p $buffer_x $pfet_y
     place $driver_p $driver_p_x $pfet_y
-    place $header $header_x $header_y
+    # The header's fingers are single devices that share their sources and drains by overlapping. The kit's
+    # multi-finger cell would move its gate contacts to both ends at short lengths, onto the VDDV rail.
+    for {set finger 0} {$finger < $header_fingers} {incr finger} {
+        place $header [expr {$header_x + ($finger - ($header_fingers - 1) / 2.0) * $header_pitch}] $header_y
+    }
     place $decap $decap_x $decap_y
     flatten $cell
     load $cell
@@ -265,10 +268,20 @@ proc header_cell {out} {
     via [expr {$driver_p_x + $pfet_contact}] $pfet_y
     metal2_line [expr {$driver_p_x + $pfet_contact}] $gate_bus_y [expr {$driver_p_x + $pfet_contact}] $pfet_y
 
-    # header_gate bus to the header's gate contacts, joined on metal 1 below its fingers
-    set gate_row [expr {$header_bottom - 0.275}]
+    # Header gates joined by a poly bar below the fingers, with a contact under each finger, so that the drawing
+    # holds at any finger length.
+    set gate_row [expr {$header_bottom - 0.37}]
+    set first_gate [expr {$header_x - $header_half + 0.29 + $header_length / 2.0}]
+    set last_gate [expr {$first_gate + ($header_fingers - 1) * $header_pitch}]
+    paint_box poly [expr {$first_gate - 0.2}] [expr {$header_bottom - 0.57}] [expr {$last_gate + 0.2}] [expr {$header_bottom - 0.13}]
+    paint_box locali [expr {$first_gate - 0.165}] [expr {$gate_row - 0.085}] [expr {$last_gate + 0.165}] [expr {$gate_row + 0.085}]
+    for {set finger 0} {$finger < $header_fingers} {incr finger} {
+        set x [expr {$first_gate + $finger * $header_pitch}]
+        square polycont $x $gate_row 0.085
+        square mcon $x $gate_row 0.085
+    }
     set bar_left [expr {$header_x - $header_half - 0.6}]
-    paint_box metal1 $bar_left [expr {$gate_row - 0.115}] [expr {$header_x + $header_half - 0.3}] [expr {$gate_row + 0.115}]
+    paint_box metal1 $bar_left [expr {$gate_row - 0.145}] [expr {$last_gate + 0.145}] [expr {$gate_row + 0.145}]
     via $bar_left $gate_row
     metal2_line $clamp_x $gate_bus_y $bar_left $gate_bus_y
     metal2_line $bar_left $gate_bus_y $bar_left $gate_row
