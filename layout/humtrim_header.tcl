@@ -250,7 +250,7 @@ proc header_cell {out} {
     poly_contact [expr {$buffer_x + 0.25}] $pd_contact_y
     via [expr {$buffer_x + 0.25}] $pd_contact_y
     metal2_line [expr {$buffer_x + 0.25}] $pd_contact_y [expr {$buffer_x + 0.25}] $pd_pin_y
-    metal2_line 0 $pd_pin_y [expr {$buffer_x + 0.25}] $pd_pin_y
+    paint_box metal2 0 [expr {$pd_pin_y - 0.14}] [expr {$buffer_x + 0.38}] [expr {$pd_pin_y + 0.14}]
     pin PD metal2 0 [expr {$pd_pin_y - 0.14}] 0.3 [expr {$pd_pin_y + 0.14}]
     paint_box metal1 [expr {$buffer_x + 0.105}] 0 [expr {$buffer_x + 0.335}] $buffer_n_y
     paint_box metal1 [expr {$buffer_x + $pfet_contact - 0.115}] $pfet_y [expr {$buffer_x + $pfet_contact + 0.115}] $upper_rail
