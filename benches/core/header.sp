@@ -4,7 +4,7 @@
 * Rest of the gated domain, humtrim32's, as the charge it takes. humtrim32's wake bench (trim code, ss, 85 C, header
 * from its schematic) draws 14.69 pC from VDD between the release and the first clock, and this deck with no load
 * draws 13.33 pC at the same corner, so the domain holds 1.35 pC at 1.62 V, or 0.83 pF. With it this deck settled in
-* 98.1 ns and drew 0.327 mA at most, against the macro's 98.3 ns and 0.323 mA.
+* 98.0 ns and drew 0.327 mA at most, against the macro's 98.3 ns and 0.323 mA.
 .param domain = 0.83p
 
 * supplies
