@@ -116,6 +116,15 @@ $(LAYOUT) &: layout/humtrim_core.tcl $(CODES) $(CODES32)
 	$(call draw,$(CODES) $(CODES32),build/layout)
 	grep "drc errors" build/layout/magic.log
 
+# row decoder, one cell for both macros
+layout: build/layout/humtrim_decoder.gds
+
+build/layout/humtrim_decoder.gds: layout/humtrim_decoder.tcl
+	mkdir -p build/layout
+	HUMTRIM_OUT=build/layout $(MAGIC) layout/humtrim_decoder.tcl < /dev/null > build/layout/decoder.log 2>&1 \
+		|| { tail -20 build/layout/decoder.log; exit 1; }
+	grep "drc errors" build/layout/decoder.log
+
 # the core as placed, for the datasheet (KLayout's Python module)
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout doc/layout.png

@@ -13,17 +13,17 @@ XNC N2 C VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.
 .ends humtrim_decoder_nand3
 
 .subckt humtrim_decoder_nand2 A B Y VDDV VSS
-* one driver or predriver input
+* one driver or predriver input; nfets at 1.26 for the falling output, which opens the word line
 XPA Y A VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPB Y B VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNA Y A N1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNB N1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNA Y A N1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNB N1 B VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends humtrim_decoder_nand2
 
 .subckt humtrim_decoder_predriver A Y VDDV VSS
-* four NAND2 inputs and the predecode wire
-XP Y A VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* four NAND2 inputs and about 8 fF of drawn predecode wire, which made 1.68/0.84 too slow
+XP Y A VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends humtrim_decoder_predriver
 
 .subckt humtrim_decoder_driver A Y VDDV VSS
@@ -53,16 +53,6 @@ Xhighdrv0 HIGHN0 HIGH0 VDDV VSS humtrim_decoder_predriver
 Xhighdrv1 HIGHN1 HIGH1 VDDV VSS humtrim_decoder_predriver
 Xhighdrv2 HIGHN2 HIGH2 VDDV VSS humtrim_decoder_predriver
 Xhighdrv3 HIGHN3 HIGH3 VDDV VSS humtrim_decoder_predriver
-
-* predecode wires along 17 rows
-CLOW0 LOW0 VSS 6f
-CLOW1 LOW1 VSS 6f
-CLOW2 LOW2 VSS 6f
-CLOW3 LOW3 VSS 6f
-CHIGH0 HIGH0 VSS 6f
-CHIGH1 HIGH1 VSS 6f
-CHIGH2 HIGH2 VSS 6f
-CHIGH3 HIGH3 VSS 6f
 
 * row gates and drivers, WL<4*high+low>
 Xrow0 LOW0 HIGH0 ROWN0 VDDV VSS humtrim_decoder_nand2
@@ -101,7 +91,6 @@ Xdrv15 ROWN15 WL15 VDDV VSS humtrim_decoder_driver
 * dummy row, same gates as a selected row
 Xdummy WLEN VDDV VDDV DUMMYN VDDV VSS humtrim_decoder_nand3
 Xdummydrv DUMMYN DUMMY VDDV VSS humtrim_decoder_predriver
-CDUMMY DUMMY VSS 6f
 Xdummyrow DUMMY VDDV DWLN VDDV VSS humtrim_decoder_nand2
 Xdwldrv DWLN DWL VDDV VSS humtrim_decoder_driver
 

@@ -1,12 +1,7 @@
-* humtrim32 word line: humtrim_decoder driving a 32-column row at ss
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../spice/humtrim_decoder.sp
-.param vdd=1.62
-.temp -40
+* humtrim32 word line: humtrim_decoder driving a 32-column row, far end
 
-* Poly at the kit's high sheet resistance (53.5 ohm/sq at ss) over the 0.9 um pitch and 0.15 um width. The C-only
-* extraction leaves this resistance out, so the figure here is the pessimistic one.
+* Poly at the kit's high sheet resistance (53.5 ohm/sq at ss) over the 0.9 um pitch and 0.15 um width. The
+* extraction is C only and leaves this out, so the line's resistance stays in the load.
 .param rseg={53.5 * 0.9 / 0.15}
 
 * supplies: decoder, address and WLEN drivers
@@ -39,8 +34,8 @@ XDWLEN wlen_in 0 0 vdrv vdrv wlen sky130_fd_sc_hd__inv_2
 
 Xdut at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl vddv 0 humtrim_decoder
 
-* 32-column row: 32 cell gates, drains alternately on VSS and open, and twice the 16-word row's 8 fF of wire
-* spread along the poly; FAR is the last cell
+* 32-column row: 32 cell gates, drains alternately on VSS and open, and 0.5 fF of wire a column
+* spread along the unstrapped poly; FAR is the last cell
 .subckt rowload32 WL FAR
 R0 WL n1 {rseg}
 C0 n1 0 0.5f
@@ -156,7 +151,7 @@ XL13 wl13 far13 rowload32
 XL14 wl14 far14 rowload32
 XL15 wl15 far15 rowload32
 
-* dummy row across the 32 columns with the replica cell at its far end
+* dummy row with the replica cell at its far end
 XLD dwl dwl_far rowload32
 XCR replica_drain dwl_far 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -165,7 +160,7 @@ set num_threads=1
 save v(wlen) v(half) v(top) v(wl5) v(wl10) v(wl15) v(wl0) v(far5) v(far10) v(far15) v(far0) v(dwl_far)
 tran 5p 40n
 
-* far end to 90% of VDD after WLEN at half, each read; the slowest counts
+* far end at 90% of VDD after WLEN at half VDD, in each read; the slowest counts
 let far_ns = 0
 let near_ns = 0
 let skew_ps = 0
@@ -205,9 +200,15 @@ let far_ns = max(far_ns, 1e9 * (far_up - wlen_up))
 if abs(dwl_up - far_up) gt abs(skew_ps / 1e12)
   let skew_ps = 1e12 * (dwl_up - far_up)
 end
-let wlen_to_near_90_ns = near_ns
-let wlen_to_far_90_ns = far_ns
+let wlen_to_near_ns = near_ns
+let wlen_to_wordline_ns = far_ns
 let dwl_far_skew_ps = skew_ps
-print wlen_to_near_90_ns wlen_to_far_90_ns dwl_far_skew_ps
+print wlen_to_near_ns wlen_to_wordline_ns dwl_far_skew_ps
+
+* poly lag along the line, near end to far end at half VDD
+meas tran near_half when v(wl5)=v(half) rise=1
+meas tran far_half when v(far5)=v(half) rise=1
+let wordline_lag_ps = 1e12 * (far_half - near_half)
+print wordline_lag_ps
 .endc
 .end
