@@ -95,18 +95,27 @@ proc source_y {row} {
 }
 
 proc column_x {column} {
-    global pitch strap_column
-    if {$strap_column ne "" && $column >= $strap_column} {
-        incr column
+    global pitch strap_column columns
+    set place $column
+    if {$strap_column ne ""} {
+        if {$column >= $strap_column} {
+            incr place 2
+        }
+        if {$column >= $columns} {
+            incr place
+        }
     }
-    return [expr {$column * $pitch}]
+    return [expr {$place * $pitch}]
 }
 
 # Grid of one macro, from its word count. A 32-column row is too wide for the taps at its ends alone: the
 # array's middle columns would be more than 15 um from a substrate tap (LU.2), so humtrim32 has a strap in the
-# place of a column between columns 15 and 16, in the array, the dummy row and the precharge row.
+# place of a column between columns 15 and 16, in the array, the dummy row and the precharge row. humtrim32's
+# word lines are strapped in metal 3 (see word_line_strap), which takes a second column place left of the
+# substrate strap and one more between the last column and the replica pair, for the strap's contacts. The
+# substrate strap keeps the right one, so that column 31 stays within 15 um of it.
 proc macro_size {words} {
-    global macro columns ways strap_column strap_middle pitch
+    global macro columns ways strap_column strap_middle pitch strap_contacts
     global array_right strap_right load_tie detector_gates
     set ways [expr {$words / 16}]
     set columns [expr {16 * $ways}]
@@ -114,10 +123,12 @@ proc macro_size {words} {
         set macro humtrim
         set strap_column ""
         set strap_middle ""
+        set strap_contacts {}
     } else {
         set macro humtrim$words
         set strap_column 16
-        set strap_middle [expr {$strap_column * $pitch}]
+        set strap_middle [expr {($strap_column + 1) * $pitch}]
+        set strap_contacts [list [expr {$strap_column * $pitch}] [expr {[column_x [expr {$columns - 1}]] + $pitch}]]
     }
     set outer [column_x [expr {$columns + 1}]]
     set array_right [expr {[column_x [expr {$columns - 1}]] + $pitch / 2.0}]
@@ -213,6 +224,48 @@ proc word_line {y contact_x first last} {
     paint_box poly $contact_x [expr {$y - 0.075}] [expr {[column_x $first] - 0.3}] [expr {$y + 0.075}]
     gate_line $y $first $last
     poly_contact $contact_x $y
+}
+
+# Word-line lag. Poly is about 290 Ohm a column, and each column loads the line with a cell gate (about 0.8 fF)
+# and about 0.5 fF of poly and metal over it, so the far end lags the near end by R C N (N + 1) / 2 at most
+# (Elmore), about 0.7 of that at half rail for the driver's edge:
+#   humtrim, 16 columns (the dummy row 17): Elmore 51 ps, about 37 ps at half rail; the decoder bench, whose
+#     poly is at the kit's high sheet resistance (321 Ohm a column at ss), gives 41 ps at ss, -40 C.
+#   humtrim32, 32 columns and the strap (the dummy row 34): Elmore about 210 ps, about 150 ps at half rail; the
+#     decoder bench gives 154 ps at ss, -40 C.
+# humtrim's lines stay poly. humtrim32's lines and its dummy row are strapped in metal 3, contacted at the near
+# end, in the middle beside the substrate strap and at the far end before the replica pair, so no point is more
+# than eight columns of poly from a contact: about a sixteenth of the lag, 10 ps.
+#
+# A pair's two rows are only 0.44 um apart, so the straps sit 0.1 um away from their rows, outwards from the
+# pair's source row, and the middle and far contacts step the same way off the line, into the gap between pairs,
+# to stay clear of the source rows on metal 1.
+proc word_line_strap {row near_x} {
+    global strap_contacts
+    if {![llength $strap_contacts]} {
+        return
+    }
+    set y [row_y $row]
+    set side [expr {$row % 2 ? 1 : -1}]
+    set strap_y [expr {$y + 0.1 * $side}]
+    set pad_y [expr {$y + 0.21 * $side}]
+    set contacts [list [list $near_x $y]]
+    foreach x $strap_contacts {
+        paint_box poly [expr {$x - 0.165}] [expr {min($y, $pad_y) - 0.075}] [expr {$x + 0.165}] [expr {max($y, $pad_y) + 0.075}]
+        poly_contact $x $pad_y
+        lappend contacts [list $x $pad_y]
+    }
+    foreach contact $contacts {
+        lassign $contact x contact_y
+        square via1 $x $contact_y 0.13
+        paint_box metal1 [expr {$x - 0.165}] [expr {$contact_y - 0.13}] [expr {$x + 0.165}] [expr {$contact_y + 0.13}]
+        paint_box metal2 [expr {$x - 0.165}] [expr {$contact_y - 0.13}] [expr {$x + 0.165}] [expr {$contact_y + 0.13}]
+        paint_box metal2 [expr {$x - 0.14}] [expr {min($contact_y, $strap_y) - 0.185}] [expr {$x + 0.14}] \
+            [expr {max($contact_y, $strap_y) + 0.185}]
+        square via2 $x $strap_y 0.14
+    }
+    paint_box metal3 [expr {$near_x - 0.165}] [expr {$strap_y - 0.165}] [expr {[lindex $strap_contacts end] + 0.165}] \
+        [expr {$strap_y + 0.165}]
 }
 
 # source row on metal 1, one contact a column
@@ -312,7 +365,7 @@ proc write_cell {cell out} {
 }
 
 proc array_cell {name words nfet out} {
-    global macro columns rows strap_left strap_middle array_right array_top contact_even contact_odd
+    global macro columns rows strap_left strap_middle array_right array_top contact_even contact_odd strap_contacts
     set cell ${macro}_array_$name
 
     load ${cell}_tiles
@@ -340,6 +393,13 @@ proc array_cell {name words nfet out} {
     for {set row 0} {$row < $rows} {incr row} {
         set contact [expr {$row % 2 ? $contact_odd : $contact_even}]
         word_line [row_y $row] $contact 0 [expr {$columns - 1}]
+        if {[llength $strap_contacts]} {
+            # on to the far contact
+            set y [row_y $row]
+            paint_box poly [expr {[column_x [expr {$columns - 1}]] + 0.3}] [expr {$y - 0.075}] \
+                [lindex $strap_contacts end] [expr {$y + 0.075}]
+        }
+        word_line_strap $row $contact
         pin WL$row metal1 [expr {$contact - 0.145}] [expr {[row_y $row] - 0.145}] \
             [expr {$contact + 0.145}] [expr {[row_y $row] + 0.145}]
     }
@@ -488,7 +548,7 @@ proc inverter {x nfet nfet_w nfet_contact pfet pfet_w} {
 }
 
 proc replica_cell {nfet detector_cells out} {
-    global macro ways columns rows strap_left strap_middle strap_right array_right array_top contact_even load_tie
+    global macro ways columns rows strap_left strap_middle strap_column strap_right array_right array_top contact_even load_tie
     global detector_gates detector_vss detector_vddv detector_input
     set cell ${macro}_replica
     set active $columns
@@ -517,6 +577,7 @@ proc replica_cell {nfet detector_cells out} {
         open_drain [column_x $column] [drain_y -1]
     }
     word_line [row_y -1] $contact_even 0 $active
+    word_line_strap -1 $contact_even
     pin DWL metal1 [expr {$contact_even - 0.145}] [expr {[row_y -1] - 0.145}] \
         [expr {$contact_even + 0.145}] [expr {[row_y -1] + 0.145}]
 
@@ -555,7 +616,7 @@ proc replica_cell {nfet detector_cells out} {
         paint_box metal1 [expr {$strap_middle - 0.17}] -1.955 [expr {$strap_middle + 0.17}] [source_y -1]
 
         # dummy row's implant up to that of the array's left half, whose hint covers only the right half
-        mask_hints NSDM [list -0.335 -0.51 [expr {$strap_middle - 0.565}] -0.49]
+        mask_hints NSDM [list -0.335 -0.51 [expr {[column_x [expr {$strap_column - 1}]] + 0.335}] -0.49]
     }
     ptap $strap_right -1.75
     strap $strap_right -1 7

@@ -35,7 +35,8 @@ XDWLEN wlen_in 0 0 vdrv vdrv wlen sky130_fd_sc_hd__inv_2
 Xdut at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl vddv 0 humtrim_decoder
 
 * 32-column row: 32 cell gates, drains alternately on VSS and open, and 0.5 fF of wire a column
-* spread along the unstrapped poly; FAR is the last cell
+* spread along the poly; FAR is the last cell. The drawn humtrim32 lines are strapped in metal 3, so this
+* unstrapped line bounds them from above and keeps the figure comparable with the one before drawing.
 .subckt rowload32 WL FAR
 R0 WL n1 {rseg}
 C0 n1 0 0.5f
