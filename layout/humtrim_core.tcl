@@ -229,10 +229,10 @@ proc word_line {y contact_x first last} {
 # Word-line lag. Poly is about 290 Ohm a column, and each column loads the line with a cell gate (about 0.8 fF)
 # and about 0.5 fF of poly and metal over it, so the far end lags the near end by R C N (N + 1) / 2 at most
 # (Elmore), about 0.7 of that at half rail for the driver's edge:
-#   humtrim, 16 columns (the dummy row 17): Elmore 51 ps, about 37 ps at half rail; the decoder bench, whose
-#     poly is at the kit's high sheet resistance (321 Ohm a column at ss), gives 41 ps at ss, -40 C.
-#   humtrim32, 32 columns and the strap (the dummy row 34): Elmore about 210 ps, about 150 ps at half rail; the
-#     decoder bench gives 154 ps at ss, -40 C.
+#   humtrim, 16 columns (the dummy row 17): Elmore 51 ps, about 37 ps at half rail. The decoder bench, whose
+#     poly is at the kit's high sheet resistance (321 Ohm a column), gives 41 ps at ss, 44 ps at tt, 46 ps at ff.
+#   humtrim32, 32 columns and the strap (the dummy row 34): Elmore about 210 ps, about 150 ps at half rail. The
+#     decoder bench gives 154 ps at ss.
 # humtrim's lines stay poly. humtrim32's lines and its dummy row are strapped in metal 3, contacted at the near
 # end, in the middle beside the substrate strap and at the far end before the replica pair, so no point is more
 # than eight columns of poly from a contact: about a sixteenth of the lag, 10 ps.

@@ -7,20 +7,19 @@
 # x = -2.6 and each WL pin (metal 2) sits at its row's height, left of the array's word-line contacts at -1.5 (even
 # rows, and the dummy row) and -2.1 (odd rows).
 #
-# Every gate is a slice turned a quarter: pfets on the left in a well stripe, nfets on the right, gates running
+# Every gate is a slice turned a quarter: pfets on one side in a well stripe, nfets on the other, gates running
 # across both, VDDV and VSS on metal 1 rails over tap stripes at the column's edges. Row r's NAND2 and driver sit in
 # column r mod 4 with the driver's output row at row r's height, so a column holds a slice every 2.88 um. Row
 # -1 (the dummy row) falls in column 3 below row 3. The predecoders sit above the drivers in the same columns,
 # their outputs coming down on metal 3. Metal 2 carries the word lines to the right edge, so every other metal 2
 # in the driver columns lies in the gaps between word lines.
 
-set pitch 6.4
-set left -28.0
+set left -25.0
 set right -2.6
 set pair 1.44
 set twin 0.44
 
-# column geometry, from the column's left edge
+# column geometry, from the column's VDDV edge
 set vddv_x 0.25
 set pfet_right 2.10
 set gap_x 2.50
@@ -41,16 +40,21 @@ set strip_top 24.4
 set vss_bar -4.15
 set vddv_bar 24.75
 
-# Metal 3 slots across a column. Slots 0 to 3 carry HIGH0..3 in the driver rows and the high predecoder's address
-# lines above; 4 is LOW, 5 DUMMY, 6 to 8 the low predecoder's address lines.
-proc slot_x {column slot} {
-    global left pitch
-    return [expr {$left + $column * $pitch + 0.35 + 0.65 * $slot}]
+# Column c's x at an offset from its VDDV edge. Odd columns are mirrored, so neighbours share a tap stripe:
+# columns 0 and 1 their VSS stripe, 1 and 2 their VDDV stripe.
+proc cx {column offset} {
+    global left
+    set base [expr {$left + 10.8 * ($column / 2)}]
+    if {$column % 2} {
+        return [expr {$base + 11.3 - $offset}]
+    }
+    return [expr {$base + $offset}]
 }
 
-proc column_left {column} {
-    global left pitch
-    return [expr {$left + $column * $pitch}]
+# Metal 3 slots across a column. In the driver rows slots 0 to 3 carry HIGH0..3, 4 LOW and 5 DUMMY. Above them
+# the address lines take the slots that are free there, and 6 and 7 hold pins.
+proc slot_x {column slot} {
+    return [cx $column [expr {0.6 + 0.65 * $slot}]]
 }
 
 proc um {value} {
@@ -148,14 +152,13 @@ proc to_rail {x0 y x1} {
 # returned, gate 0 first.
 proc gate_slice {mode column y_out k nand_p nand_n inverter} {
     global vddv_x pfet_right gap_x nfet_left pad_x vss_x cells
-    set x0 [column_left $column]
-    set vddv [expr {$x0 + $vddv_x}]
-    set vss [expr {$x0 + $vss_x}]
-    set p_right [expr {$x0 + $pfet_right}]
-    set n_left [expr {$x0 + $nfet_left}]
-    set gap [expr {$x0 + $gap_x}]
-    set p_centre [expr {$p_right - $nand_p / 2.0}]
-    set n_centre [expr {$n_left + $nand_n / 2.0}]
+    set vddv [cx $column $vddv_x]
+    set vss [cx $column $vss_x]
+    set p_right [cx $column $pfet_right]
+    set n_left [cx $column $nfet_left]
+    set gap [cx $column $gap_x]
+    set p_centre [cx $column [expr {$pfet_right - $nand_p / 2.0}]]
+    set n_centre [cx $column [expr {$nfet_left + $nand_n / 2.0}]]
     set y_row [expr {$y_out - 1.0 - 0.44 * $k}]
 
     if {$mode eq "devices"} {
@@ -167,8 +170,8 @@ proc gate_slice {mode column y_out k nand_p nand_n inverter} {
         if {$inverter ne ""} {
             lassign $inverter inverter_p inverter_n
             foreach y [list [expr {$y_out - 0.22}] [expr {$y_out + 0.22}]] {
-                device [dict get $cells p$inverter_p] [expr {$p_right - $inverter_p / 2.0}] $y
-                device [dict get $cells n$inverter_n] [expr {$n_left + $inverter_n / 2.0}] $y
+                device [dict get $cells p$inverter_p] [cx $column [expr {$pfet_right - $inverter_p / 2.0}]] $y
+                device [dict get $cells n$inverter_n] [cx $column [expr {$nfet_left + $inverter_n / 2.0}]] $y
             }
         }
         return
@@ -203,7 +206,7 @@ proc gate_slice {mode column y_out k nand_p nand_n inverter} {
     set pads {}
     for {set gate 0} {$gate < $k} {incr gate} {
         set y [expr {$y_row + 0.22 + 0.44 * $gate}]
-        set x [expr {$x0 + [lindex $pad_x $gate]}]
+        set x [cx $column [lindex $pad_x $gate]]
         if {$gate > 0} {
             paint_box poly $n_left [expr {$y - 0.075}] $x [expr {$y + 0.075}]
         }
@@ -213,8 +216,8 @@ proc gate_slice {mode column y_out k nand_p nand_n inverter} {
 
     if {$inverter ne ""} {
         lassign $inverter inverter_p inverter_n
-        set ip [expr {$p_right - $inverter_p / 2.0}]
-        set in [expr {$n_left + $inverter_n / 2.0}]
+        set ip [cx $column [expr {$pfet_right - $inverter_p / 2.0}]]
+        set in [cx $column [expr {$nfet_left + $inverter_n / 2.0}]]
         foreach y [list [expr {$y_out - 0.22}] [expr {$y_out + 0.22}]] {
             paint_box poly $p_right [expr {$y - 0.075}] $n_left [expr {$y + 0.075}]
         }
@@ -240,10 +243,9 @@ proc gate_slice {mode column y_out k nand_p nand_n inverter} {
 # continuous taps and rails of a column
 proc column_rails {column} {
     global vddv_x vss_x well_right strip_bottom strip_top vss_bar vddv_bar
-    set x0 [column_left $column]
-    set vddv [expr {$x0 + $vddv_x}]
-    set vss [expr {$x0 + $vss_x}]
-    paint_box nwell [expr {$x0 - 0.16}] [expr {$strip_bottom - 0.25}] [expr {$x0 + $well_right}] [expr {$strip_top + 0.25}]
+    set vddv [cx $column $vddv_x]
+    set vss [cx $column $vss_x]
+    paint_box nwell [cx $column -0.16] [expr {$strip_bottom - 0.25}] [cx $column $well_right] [expr {$strip_top + 0.25}]
     paint_box nsubdiff [expr {$vddv - 0.205}] $strip_bottom [expr {$vddv + 0.205}] $strip_top
     paint_box psubdiff [expr {$vss - 0.205}] $strip_bottom [expr {$vss + 0.205}] $strip_top
     foreach x [list $vddv $vss] {
@@ -274,7 +276,7 @@ proc high_inputs {column} {
 }
 
 proc main {} {
-    global env cells slot_lines pitch left right bus_y address_y top vddv_x vss_x
+    global env cells slot_lines left right bus_y address_y top vddv_x vss_x gap_x
     global dummy_out high_out low_out vss_bar vddv_bar strip_bottom
     set out $env(HUMTRIM_OUT)
     file mkdir $out
@@ -327,7 +329,7 @@ proc main {} {
 
     # Word lines: each driver reaches the right edge on the same metal 2 run, from left of column 0's outputs, so
     # the drivers of columns 1 to 3 carry a stub to the left that matches the run of column 0's.
-    set wire_left [expr {$left + 2.2}]
+    set wire_left [cx 0 2.2]
     for {set row -1} {$row < 16} {incr row} {
         set y [row_y $row]
         paint_box metal2 $wire_left [expr {$y - 0.07}] $right [expr {$y + 0.07}]
@@ -356,7 +358,7 @@ proc main {} {
         }
         if {$row < 0} {
             to_slot [lindex $a 0] $a_y $column 5
-            to_rail [lindex $b 0] $b_y [expr {[column_left $column] + $vddv_x}]
+            to_rail [lindex $b 0] $b_y [cx $column $vddv_x]
         } else {
             to_slot [lindex $a 0] $a_y $column 4
             to_slot [lindex $b 0] $b_y $column $high
@@ -364,13 +366,12 @@ proc main {} {
     }
 
     # predecoders: inputs on a via over each pad, outputs from the gap
-    set gap_offset 2.50
     set address_slots {}
     for {set column 0} {$column < 4} {incr column} {
-        set x0 [column_left $column]
-        set gap [expr {$x0 + $gap_offset}]
+        set gap [cx $column $gap_x]
+        set free [expr {($column + 3) % 4}]
 
-        set slots [list 8 7 6]
+        set slots [list $column 5 $free]
         foreach pad [dict get $pads low$column] name [low_inputs $column] slot $slots {
             lassign $pad x y
             via1_at $x $y
@@ -396,17 +397,17 @@ proc main {} {
             to_slot $x $y $column 5
             lassign $b x y
             via1_at $x $y
-            to_rail $x $y [expr {$x0 + $vss_x}]
+            to_rail $x $y [cx $column $vss_x]
         } else {
             # dummy predecoder: A on WLEN, B and C on VDDV
             lassign [dict get $pads dummy] c b a
             lassign $a x y
             via1_at $x $y
-            to_slot $x $y $column 6 address
+            to_slot $x $y $column $free address
             foreach pad [list $b $c] {
                 lassign $pad x y
                 via1_at $x $y
-                to_rail $x $y [expr {$x0 + $vddv_x}]
+                to_rail $x $y [cx $column $vddv_x]
             }
             to_slot $gap $dummy_out $column 5
         }
@@ -421,12 +422,17 @@ proc main {} {
             via2_at [slot_x $column $slot] $y
             dict lappend slot_lines [list $column $slot ""] $y
         }
-        paint_box metal2 [expr {[slot_x 0 $slot] - 0.14}] [expr {$y - 0.14}] [expr {[slot_x 3 $slot] + 0.14}] [expr {$y + 0.14}]
+        set xs {}
+        for {set column 0} {$column < 4} {incr column} {
+            lappend xs [slot_x $column $slot]
+        }
+        paint_box metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.14}] [expr {$y - 0.14}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.14}] [expr {$y + 0.14}]
     }
 
     # address buses along the top, each pin on a metal 3 stub to the top edge
     set names {WLEN AB0 AT0 AB1 AT1 AB2 AT2 AB3 AT3}
-    set pin_slots {{0 0} {0 3} {0 4} {0 5} {1 1} {1 0} {1 4} {1 5} {2 2}}
+    set pin_slots {{0 4} {0 6} {0 7} {1 4} {1 6} {1 7} {2 4} {2 6} {2 7}}
     foreach name $names pin_slot $pin_slots {
         set y [expr {$address_y + 0.6 * [lsearch $names $name]}]
         set xs {}
@@ -457,10 +463,10 @@ proc main {} {
     }
 
     # rails joined: VSS along the bottom, VDDV along the top
-    paint_box metal1 [expr {[column_left 0] + $vss_x - 0.17}] $vss_bar [expr {[column_left 3] + $vss_x + 0.17}] [expr {$vss_bar + 0.3}]
-    paint_box metal1 [expr {[column_left 0] + $vddv_x - 0.17}] $vddv_bar [expr {[column_left 3] + $vddv_x + 0.17}] [expr {$vddv_bar + 0.3}]
-    pin VSS metal1 [expr {[column_left 0] + $vss_x - 0.17}] $vss_bar [expr {[column_left 0] + $vss_x + 0.17}] [expr {$vss_bar + 0.3}]
-    pin VDDV metal1 [expr {[column_left 0] + $vddv_x - 0.17}] $vddv_bar [expr {[column_left 0] + $vddv_x + 0.17}] [expr {$vddv_bar + 0.3}]
+    paint_box metal1 [expr {[cx 0 $vss_x] - 0.17}] $vss_bar [expr {[cx 3 $vss_x] + 0.17}] [expr {$vss_bar + 0.3}]
+    paint_box metal1 [expr {[cx 0 $vddv_x] - 0.17}] $vddv_bar [expr {[cx 3 $vddv_x] + 0.17}] [expr {$vddv_bar + 0.3}]
+    pin VSS metal1 [expr {[cx 0 $vss_x] - 0.17}] $vss_bar [expr {[cx 0 $vss_x] + 0.17}] [expr {$vss_bar + 0.3}]
+    pin VDDV metal1 [expr {[cx 0 $vddv_x] - 0.17}] $vddv_bar [expr {[cx 0 $vddv_x] + 0.17}] [expr {$vddv_bar + 0.3}]
 
     select top cell
     drc style drc(full)
