@@ -28,17 +28,17 @@ set well_right 2.42
 set pad_x {2.50 4.56 5.11}
 set vss_x 5.65
 
-# heights of predecoder outputs, buses and rails
-set dummy_out 17.0
-set high_out 20.4
-set low_out 23.8
-set bus_y 11.6
-set address_y 25.4
-set top 30.8
+# heights of predecoder outputs, buses and rails; bus lines are 0.45 um apart
+set bus_y 11.0
+set dummy_out 15.35
+set high_out 18.7
+set low_out 22.05
+set address_y 23.6
+set top 27.8
 set strip_bottom -3.45
-set strip_top 24.4
+set strip_top 22.65
 set vss_bar -4.15
-set vddv_bar 24.75
+set vddv_bar 23.0
 
 # Column c's x at an offset from its VDDV edge. Odd columns are mirrored, so neighbours share a tap stripe:
 # columns 0 and 1 their VSS stripe, 1 and 2 their VDDV stripe.
@@ -416,7 +416,7 @@ proc main {} {
     # HIGH and DUMMY buses between the predecoders and the drivers
     set buses {}
     for {set line 0} {$line < 5} {incr line} {
-        set y [expr {$bus_y + 0.6 * $line}]
+        set y [expr {$bus_y + 0.45 * $line}]
         set slot [expr {$line < 4 ? $line : 5}]
         for {set column 0} {$column < 4} {incr column} {
             via2_at [slot_x $column $slot] $y
@@ -434,7 +434,7 @@ proc main {} {
     set names {WLEN AB0 AT0 AB1 AT1 AB2 AT2 AB3 AT3}
     set pin_slots {{0 4} {0 6} {0 7} {1 4} {1 6} {1 7} {2 4} {2 6} {2 7}}
     foreach name $names pin_slot $pin_slots {
-        set y [expr {$address_y + 0.6 * [lsearch $names $name]}]
+        set y [expr {$address_y + 0.45 * [lsearch $names $name]}]
         set xs {}
         dict for {key value} $address_slots {
             if {$value eq $name} {
