@@ -6,10 +6,11 @@
 #
 # All three cells of a macro share one origin, the centre of cell (row 0, column 0), so its core is the three
 # placed at 0 0. In humtrim, columns sit at x = 0.9 * bit and the replica pair at columns 16 and 17. humtrim32
-# has 32 columns, two words side by side in each row, and a substrate strap takes one column's place after
-# column 15. Two rows share a source row, so a pair of rows takes 1.44 um and the dummy row is row -1 below row 0.
-# Every bitline has a metal 2 shield half a pitch to each side, on VSS in the array and the replica and on VDDV in
-# the precharge row.
+# has 32 columns, two words side by side in each row; the word-line strap's contacts and a substrate strap take
+# two column places after column 15, and the strap's far contacts one more before the replica pair. Two rows
+# share a source row, so a pair of rows takes 1.44 um and the dummy row is row -1 below row 0. Every bitline
+# has a metal 2 shield half a pitch to each side, on VSS in the array and the replica and on VDDV in the
+# precharge row.
 
 # cell grid (um)
 set pitch 0.9
@@ -404,8 +405,9 @@ proc array_cell {name words nfet out} {
             [expr {$contact + 0.145}] [expr {[row_y $row] + 0.145}]
     }
 
-    # The shield between the last column and the replica pair is drawn here and in the replica, so that each
-    # cell's own extraction sees it. The source rows run on under its vias, over the replica's own rows.
+    # In humtrim the shield between the last column and the replica pair is drawn here and in the replica, so that
+    # each cell's own extraction sees it; humtrim32's far strap contacts part the two. The source rows run on under
+    # its vias, over the replica's own rows.
     set ties {}
     for {set row 0} {$row < $rows} {incr row 2} {
         source_row [source_y $row] 0 [expr {$columns - 1}] [expr {$strap_left - 0.17}] [expr {$array_right + 0.2}]
