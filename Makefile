@@ -141,6 +141,15 @@ build/layout/humtrim_header.gds: layout/humtrim_header.tcl
 		|| { tail -20 build/layout/header/magic.log; exit 1; }
 	grep "drc errors" build/layout/header/magic.log
 
+# row decoder, one cell for both macros
+layout: build/layout/humtrim_decoder.gds
+
+build/layout/humtrim_decoder.gds: layout/humtrim_decoder.tcl
+	mkdir -p build/layout
+	HUMTRIM_OUT=build/layout $(MAGIC) layout/humtrim_decoder.tcl < /dev/null > build/layout/decoder.log 2>&1 \
+		|| { tail -20 build/layout/decoder.log; exit 1; }
+	grep "drc errors" build/layout/decoder.log
+
 # the core as placed, for the datasheet (KLayout's Python module)
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout doc/layout.png
