@@ -10,8 +10,8 @@ Vdriver vdrv 0 {vdd}
 
 * dummy row opens at 1 ns through the decoder, WLEN from a kit inverter
 Venable enable_in 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
-Xenable enable_in 0 0 vdrv vdrv wlen sky130_fd_sc_hd__inv_1
-Xdecoder 0 0 0 0 vddv vddv vddv vddv wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl vddv 0 humtrim_decoder
+Xenable enable_in 0 0 vdrv vdrv enable sky130_fd_sc_hd__inv_1
+Xdecoder 0 0 0 0 vddv vddv vddv vddv enable wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl vddv 0 humtrim_decoder
 
 Xreplica dwl rbl rdone vddv 0 humtrim_replica
 
