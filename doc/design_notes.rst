@@ -293,3 +293,56 @@ master on the undelayed clear_bar while CLK is high, and RD fell 0.09 ns before 
 inverters now delay RDONE into the clear gate instead, so both paths wait. RD then falls 0.14 ns later, the latch
 closes 0.13 ns later, and the weak column is at 0.92 V instead of 1.02 V when it closes. The strobe still takes
 RDONE directly, so the access time and the sense margin at the strobe are unchanged.
+
+Drawn decoder missed its row on the first extraction
+----------------------------------------------------
+
+The first extraction of the drawn decoder took 0.614 ns from WLEN to the far end of a 16-column word line at 90% of
+VDD (ss, -40 C), against its row of 0.595 ns, 20% over the schematic's 0.496 ns. Taking the extracted capacitors
+off one group at a time showed where it went: the word line's own metal run to the array edge (about 4.7 fF the
+schematic never had) cost 55 ps, the low predecode lines (8.3 fF against the 6 fF estimate) 85 ps, and the WLEN
+wire (about 12 fF) 39 ps through WLEN's own edge. Moving the low predecoders next to the drivers lengthened every
+WLEN drop and made it worse (0.619 ns), and spreading a pair's word-line runs apart changed nothing. The
+predrivers went from 1.68/0.84 to 2.52/1.26 and every decoder NAND2 nfet from 0.84 to 1.26, and the drawn decoder
+now takes 0.566 ns (``signoff sim signoff/humtrim_core.toml decoder --corner ss``, extracted).
+
+Metal 3 address lines shorted in the decoder
+--------------------------------------------
+
+The decoder's script first drew one metal 3 line for each slot, from its lowest via to its highest. Where an address
+line above and a HIGH line below share a slot, that one line joined them, and LVS found AT2, AT3, AB2 and AB3
+shorted to the high predecode lines. The script now keeps a slot's lines apart by net, each from its own first
+via to its own last.
+
+humtrim32's word lines strapped in metal 3
+------------------------------------------
+
+The word lines and the dummy row are poly at about 290 Ohm a column. Across humtrim32's 32 columns the far end lags
+the near end by about 150 ps at half rail (154 ps in the 32-column decoder bench at ss), three times the 50 ps we
+allow before a strap, while humtrim's 16 columns lag by about 40 ps. Every humtrim32 word line and its dummy row
+now has a metal 3 strap, contacted at the near end, in the middle beside the substrate strap and just before the
+replica pair, so no point is more than about eight columns of poly from a contact. The contacts needed room: the
+middle strap takes two column places and one more sits before the replica, so columns 16 to 31 moved 0.9 um to the
+right and the replica pair 1.8 um. The first place for the middle contacts, right of the substrate strap, left
+column 31 more than 15 um from a tap (LU.2), so the two places were swapped.
+
+Header generator drew no contacts, and a finger offset guessed wrong
+--------------------------------------------------------------------
+
+The header's first drawing used the generator with its via options at 0, as the core does for its single-finger
+cells, and the generator then drew no local interconnect contacts on any source or drain, so LVS found every
+diffusion a net of its own. With the defaults kept, the multi-finger header pfet sat offset from its origin by an
+amount that changes with the finger count, and a guessed offset left its metal 1 0.135 um from the VDDV rail. The
+header is now four single-finger pfets of 4/0.5 that overlap to share their diffusions, with a poly bar of the
+script's own, so the drawing is clean at any gate length. That also let the planted fault at L 0.15 build: at short
+lengths the multi-finger generator had forced a gate contact onto the VDDV rail.
+
+Drawn header settled too slowly
+-------------------------------
+
+With humtrim32's gated domain as its load (0.83 pF besides the header's own decap, taken from the charge a
+whole-macro wake run draws before the first clock), the drawn header brought VDDV within 5% of VDD 103.5 ns after
+PD fell at ss, 85 C, against 98.0 ns on the schematic and the 100 ns row. The extracted wiring on the header's gate
+and on VDDV slows the soft start's gate ramp. The soft-start nfet went from 16 um to 13 um long, and the drawn
+header now settles in 90.7 ns (83.8 ns at -40 C), with about 5 to 8% more inrush at every corner (0.861 mA at ff,
+-40 C against 0.816 mA).

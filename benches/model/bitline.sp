@@ -24,7 +24,7 @@ Xstrobe sae_in 0 0 vdrv vdrv sae sky130_fd_sc_hd__buf_2
 Vaddress0 address0_in 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 Venable enable_in 0 pulse(0 {vdd} 9.7n 0.1n 0.1n 2.4n 20n 4)
 Xaddress0 address0_in 0 0 vdrv vdrv at0 sky130_fd_sc_hd__buf_2
-Xaddress0_bar address0_in 0 0 vdrv vdrv ab0 sky130_fd_sc_hd__inv_2
+Xaddress0_bar address0_in 0 0 vdrv vdrv ab0 sky130_fd_sc_hd__inv_1
 Xenable enable_in 0 0 vdrv vdrv wlen sky130_fd_sc_hd__buf_2
 Xdecoder at0 vdrv vdrv vdrv ab0 0 0 0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl vdrv 0 humtrim_decoder
 
