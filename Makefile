@@ -150,10 +150,12 @@ build/layout/humtrim_decoder.gds: layout/humtrim_decoder.tcl
 		|| { tail -20 build/layout/decoder.log; exit 1; }
 	grep "drc errors" build/layout/decoder.log
 
-# the core as placed, for the datasheet (KLayout's Python module)
+# the core as placed, and the drawn periphery beside it, for the datasheet (KLayout's Python module)
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout doc/layout.png
 	$(PYTHON_EXE) tools/layout_png.py build/layout doc/layout32.png --macro humtrim32
+	$(PYTHON_EXE) tools/layout_png.py build/layout doc/periphery.png --periphery
+	$(PYTHON_EXE) tools/layout_png.py build/layout doc/periphery32.png --macro humtrim32 --periphery
 
 # A long power-down entry from a powered rail at fs against the standby figure, recorded with failures.
 # The record is written whatever the run gives, and the target fails after it if the run or the comparison did.
