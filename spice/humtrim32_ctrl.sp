@@ -13,8 +13,4 @@ Xclock_bar CLK column_ckb VDDV VSS humtrim_ctrl_inv
 Xclock column_ckb column_ck VDDV VSS humtrim_ctrl_inv
 Xcolumn A0 column_ck column_ckb SEL1 SEL0 VDDV VSS humtrim_ctrl_flop
 
-* select wires across the 32 columns to the mux
-CSEL0 SEL0 VSS 8f
-CSEL1 SEL1 VSS 8f
-
 .ends humtrim32_ctrl

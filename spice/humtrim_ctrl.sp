@@ -131,7 +131,5 @@ Xkeep_pa KEEP_N DWL VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as
 Xkeep_pb KEEP_N margin VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xkeep_na KEEP_N DWL keep_mid VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xkeep_nb keep_mid margin VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* route from the control to the precharge row; the row's own wire comes with its extraction
-CKEEP_N KEEP_N VSS 10f
 
 .ends humtrim_ctrl

@@ -171,6 +171,8 @@ def top_netlist(name, words, source):
             f"Xprecharge PRE_N KEEP_N {bitlines} RBL VDDV humtrim_precharge",
             "Xreplica DWL RBL RDONE VDDV VSS humtrim_replica",
             f"Xsense {bitlines} SAE {data} VDDV VSS humtrim_sense",
+            "* route from the control to the precharge row; the row's own wire comes with its extraction",
+            "CKEEP_N KEEP_N VSS 10f",
         ]
     else:
         sensed = " ".join(f"SB{bit}" for bit in range(BITS))
@@ -185,6 +187,11 @@ def top_netlist(name, words, source):
             "Xreplica DWL RBL RSB RDONE VDDV VSS humtrim32_replica",
             f"Xmux SEL0 SEL1 {bitlines} RBL {sensed} RSB VDDV VSS humtrim32_colmux",
             f"Xsense {sensed} SAE {data} VDDV VSS humtrim_sense",
+            "* route from the control to the precharge row; the row's own wire comes with its extraction",
+            "CKEEP_N KEEP_N VSS 10f",
+            "* select wires across the 32 columns to the mux",
+            "CSEL0 SEL0 VSS 8f",
+            "CSEL1 SEL1 VSS 8f",
         ]
     lines.append(f".ends {prefix}_{name}\n")
     return "\n".join(lines)
