@@ -116,6 +116,17 @@ $(LAYOUT) &: layout/humtrim_core.tcl $(CODES) $(CODES32)
 	$(call draw,$(CODES) $(CODES32),build/layout)
 	grep "drc errors" build/layout/magic.log
 
+# read control of both macros, drawn by its own script
+CTRL_LAYOUT := build/layout/humtrim_ctrl.gds build/layout/humtrim32_ctrl.gds
+LAYOUT += $(CTRL_LAYOUT)
+layout: $(CTRL_LAYOUT)
+
+$(CTRL_LAYOUT) &: layout/humtrim_ctrl.tcl
+	mkdir -p build/layout
+	HUMTRIM_OUT=build/layout $(MAGIC) layout/humtrim_ctrl.tcl < /dev/null > build/layout/ctrl_magic.log 2>&1 \
+		|| { tail -20 build/layout/ctrl_magic.log; exit 1; }
+	grep "drc errors" build/layout/ctrl_magic.log
+
 # the core as placed, for the datasheet (KLayout's Python module)
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout doc/layout.png

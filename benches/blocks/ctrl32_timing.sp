@@ -45,7 +45,7 @@ CSEL1 sel1 0 8f
 
 .control
 set num_threads=1
-save v(vddv) v(clk) v(a0) v(a1) v(at0) v(ab0) v(sel0) v(sel1) v(wlen) v(dwl) v(rdone) v(pre_n) v(sae) v(rbl)
+save v(vddv) v(at1) v(ab1) v(clk) v(a0) v(a1) v(at0) v(ab0) v(sel0) v(sel1) v(wlen) v(dwl) v(rdone) v(pre_n) v(sae) v(rbl)
 tran 0.05n 100n
 meas tran supply find v(vddv) at=0
 let half = supply / 2
@@ -60,6 +60,23 @@ meas tran strobe_rise when v(sae)=$&half rise=2
 meas tran strobe_fall when v(sae)=$&half fall=2
 meas tran precharge_fall when v(pre_n)=$&half fall=2
 meas tran done_fall when v(rdone)=$&half fall=2
+meas tran enable_fall when v(wlen)=$&half fall=2
+
+* last address line to settle, both directions
+meas tran at0_edge when v(at0)=$&half cross=1 from=$&clock_rise
+meas tran ab0_edge when v(ab0)=$&half cross=1 from=$&clock_rise
+meas tran at1_edge when v(at1)=$&half cross=1 from=$&clock_rise
+meas tran ab1_edge when v(ab1)=$&half cross=1 from=$&clock_rise
+let address_last = at0_edge
+if ab0_edge > address_last
+  let address_last = ab0_edge
+end
+if at1_edge > address_last
+  let address_last = at1_edge
+end
+if ab1_edge > address_last
+  let address_last = ab1_edge
+end
 meas tran address_true find v(at0) at=90n
 meas tran address_bar find v(ab0) at=90n
 meas tran address_in find v(a1) at=90n
@@ -75,6 +92,8 @@ let pre_n_to_wlen_ns = (enable_rise - precharge_rise) * 1e9
 let wlen_to_dwl_ns = (dummy_rise - enable_rise) * 1e9
 let wlen_to_rdone_ns = (done_rise - enable_rise) * 1e9
 let clk_to_idle_ns = (done_fall - clock_rise) * 1e9
+let rdone_to_wlen_fall_ns = (enable_fall - done_rise) * 1e9
+let address_to_wlen_ns = (enable_rise - address_last) * 1e9
 let address_ok = 0
 if abs(address_true - address_in) < half
   if abs(address_bar - address_in) > half
@@ -86,5 +105,6 @@ if abs(address_true - address_in) < half
   end
 end
 print clk_to_wlen_ns clk_to_sae_ns sae_width_ns sae_fall_to_pre_n_fall_ns pre_n_to_wlen_ns wlen_to_dwl_ns wlen_to_rdone_ns clk_to_idle_ns address_ok
+print rdone_to_wlen_fall_ns address_to_wlen_ns
 .endc
 .end
