@@ -14,7 +14,7 @@
 # bottom towards the decoder, and PRE_N, KEEP_N, SAE, SEL0, SEL1, RDONE and DWL meet the right edge on metal 3,
 # where the wires from the precharge row, the sense row and the replica column arrive. The SAE and KEEP_N gates
 # stand at the right end next to DWL's pin. The PRE_N NOR stands next to the RD flop instead, because its input
-# RD is on the CLK to WLEN path; DWL reaches it on a track of about 45 um.
+# RD is on the CLK to WLEN path, and DWL reaches it on a longer track.
 
 # row geometry (um)
 set vss_y 0.24
