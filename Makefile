@@ -150,6 +150,17 @@ build/layout/humtrim_decoder.gds: layout/humtrim_decoder.tcl
 		|| { tail -20 build/layout/decoder.log; exit 1; }
 	grep "drc errors" build/layout/decoder.log
 
+# read control of both macros, drawn by its own script
+CTRL_LAYOUT := build/layout/humtrim_ctrl.gds build/layout/humtrim32_ctrl.gds
+LAYOUT += $(CTRL_LAYOUT)
+layout: $(CTRL_LAYOUT)
+
+$(CTRL_LAYOUT) &: layout/humtrim_ctrl.tcl
+	mkdir -p build/layout
+	HUMTRIM_OUT=build/layout $(MAGIC) layout/humtrim_ctrl.tcl < /dev/null > build/layout/ctrl_magic.log 2>&1 \
+		|| { tail -20 build/layout/ctrl_magic.log; exit 1; }
+	grep "drc errors" build/layout/ctrl_magic.log
+
 # the core as placed, and the drawn periphery beside it, for the datasheet (KLayout's Python module)
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout doc/layout.png

@@ -7,6 +7,10 @@
 * control, A0 high for word 31 on the odd columns
 Xctrl clk address address address address address mr pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 sel0 sel1 wlen pre_n sae keep_n vddv 0 humtrim32_ctrl
 
+* select wires across the 32 columns to the mux, as in the macro tops
+Csel0 sel0 0 8f
+Csel1 sel1 0 8f
+
 * core
 * Word 31 lies in row 15, and its bits 0 and 1 in columns 1 (16 contacts) and 3 (15 programmed cells, beside
 * columns 2 and 4, which discharge). The sense bits see them through the mux as bl0 and bl1, and the detector sees the

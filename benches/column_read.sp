@@ -20,6 +20,9 @@ Xpd low 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
 Vmargin margin_in 0 {margin*vdd}
 Xmargin margin_in 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
 
+* wire between the control and the precharge row, as in the macro tops
+Ckeep_n keep_n 0 10f
+
 * decoder, addressed by the control's flops
 Xdecoder at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl vddv 0 humtrim_decoder
 

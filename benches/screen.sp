@@ -23,6 +23,8 @@ Xmargin margin_in 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
 .if (words == 32)
 * control, A0 high for word 31 on the odd columns
 Xctrl clk address address address address address mr pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 sel0 sel1 wlen pre_n sae keep_n vddv 0 humtrim32_ctrl
+Csel0 sel0 0 8f
+Csel1 sel1 0 8f
 
 * core
 * Word 31 lies in row 15, and its bits 0 and 1 in columns 1 (16 contacts) and 3 (15 programmed cells, beside
@@ -49,6 +51,9 @@ Xreplica dwl rbl rdone vddv 0 humtrim_replica
 Xflaw flaw wl15 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Rflaw bl1 flaw 1k
 .endif
+
+* wire between the control and the precharge row, as in the macro tops
+Ckeep_n keep_n 0 10f
 
 * decoder, addressed by the control's flops
 Xdecoder at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl vddv 0 humtrim_decoder

@@ -28,6 +28,8 @@ Xdecoder at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl
 + dwl_out vload 0 humtrim_decoder
 Xsense vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
 + sae d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vload 0 humtrim_sense
+* wires between the control and the precharge row and mux, as in the macro tops
+Ckeep_n keep_n 0 10f
 
 .if (words == 32)
 Xa0 @select@ 0 0 vdrv vdrv a0 sky130_fd_sc_hd__buf_2
@@ -41,6 +43,8 @@ Xprecharge pre_n keep_n vload vload vload vload vload vload vload vload vload vl
 Xmux sel0 sel1 vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
 + vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
 + sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 rsb vload 0 humtrim32_colmux
+Csel0 sel0 0 8f
+Csel1 sel1 0 8f
 .else
 Xa0 a0_in 0 0 vdrv vdrv a0 sky130_fd_sc_hd__buf_2
 Xa1 vdrv 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
