@@ -23,6 +23,8 @@ Xmargin margin_in 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
 .if (words == 32)
 * control, A0 high for word 31 on the odd columns
 Xctrl clk address address address address address mr pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 sel0 sel1 wlen pre_n sae keep_n vddv 0 humtrim32_ctrl
+
+* select wires across the 32 columns to the mux, as in the macro tops
 Csel0 sel0 0 8f
 Csel1 sel1 0 8f
 

@@ -135,7 +135,7 @@ def test_screen_circuit_is_the_column_bench(words, deck):
     read = (ROOT / "benches" / "column_read.sp").read_text()
     screen = screen_bench.select_size(screen_bench.TEMPLATE.read_text(), words)
     assert block(screen, "Xctrl", "* weak 0 on bit 1") == block(column, "Xctrl", ".include column_read.sp")
-    start = "* row 15 and the dummy row"
+    start = "* wire between the control and the precharge row"
     assert block(screen, start, "* strobe line") == block(read, start, "* strobe line")
     assert ".include column_parts.sp" in column
     assert ".include @root@/benches/column_parts.sp" in screen
