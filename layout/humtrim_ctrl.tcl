@@ -172,9 +172,9 @@ proc control_netlist {words} {
     read_flop clear clear_late_bar rd
 
     # WLEN = RD and PRE_N
-    column [nfet 1.68 rd enable_mid VSS] [pfet 1.68 rd enable_bar VDDV]
-    column [nfet 1.68 PRE_N enable_bar enable_mid] [pfet 1.68 PRE_N enable_bar VDDV]
-    inv enable_bar WLEN 2.4 4.8
+    column [nfet 2.52 rd enable_mid VSS] [pfet 2.52 rd enable_bar VDDV]
+    column [nfet 2.52 PRE_N enable_bar enable_mid] [pfet 2.52 PRE_N enable_bar VDDV]
+    inv enable_bar WLEN 2.4 7.2
 
     # PRE_N = RD or DWL or SAE
     column [nfet 1.68 rd precharge_bar VSS] [pfet 2.52 rd precharge_mid1 VDDV]

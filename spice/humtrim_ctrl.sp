@@ -151,15 +151,16 @@ Xprecharge_nc precharge_bar SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad
 Xprecharge_n PRE_N precharge_bar VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xprecharge_p PRE_N precharge_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* WLEN = RD and PRE_N, NAND and driver twice the first cut for the read path; the driver sees the predecoders
-* and the wire down to them
+* WLEN = RD and PRE_N, NAND three times the first cut for the read path. The driver's pfet is 3.6 times the
+* first cut for the drawn decoder's five NAND3 inputs and about 14 fF of WLEN wire inside it; its nfet stays small,
+* so the NAND sees less gate, because WLEN's rise is on the read path and its fall is not.
 * PRE_N is taken at the driver output, so the word line cannot open before precharge is off.
-Xenable_pa enable_bar rd VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xenable_pb enable_bar PRE_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xenable_na enable_bar PRE_N enable_mid VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xenable_nb enable_mid rd VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xenable_pa enable_bar rd VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+Xenable_pb enable_bar PRE_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+Xenable_na enable_bar PRE_N enable_mid VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+Xenable_nb enable_mid rd VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 Xenable_n WLEN enable_bar VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-Xenable_p WLEN enable_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+Xenable_p WLEN enable_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98
 
 * SAE = RDONE and DWL, stack nfets widened
 Xstrobe_pa strobe_bar RDONE VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

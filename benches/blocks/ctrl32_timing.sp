@@ -22,6 +22,24 @@ Xmr 0 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
 Xdut clk a0 a1 a2 a3 a4 mr pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 sel0 sel1 wlen pre_n sae keep_n vddv 0
 + humtrim32_ctrl
 
+* the sense row's strobe input stage and driver, the devices of humtrim_sense on SAE written out, with its strobe
+* wire. The sense row is not drawn yet, and an instance of it would hold this bench to the schematic. Resize them
+* with the sense row.
+.subckt strobe_input SAE VDDV VSS
+XS1P saen SAE VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XS1N saen SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2P saep saen VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XS2N saep saen VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Csaep saep VSS 30f
+.ends strobe_input
+
+* the column mux's gates, the devices of humtrim32_colmux written out, with the detector's stub. The mux is not
+* drawn yet, and an instance of it would hold this bench to the schematic. Resize them with the mux.
+.subckt mux_gate A Y ON OFF VDDV VSS
+XN A ON Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP A OFF Y VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends mux_gate
+
 * next stages as in the macro top: the decoder on the address lines and WLEN, its dummy row through the replica
 * column back to RDONE, the precharge row on PRE_N and KEEP_N, the column mux on SEL0 and SEL1 and the sense row
 * on SAE
@@ -32,11 +50,41 @@ Xreplica dwl rbl rsb rdone vddv 0 humtrim32_replica
 Xprecharge pre_n keep_n vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv
 + vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv
 + rbl vddv humtrim32_precharge
-Xmux sel0 sel1 vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv
-+ vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv
-+ rbl sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 rsb vddv 0 humtrim32_colmux
-Xsense sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 sae
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vddv 0 humtrim_sense
+Xeven0 vddv sb0 sel0 sel1 vddv 0 mux_gate
+Xodd0 vddv sb0 sel1 sel0 vddv 0 mux_gate
+Xeven1 vddv sb1 sel0 sel1 vddv 0 mux_gate
+Xodd1 vddv sb1 sel1 sel0 vddv 0 mux_gate
+Xeven2 vddv sb2 sel0 sel1 vddv 0 mux_gate
+Xodd2 vddv sb2 sel1 sel0 vddv 0 mux_gate
+Xeven3 vddv sb3 sel0 sel1 vddv 0 mux_gate
+Xodd3 vddv sb3 sel1 sel0 vddv 0 mux_gate
+Xeven4 vddv sb4 sel0 sel1 vddv 0 mux_gate
+Xodd4 vddv sb4 sel1 sel0 vddv 0 mux_gate
+Xeven5 vddv sb5 sel0 sel1 vddv 0 mux_gate
+Xodd5 vddv sb5 sel1 sel0 vddv 0 mux_gate
+Xeven6 vddv sb6 sel0 sel1 vddv 0 mux_gate
+Xodd6 vddv sb6 sel1 sel0 vddv 0 mux_gate
+Xeven7 vddv sb7 sel0 sel1 vddv 0 mux_gate
+Xodd7 vddv sb7 sel1 sel0 vddv 0 mux_gate
+Xeven8 vddv sb8 sel0 sel1 vddv 0 mux_gate
+Xodd8 vddv sb8 sel1 sel0 vddv 0 mux_gate
+Xeven9 vddv sb9 sel0 sel1 vddv 0 mux_gate
+Xodd9 vddv sb9 sel1 sel0 vddv 0 mux_gate
+Xeven10 vddv sb10 sel0 sel1 vddv 0 mux_gate
+Xodd10 vddv sb10 sel1 sel0 vddv 0 mux_gate
+Xeven11 vddv sb11 sel0 sel1 vddv 0 mux_gate
+Xodd11 vddv sb11 sel1 sel0 vddv 0 mux_gate
+Xeven12 vddv sb12 sel0 sel1 vddv 0 mux_gate
+Xodd12 vddv sb12 sel1 sel0 vddv 0 mux_gate
+Xeven13 vddv sb13 sel0 sel1 vddv 0 mux_gate
+Xodd13 vddv sb13 sel1 sel0 vddv 0 mux_gate
+Xeven14 vddv sb14 sel0 sel1 vddv 0 mux_gate
+Xodd14 vddv sb14 sel1 sel0 vddv 0 mux_gate
+Xeven15 vddv sb15 sel0 sel1 vddv 0 mux_gate
+Xodd15 vddv sb15 sel1 sel0 vddv 0 mux_gate
+Xreplica_gate rbl rsb vddv 0 vddv 0 mux_gate
+Crsb rsb 0 1.5f
+Xsense sae vddv 0 strobe_input
 
 * wire between blocks, as in the macro top
 CKEEP_N keep_n 0 10f

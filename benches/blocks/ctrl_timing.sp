@@ -20,6 +20,17 @@ Xmr 0 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
 
 Xdut clk a0 a1 a2 a3 mr pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen pre_n sae keep_n vddv 0 humtrim_ctrl
 
+* the sense row's strobe input stage and driver, the devices of humtrim_sense on SAE written out, with its strobe
+* wire. The sense row is not drawn yet, and an instance of it would hold this bench to the schematic. Resize them
+* with the sense row.
+.subckt strobe_input SAE VDDV VSS
+XS1P saen SAE VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XS1N saen SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2P saep saen VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XS2N saep saen VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Csaep saep VSS 30f
+.ends strobe_input
+
 * next stages as in the macro top: the decoder on the address lines and WLEN, its dummy row through the replica
 * column back to RDONE, the precharge row on PRE_N and KEEP_N, the sense row on SAE
 * The data bitlines are held at the rail, so no word is read and the replica alone times the loop.
@@ -28,8 +39,7 @@ Xdecoder at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl
 Xreplica dwl rbl rdone vddv 0 humtrim_replica
 Xprecharge pre_n keep_n vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv rbl vddv
 + humtrim_precharge
-Xsense vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv sae
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vddv 0 humtrim_sense
+Xsense sae vddv 0 strobe_input
 
 * wire between blocks, as in the macro top
 CKEEP_N keep_n 0 10f
