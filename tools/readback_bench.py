@@ -38,8 +38,11 @@ Xdut vdd 0 pd clk @address@ mr {DATA} @top@
 * power-on: the gated rail starts discharged
 .ic v(xdut.vddv)=0
 
+* ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, which doubles the macro's time steps; the
+* sequencer's events are timed by its bridges, so the run keeps the trtol of the other transistor benches.
 .control
 set num_threads=1
+set xtrtol=7
 save v(pd) v(xdut.vddv)
 tran 0.1n @stop@ 0 1n
 .endc
