@@ -73,7 +73,9 @@ check: all test ctrl-powerup model-check signoff
 
 # the macro with its sequencer at one corner, for any code file, on that code's array drawn and extracted
 READBACK := build/readback
-readback: rtl
+# The periphery is the same for every code, so it comes from make layout; the code's core is drawn here.
+readback: rtl build/layout/humtrim_header.gds build/layout/humtrim_decoder.gds build/layout/humtrim_ctrl.gds \
+		build/layout/humtrim32_ctrl.gds
 	rm -rf $(READBACK)
 	mkdir -p $(READBACK)/layout
 	$(PYTHON) tools/romcode.py $(CODE) --out $(READBACK)/netlists

@@ -346,3 +346,47 @@ PD fell at ss, 85 C, against 98.0 ns on the schematic and the 100 ns row. The ex
 and on VDDV slows the soft start's gate ramp. The soft-start nfet went from 16 um to 13 um long, and the drawn
 header now settles in 90.7 ns (83.8 ns at -40 C), with about 5 to 8% more inrush at every corner (0.861 mA at ff,
 -40 C against 0.816 mA).
+
+Drawn control was twice as slow as its schematic
+------------------------------------------------
+
+The first drawing of the control took 1.55 ns from CLK to WLEN at ss, -40 C, against 0.672 ns on the schematic.
+About 40 fF of shared clock wire, 20 fF on CLK and 5 to 14 fF on each read-path net came with the drawing, which
+routes every terminal in a metal 2 lane of its own. Every flop now has its own clock pair, the RD flop's slave
+nfet takes CLK one stage ahead of its clock, the read path is two to six times its first cut, and the cell is
+folded into two rows. Faster private clocks then made the address lines lose to WLEN, so the address flops' data
+path grew too (the lines settle 0.15 ns before WLEN). Wider clear gates slowed the read clear from 0.91 to 1.8 ns
+(RDONE to WLEN falling), which would have moved the screen, so the hold inverters went from L 0.5 to L 0.3 and the
+clear was retuned to 0.97 ns. The price is area: the control is 3,182 um2, and its wiring is the first thing to
+cut at assembly.
+
+Drawing script slips in the control
+-----------------------------------
+
+Devices landed in the wrong cell, because the helper that makes a kit device loads a scratch cell, so every device
+is now made before the control's own cell is loaded. Vias drawn at cut size failed DRC (Magic's via1 and via2 are
+drawn at cut plus enclosure, 0.26 and 0.28 um). Splitting a wide nfet into fingers also split its small pfet
+partner below 0.42 um, and rounded finger widths (4.5 against 4.2 um) failed LVS, so the two halves of a gate now
+split apart and widths keep two decimals.
+
+Drawn decoder slowed the control's WLEN
+---------------------------------------
+
+With the drawn decoder as its load, the control's CLK to WLEN rose from 0.793 ns to 0.818 ns at ss, over its row
+of 0.806 ns, because WLEN now also charges about 14 fF of wire inside the decoder. A wider WLEN driver made it
+worse (0.824 ns with 3.6/7.2): the enable NAND then drives more gate while WLEN's rise waits on the NAND's fall. The
+NAND went from 1.68 to 2.52 and the driver's pfet from 4.8 to 7.2, with its nfet kept at 2.4, since only WLEN's
+rise is on the read path. The control now takes 0.798 ns (humtrim) and 0.827 ns (humtrim32, row 0.836 ns), from
+``signoff sim signoff/humtrim_core.toml control --corner ss`` and the same on humtrim32_core.
+
+Sequencer benches ran at a tighter truncation tolerance
+-------------------------------------------------------
+
+The readback and wake runs took about twice the time steps of a read of the same macro driven by plain sources
+(4,324 against 2,214 accepted points for the trim readback at tt). A bisection of the sequencer rig showed that a
+single XSPICE device of any kind, even a digital source and inverter tied to nothing, doubled the count: ngspice
+cuts trtol from 7 to 1 whenever a deck holds an XSPICE device, and says so in the log ("Reducing trtol to 1 for
+xspice 'A' devices"). Both benches now set ``xtrtol=7``, the trtol of every other transistor bench. The trim
+readback took 2,620 points and 51 s against 87 s with the same shadow register, and the wake bench at tt moved by
+0.08 ns (wake_ns 201.62 to 201.70 ns), with the rail's settling time 0.9 ns later at -40 C (``signoff sim
+signoff/humtrim.toml wake --corner tt`` on commit b27e48f with and without the setting).

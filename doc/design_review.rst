@@ -6,7 +6,8 @@ the kit, and a second review of the plan added three cases (C1 to C3). After the
 that circuit found D1 to D5, and a review of the remaining plan (drawn core, crossings, model, sequencer checks and
 datasheet) found P1 to P5, and a lesser note on the flow's hold check became P6. Once the specification was signed
 off, a review of the signed-off macro found V1 to V4, and a review of the plan for the margin read, the check word
-and the 32-word macro found M1 to M4. A review of the built 32-word macro found W1 to W7. Each finding below names the
+and the 32-word macro found M1 to M4. A review of the built 32-word macro found W1 to W7. Before the periphery was drawn, a review of the plan for
+drawing it and assembling the macro found N1 to N5. Each finding below names the
 failing case, how serious it is, the fix taken, and the test or run that covers it. A case covered by a bench is
 covered at every corner of the locked limits unless the row says otherwise.
 
@@ -306,3 +307,48 @@ covered at every corner of the locked limits unless the row says otherwise.
      - No change. The far end reaches 90% of VDD 0.84 ns after WLEN at ss, -40 C against the 2.5 ns allowed
        before the drivers would grow, and the macro benches carry the extracted array with every cell.
      - ``benches/blocks/decoder32_wordline.sp``; read, column and readback benches on the extracted array
+   * - N1
+     - Once a block is drawn, sign-off simulates it as one flat subcircuit of its extraction, so benches that
+       instantiate its inner subcircuits (the decoder's NAND3, predriver, NAND2 and driver, the sense bit) stop
+       on an unknown subcircuit or keep schematic copies. The bitline fan-out into the sense row exists only in
+       the top, so the column bench would never see it.
+     - serious
+     - Decoder half built: the column, screen, core and model benches drive their word lines through the whole
+       drawn decoder, and the control's block benches load SAE and the selects with the sense row's and the mux's
+       own devices written out, kept equal to the blocks by a test. The sense-row half (the sense bits in the
+       column and screen benches, the fan-out and the replica bitline's run) comes with the drawn sense row and
+       stands in ``signoff/pending``.
+     - column, screen and model benches on the extracted decoder; ``tests/test_bench_copies.py``; pending row
+       ``humtrim_sense``
+   * - N2
+     - The word lines and the dummy row are poly, so the far columns turn off 0.1 to 0.3 ns after the near end
+       in humtrim32, and a control that takes DWL at the driver end lets the keepers go while far cells still
+       conduct. A C-only extraction shows none of it.
+     - serious
+     - humtrim32's word lines and dummy row have a metal 3 strap at the near end, the middle and the far end
+       (about 150 ps of lag unstrapped at half rail, estimate beside the drawing in ``layout/humtrim_core.tcl``);
+       humtrim's lines lag about 40 ps and stay poly. The control's DWL pin sits at its right edge beside the SAE
+       and KEEP_N gates, for the wire back from the replica at assembly, which stands in ``signoff/pending``.
+     - LVS of the strapped arrays; ``wordline_lag_ps`` in the decoder benches; screen rows; pending row
+       ``humtrim_top``
+   * - N3
+     - One energy and one access budget for both macros, where humtrim32 already reads 2.71 pJ against 2.4 pJ.
+     - serious
+     - Each macro gets its own budgets, judged on the whole macro's extraction at assembly.
+     - pending row ``humtrim_top``
+   * - N4
+     - 2,500 um2 cannot hold the periphery.
+     - serious
+     - Area budgets of 3,500 um2 (humtrim) and 4,300 um2 (humtrim32). The first drawn cut is far over: the
+       control takes 3,182 um2 (3,364 um2 with humtrim32's column flop) and the header with its decap 2,105 um2,
+       beside the decoder's 721 um2 and the core's 367 um2. The control's wiring and the decap's share must come
+       down at assembly.
+     - the cells' areas in the README; pending row ``humtrim_top``
+   * - N5
+     - Planted faults that patch only schematics stop biting once their blocks are drawn.
+     - serious
+     - The header, strobe, keeper and column select faults patch the layout scripts as well as the schematics,
+       with ``build = "make layout"``. The strobe fault now puts WLEN on both strobe-gate inputs, because with
+       WLEN on one of them the drawn control's slower SAE still read right (612 mV of margin). A new fault
+       crosses two low-predecode address bits in the drawn decoder alone, for LVS to find.
+     - ``faults`` in every configuration, CI
