@@ -50,11 +50,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off, and SIGNOFF FAIL fails the target.
-# The two macros run side by side, humtrim32 with twice the cores since its runs are longer. More than about six
-# ngspice runs at once share the caches and the memory bus so badly that each takes half as long again, so JOBS
-# stops at six. Each macro's log is printed whole once both are done.
-JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
-JOBS16 := $(shell echo $$(( $(JOBS) / 3 > 0 ? $(JOBS) / 3 : 1 )))
+# The two macros run side by side, each after its drawn cells' own configuration, and humtrim32 gets five cores of
+# eight because its benches take about twice humtrim's CPU time. Each macro's log is printed whole once both are done.
+JOBS ?= $(shell nproc)
+JOBS16 := $(shell echo $$(( $(JOBS) * 3 / 8 > 0 ? $(JOBS) * 3 / 8 : 1 )))
 JOBS32 := $(shell echo $$(( $(JOBS) - $(JOBS16) > 0 ? $(JOBS) - $(JOBS16) : 1 )))
 signoff: all
 	mkdir -p build
