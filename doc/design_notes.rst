@@ -293,3 +293,20 @@ master on the undelayed clear_bar while CLK is high, and RD fell 0.09 ns before 
 inverters now delay RDONE into the clear gate instead, so both paths wait. RD then falls 0.14 ns later, the latch
 closes 0.13 ns later, and the weak column is at 0.92 V instead of 1.02 V when it closes. The strobe still takes
 RDONE directly, so the access time and the sense margin at the strobe are unchanged.
+
+CI grew past its time
+---------------------
+
+Once humtrim32 landed, a clean-clone CI took 362 CPU minutes, and a two-core machine would have needed about three
+hours. Most of it is device evaluation at every time step of a whole-macro transient, so each bench was cut to the
+simulated time its figures need, and each change was run before and after at one corner (``signoff sim``, extracted
+core). The sequencer benches start their reset and wake 100 ns sooner and stop 50 ns after the last word is taken
+instead of 400 ns: the wake and readback figures at tt were the same to the last digit, with 11% fewer time points.
+The column bench's trip-point sweep takes a 1 ns step instead of 0.5 ns: 20% fewer time points, and the margin at tt
+moved by 0.27 mV. The read bench starts its reads at 250 ns instead of 500 ns, once the rail has long settled: the
+access time at ss moved by 5 ps, inside the 16 ps that shifting the same bench's clock by 0.1 ns alone gives.
+
+Two cuts went back. A 10 ns step in the power bench's idle microseconds moved the idle power by 4% (69.5 to
+66.7 nW) where a 0.1 ns shift moves it by nothing, and a 0.2 ns step in the model's block benches moved the model's
+parameters by 1 to 7% (the strobe delay from 68 to 63 ps). Running fewer simulations side by side saves less than
+we hoped: 62 runs of the column bench took 740 CPU seconds on six cores and 691 on three.

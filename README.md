@@ -257,14 +257,40 @@ module draws the layout picture.
 | `make model-check` | compiles the model and runs its smoke test in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow for sky130hd into `build/flow/`, printing routing violations and slack (`FLOW_WORDS=32`: humtrim32's sequencer, into `build/flow32/`) |
 
-`bash .ci/run` installs the Python packages and runs `make check`. In the run above, alone on the machine, it took
-58.5 minutes of wall time on 8 cores and 360 CPU minutes, 28.5 minutes over the 30-minute aim. humtrim32's
-sign-off takes 37 of those minutes and humtrim's 20, and the build, pytest and both core configurations the last
-2. In humtrim32 the readback (two macros with the co-simulated sequencer reading 32 words, at five corners), the
-wake bench (ten corner and temperature pairs of 2.45 us each with the sequencer) and the column bench (150 mismatch
-runs for the sense margin and 60 for the margin read) take about 160 CPU minutes together, followed by the read
-bench and the margin-read readback. The sequencer's flow takes about 2.5 minutes of wall time when run alone
-(`make flow`).
+`bash .ci/run` installs what the checks use (Python packages into its own virtual environment, `.venv`, with
+Debian's python3-venv where that is missing) and runs `make check`. `make signoff` runs the two macros side by side,
+each after its core configuration, with `JOBS` cores between them (all of the machine's by default).
+
+### CI time by bench
+
+CI has 120 minutes and a machine may have only two cores, so its CPU time is what counts. The table gives the
+CPU minutes (user plus system) of each bench at all its corners, samples and temperatures, from `signoff sim
+CONFIG BENCH -j 4` run one bench after the other in a clean clone of commit b27e48f, with other simulations on the
+machine (so the figures run high by up to a fifth). The core configurations are whole `signoff run`s, with DRC,
+LVS, extraction and their faults. The build took 0.2 minutes and pytest 0.5.
+
+| bench | humtrim | humtrim32 | runs a macro |
+|---|---|---|---|
+| readback (two macros with the co-simulated sequencer) | 21.3 | 49.9 | 10 |
+| wake (with the co-simulated sequencer) | 22.1 | 52.0 | 10 |
+| column (mismatch: 30 samples at five corners, 30 more at fs and ss in margin read) | 21.6 | 39.1 | 217 |
+| readback in margin read | 7.1 | 24.2 | 4 |
+| read | 12.0 | 17.3 | 10 |
+| model | 8.4 | 16.2 | 5 |
+| flow (sequencer through OpenROAD) | 3.2 | 5.9 | 1 |
+| power | 2.9 | 3.7 | 1 |
+| screen | 2.3 | 5.7 | 3 |
+| standby | 2.2 | 3.1 | 5 |
+| logic | 0.1 | 0.2 | 1 |
+| core configuration (`humtrim_core`, `humtrim32_core`) | 1.5 | 2.6 | |
+| total | 104.7 | 219.9 | |
+
+That commit already has the benches' own savings: the sequencer benches start 100 ns sooner and stop 50 ns after
+the last word instead of 400 ns (1,250 ns of simulated time for humtrim, 2,050 ns for humtrim32), and the column
+bench's trip-point sweep takes a 1 ns step instead of 0.5 ns (about 370 time points instead of 460 at tt, margin
+moved by 0.3 mV), and the read bench starts its reads at 250 ns instead of 500 ns (a7be886, after this table). Each
+figure a change touched was compared with a run before it, at one corner (design notes).
+The sequencer benches are the largest part: 177 of the 325 minutes.
 
 ## Code files
 
