@@ -758,9 +758,42 @@ precharge row, so that a bitline reading 1 between two discharging neighbours dr
      - 24.0 x 15.3
      - 367
 
-The decoder, control, sense and header are not drawn. From the device sizes of their schematics the whole macro is
-estimated at about 2,500 um², most of it the 10 pF MOS decap on VDDV (13 nfets of 20 x 5 um, 1,300 um² of gate).
-This is an estimate, not a drawn figure.
+The control, the row decoder and the header with its decap are drawn as leaf cells by their own scripts in
+``layout/``, each with zero DRC errors in Magic and KLayout, an LVS match and one row on the block alone in the core
+configuration (extracted, CI run above). A block's limit is its figure on the schematic before drawing plus 20%,
+and the header's is half the sequencer's 200 ns wait. The sense row is still schematic, and the macro is not yet
+assembled, so the periphery's wires between blocks are estimates in the generated tops.
+
+.. image:: periphery.png
+   :alt: the drawn control above, the decoder at the core's left and the header with its decap below
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - size (um)
+     - area (um²)
+     - row at ss
+     - figure
+   * - control
+     - 121.5 x 26.2
+     - 3,182
+     - CLK to WLEN, at most 0.806 ns
+     - 0.798 ns
+   * - decoder
+     - 22.6 x 32.0
+     - 721
+     - WLEN to the far end of a word line at 90%, at most 0.595 ns
+     - 0.566 ns
+   * - header and decap
+     - 85.1 x 24.8
+     - 2,105
+     - VDDV within 5% of VDD after PD falls, -40 C and 85 C, at most 100 ns
+     - 90.7 ns (85 C)
+
+The drawn blocks already add up to more than the macro's area budget of 3,500 um²: the control's first cut routes
+every terminal in a lane of its own, and the decap takes 13 fingers of 20 x 5 um. Both come down when the macro is
+assembled.
 
 humtrim32
 ---------
@@ -921,7 +954,8 @@ Layout
 
 The layout script draws humtrim32's array, precharge row and replica from a 32-word code file. A tap strap takes the
 place of one column between columns 15 and 16 in all three cells, to keep every device within the kit's latch-up
-tap reach. The core configuration ``signoff/humtrim32_core.toml`` holds them to DRC, LVS and the three block rows.
+tap reach. Every word line and the dummy row carry a metal 3 strap, contacted at the near end, beside the tap strap
+and before the replica pair, because 32 columns of poly would make the far end lag by about 150 ps at half rail. The core configuration ``signoff/humtrim32_core.toml`` holds them to DRC, LVS and the three block rows.
 
 .. list-table::
    :header-rows: 1
@@ -929,22 +963,27 @@ tap reach. The core configuration ``signoff/humtrim32_core.toml`` holds them to 
    * - cell
      - size (um)
      - area (um²)
-   * - array of any 32-word code, 16 x 32 cells with taps, strap and shields
-     - 31.735 x 11.85
-     - 376.06
+   * - array of any 32-word code, 16 x 32 cells with taps, straps and shields
+     - 33.45 x 11.85
+     - 396.4
    * - precharge row, 32 + 2 pfets and 32 keepers
-     - 32.935 x 2.185
-     - 71.96
+     - 34.735 x 2.185
+     - 75.9
    * - replica column with its dummy row across 32 columns and the detector
-     - 38.71 x 13.43
-     - 519.88
+     - 40.51 x 13.43
+     - 544.0
    * - core as placed
-     - 39.3 x 15.3
-     - 601
+     - 41.1 x 15.3
+     - 628
 
 The drawn rows of the core configuration (extracted, worst over the corners of the CI run above): bitline discharge
-0.169 ns (ss, 85 C, at most 1.5 ns), precharge restore 1.39 ns (sf, -40 C, at most 10 ns) and dummy word line to
-RDONE 0.665 ns (ss, 85 C, at most 3 ns), against 0.146, 0.993 and 0.516 ns for humtrim.
+0.201 ns (ss, 85 C, at most 1.5 ns), precharge restore 1.42 ns (sf, -40 C, at most 10 ns) and dummy word line to
+RDONE 0.756 ns (ss, -40 C, at most 3 ns), against 0.156, 0.993 and 0.607 ns for humtrim. humtrim32's own control (123.5 x 27.1
+um with its column flop, 3,347 um²) takes 0.827 ns from CLK to WLEN at ss, against its row of 0.836 ns, and the
+shared decoder reaches the far end of a 32-column word line at 90% in 0.907 ns, against 1.0 ns.
+
+.. image:: periphery32.png
+   :alt: humtrim32's drawn control, decoder and header beside its core
 
 Corners outside sign-off
 ------------------------

@@ -48,7 +48,8 @@ generated without guard rings, the array has its own substrate taps, and a cell 
 contact, so LVS sees its floating drain. The replica column repeats a data column's cell, pitch and bitline wire,
 and its dummy row lies on the far side from the word-line drivers. `make layout` draws every code's array and the
 fixed cells into `build/layout/`, and sign-off extracts them (C only) and simulates the extraction in every macro
-bench. The decoder, control, sense and header stay schematic, with estimated wire loads.
+bench. The decoder, control and header are drawn as well (below), and the sense row and humtrim32's column mux
+stay schematic, with estimated wire loads.
 
 ![The drawn core: array of the trim code, precharge row and replica column](doc/layout.png)
 
@@ -57,21 +58,50 @@ their bounding boxes from the same GDS. The replica's box spans the array's widt
 the array below word 0, so the three cells overlap in their boxes and the core as placed is smaller than their sum.
 Every bitline has a metal 2 shield half a pitch to each side, tied to VSS (to VDDV in the precharge row), so a
 bitline that reads 1 is not pulled down by two discharging neighbours. In humtrim32 a substrate strap takes one
-column's place between columns 15 and 16 of all three cells.
+column's place between columns 15 and 16 of all three cells, and a metal 3 strap runs along every word line and the
+dummy row, contacted at the near end, beside the middle substrate strap and just before the replica pair, so the
+far columns turn on and off with the near ones (about 150 ps of lag at half rail unstrapped). Its contacts take two
+more column places, so humtrim32's core grew by 27 um².
 
 | cell | humtrim size | humtrim area | humtrim32 size | humtrim32 area |
 |---|---|---|---|---|
-| array of any code (16 x 16 or 16 x 32 cells, taps, shields) | 16.435 x 11.85 um | 194.75 um² | 31.735 x 11.85 um | 376.06 um² |
-| precharge row (pfets, keepers and replica pfets) | 17.635 x 2.185 um | 38.53 um² | 32.935 x 2.185 um | 71.96 um² |
-| replica column, dummy row and detector | 23.41 x 13.43 um | 314.4 um² | 38.71 x 13.43 um | 519.88 um² |
-| core as placed (`doc/layout.png`, `doc/layout32.png`) | 24.0 x 15.3 um | 367 um² | 39.3 x 15.3 um | 601 um² |
+| array of any code (16 x 16 or 16 x 32 cells, taps, shields) | 16.435 x 11.85 um | 194.75 um² | 33.45 x 11.85 um | 396.4 um² |
+| precharge row (pfets, keepers and replica pfets) | 17.635 x 2.185 um | 38.53 um² | 34.735 x 2.185 um | 75.9 um² |
+| replica column, dummy row and detector | 23.41 x 13.43 um | 314.4 um² | 40.51 x 13.43 um | 544.0 um² |
+| core as placed (`doc/layout.png`, `doc/layout32.png`) | 24.0 x 15.3 um | 367 um² | 41.1 x 15.3 um | 628 um² |
 
 ![The drawn humtrim32 core: 32-column array of the trim code, precharge row and replica column](doc/layout32.png)
 
-The rest of the macro is not drawn yet. A rough estimate from the device sizes of its schematics puts the whole macro near
-2,500 um², and most of that is the 10 pF MOS decap on VDDV (13 nfets of 20 x 5 um, 1,300 um² of gate and about 1,600 um² drawn).
-The core is about a seventh of the estimate. humtrim32 shares the decap and the periphery and adds its larger core
-(601 against 367 um²) and the column mux of 33 minimum transmission gates, which is not drawn either.
+### The drawn periphery
+
+The control, the row decoder and the header with its decap are drawn as leaf cells too, each by a short Magic
+script in `layout/` on the kit's device generators, with straight wires and no router: `humtrim_ctrl.tcl` (the
+control of both macros, humtrim32's with its column flop), `humtrim_decoder.tcl` (one decoder for both) and
+`humtrim_header.tcl`. The decoder is drawn in the core's coordinates: its word-line drivers sit at the row pitch, a
+row's NAND2 and driver in one of four staggered slices, and every word line and the dummy row leave on the same
+metal 2 run at their rows' heights, ready for a straight wire to the array. Wires between blocks (KEEP_N to the
+precharge row, the selects to the mux) stay in the generated tops with their estimates until the macro is
+assembled. Each cell has zero DRC errors in Magic and KLayout, an LVS match and one row of its own on the block
+alone, in both core configurations. A row's limit is the block's figure on the schematic before drawing plus 20%,
+the header's half the sequencer's 200 ns wait.
+
+| block | size | area | row (ss) | humtrim | humtrim32 |
+|---|---|---|---|---|---|
+| control (`humtrim_ctrl`, `humtrim32_ctrl`) | 121.5 x 26.2 um (123.5 x 27.1) | 3,182 um² (3,347) | CLK to WLEN, at most 0.806 ns (0.836) | 0.798 ns | 0.827 ns |
+| decoder (`humtrim_decoder`) | 22.6 x 32.0 um | 721 um² | WLEN to the far end of a word line at 90%, at most 0.595 ns (1.0 for 32 columns) | 0.566 ns | 0.907 ns |
+| header and decap (`humtrim_header`) | 85.1 x 24.8 um | 2,105 um² | VDDV within 5% of VDD after PD falls, -40 C and 85 C, at most 100 ns | 90.7 ns (85 C) | 90.7 ns (85 C) |
+
+The figures are from the core configurations in the CI run below (extracted). The header's bench carries
+humtrim32's gated domain as its load, 0.83 pF besides its own decap, taken from the charge a whole-macro wake run
+draws before the first clock, so one row covers both macros.
+
+![The drawn periphery beside the core: control above, decoder at the core's left, header and decap below](doc/periphery.png)
+
+The picture places the cells only to show them together; the assembly will place them. This first cut is too
+large: the control alone (3,182 um², 476 fF of its own wiring) is near humtrim's whole budget of 3,500 um², because
+every terminal has a metal 2 lane of its own, and the header's 13 decap fingers take 2,105 um². The sense row and
+the column mux are still schematic, and `signoff/pending` lists them and the macro tops. humtrim32 has the same
+blocks with its own control (`doc/periphery32.png`).
 
 ## Results
 
