@@ -126,7 +126,7 @@ LAYOUT := $(foreach name,$(NAMES),build/layout/humtrim_array_$(name).gds) build/
 
 layout: $(LAYOUT)
 
-$(LAYOUT) &: layout/humtrim_core.tcl $(CODES) $(CODES32)
+$(LAYOUT) &: layout/humtrim_core.tcl layout/drawing.tcl $(CODES) $(CODES32)
 	mkdir -p build/layout
 	$(call draw,$(CODES) $(CODES32),build/layout)
 	grep "drc errors" build/layout/magic.log
@@ -136,7 +136,7 @@ $(LAYOUT) &: layout/humtrim_core.tcl $(CODES) $(CODES32)
 LAYOUT += build/layout/humtrim_header.gds
 layout: $(LAYOUT)
 
-build/layout/humtrim_header.gds: layout/humtrim_header.tcl
+build/layout/humtrim_header.gds: layout/humtrim_header.tcl layout/drawing.tcl
 	mkdir -p build/layout/header
 	HUMTRIM_OUT=build/layout $(MAGIC) layout/humtrim_header.tcl < /dev/null > build/layout/header/magic.log 2>&1 \
 		|| { tail -20 build/layout/header/magic.log; exit 1; }
@@ -145,7 +145,7 @@ build/layout/humtrim_header.gds: layout/humtrim_header.tcl
 # row decoder, one cell for both macros
 layout: build/layout/humtrim_decoder.gds
 
-build/layout/humtrim_decoder.gds: layout/humtrim_decoder.tcl
+build/layout/humtrim_decoder.gds: layout/humtrim_decoder.tcl layout/drawing.tcl
 	mkdir -p build/layout
 	HUMTRIM_OUT=build/layout $(MAGIC) layout/humtrim_decoder.tcl < /dev/null > build/layout/decoder.log 2>&1 \
 		|| { tail -20 build/layout/decoder.log; exit 1; }
@@ -156,7 +156,7 @@ CTRL_LAYOUT := build/layout/humtrim_ctrl.gds build/layout/humtrim32_ctrl.gds
 LAYOUT += $(CTRL_LAYOUT)
 layout: $(CTRL_LAYOUT)
 
-$(CTRL_LAYOUT) &: layout/humtrim_ctrl.tcl
+$(CTRL_LAYOUT) &: layout/humtrim_ctrl.tcl layout/drawing.tcl
 	mkdir -p build/layout
 	HUMTRIM_OUT=build/layout $(MAGIC) layout/humtrim_ctrl.tcl < /dev/null > build/layout/ctrl_magic.log 2>&1 \
 		|| { tail -20 build/layout/ctrl_magic.log; exit 1; }

@@ -12,6 +12,8 @@
 # has a metal 2 shield half a pitch to each side, on VSS in the array and the replica and on VDDV in the
 # precharge row.
 
+source [file join [file dirname [info script]] drawing.tcl]
+
 # cell grid (um)
 set pitch 0.9
 set pair 1.44
@@ -41,24 +43,6 @@ set detector_input 7.7
 set detector_nfet_top 7.2
 set detector_pfet_top 10.025
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc paint_box {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-proc erase_box {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    erase $layer
-}
-
-proc square {layer x y half} {
-    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 # Implants grow from each cell's own diffusion. The array's n+ implant is taken up to the replica column's and
 # the dummy row's by a mask hint, because a gap between them would be narrower than the implant spacing.
 # Each cell gets a hint of one rectangle, because Magic 8.3.629 drops the second rectangle of a hint in some cells.
@@ -68,12 +52,6 @@ proc mask_hints {layer rectangles} {
         lappend values [expr {round($value / 0.005)}]
     }
     property MASKHINTS_$layer $values
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name FreeSans 0.1um 0 0 0 c $layer
-    port make
 }
 
 # row r belongs to pair r/2; Tcl rounds down, so row -1 is the upper row of pair -1
@@ -140,24 +118,6 @@ proc macro_size {words} {
 
     # detector: gate x of each inverter
     set detector_gates [list [expr {$outer + 2.7}] [expr {$outer + 4.2}] [expr {$outer + 5.7}]]
-}
-
-# One kit device cell for each set of parameters. Two equal instances at the scratch origin would be refused,
-# so an equal request gets the cell made before.
-set devices {}
-proc device_cell {scratch type args} {
-    global devices
-    set key [list $type {*}$args]
-    if {[dict exists $devices $key]} {
-        return [dict get $devices $key]
-    }
-    load $scratch
-    box 0 0 0 0
-    set instance device[dict size $devices]
-    magic::gencell sky130::$type $instance {*}$args
-    set cell [instance list celldef $instance]
-    dict set devices $key $cell
-    return $cell
 }
 
 # turned a quarter so the gate runs across, drain up or down
@@ -347,22 +307,6 @@ proc code_rows {words} {
         lappend patterns $pattern
     }
     return $patterns
-}
-
-# full DRC, then GDS; a cell with errors is still written so that it can be looked at
-proc write_cell {cell out} {
-    load $cell
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    puts "$cell: $errors drc errors"
-    foreach {why boxes} [drc listall why] {
-        puts "  $why: [llength $boxes] at [lindex $boxes 0]"
-    }
-    gds write [file join $out $cell.gds]
-    return $errors
 }
 
 proc array_cell {name words nfet out} {

@@ -16,6 +16,8 @@
 # stand at the right end next to DWL's pin. The PRE_N NOR stands next to the RD flop instead, because its input
 # RD is on the CLK to WLEN path, and DWL reaches it on a longer track.
 
+source [file join [file dirname [info script]] drawing.tcl]
+
 # row geometry (um)
 set vss_y 0.24
 set vddv_y 6.47
@@ -38,25 +40,6 @@ set first_track 0.55
 set track_slots 8
 set track_centre 3.175
 set long_span 30
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc paint_box {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name FreeSans 0.1um 0 0 0 c $layer
-    port make
-}
 
 # diffusion contact centre from the gate centre
 proc contact_offset {l} {
@@ -704,22 +687,6 @@ proc control_cell {cell words out} {
 
     puts "$cell: [llength [lindex $rows 0 0]] + [llength [lindex $rows 1 0]] columns, [format %.2f $width] x [format %.2f $height] um"
     return [write_cell $cell $out]
-}
-
-# full DRC, then GDS; a cell with errors is still written so that it can be looked at
-proc write_cell {cell out} {
-    load $cell
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    puts "$cell: $errors drc errors"
-    foreach {why boxes} [drc listall why] {
-        puts "  $why: [llength $boxes] at [lindex $boxes 0]"
-    }
-    gds write [file join $out $cell.gds]
-    return $errors
 }
 
 proc main {} {

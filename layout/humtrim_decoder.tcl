@@ -14,6 +14,8 @@
 # their outputs coming down on metal 3. Metal 2 carries the word lines to the right edge, so every other metal 2
 # in the driver columns lies in the gaps between word lines.
 
+source [file join [file dirname [info script]] drawing.tcl]
+
 set left -25.0
 set right -2.6
 set pair 1.44
@@ -57,45 +59,10 @@ proc slot_x {column slot} {
     return [cx $column [expr {0.6 + 0.65 * $slot}]]
 }
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc paint_box {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name FreeSans 0.1um 0 0 0 c $layer
-    port make
-}
-
 # the array's row heights: rows 2k and 2k + 1 at 1.44k and 1.44k + 0.44, row -1 at -1.0
 proc row_y {row} {
     global pair twin
     return [expr {($row / 2) * $pair + ($row % 2) * $twin}]
-}
-
-set devices {}
-proc device_cell {scratch type args} {
-    global devices
-    set key [list $type {*}$args]
-    if {[dict exists $devices $key]} {
-        return [dict get $devices $key]
-    }
-    load $scratch
-    box 0 0 0 0
-    set instance device[dict size $devices]
-    magic::gencell sky130::$type $instance {*}$args
-    set cell [instance list celldef $instance]
-    dict set devices $key $cell
-    return $cell
 }
 
 proc device {cell x y} {
@@ -468,16 +435,7 @@ proc main {} {
     pin VSS metal1 [expr {[cx 0 $vss_x] - 0.17}] $vss_bar [expr {[cx 0 $vss_x] + 0.17}] [expr {$vss_bar + 0.3}]
     pin VDDV metal1 [expr {[cx 0 $vddv_x] - 0.17}] $vddv_bar [expr {[cx 0 $vddv_x] + 0.17}] [expr {$vddv_bar + 0.3}]
 
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    puts "$cell: $errors drc errors"
-    foreach {why boxes} [drc listall why] {
-        puts "  $why: [llength $boxes] at [lindex $boxes 0]"
-    }
-    gds write [file join $out $cell.gds]
+    set errors [write_cell $cell $out]
     if {$errors} {
         error "$errors drc errors"
     }

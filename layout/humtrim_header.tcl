@@ -9,6 +9,8 @@
 # top of the header and decap, and above it VDD (left) and a second VSS rail (decap), so that no point of the
 # decap's 20 um fingers is more than 15 um from a substrate tap.
 
+source [file join [file dirname [info script]] drawing.tcl]
+
 # rails (um)
 set vss_top 1.0
 set vddv_bottom 22.16
@@ -56,46 +58,11 @@ set decap_l 5
 # header_gate on metal 2 from the clamps to the header
 set gate_bus_y 17.3
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc paint_box {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name FreeSans 0.1um 0 0 0 c $layer
-    port make
-}
-
 proc place {cell x y {orientation 0}} {
     getcell $cell child 0 0 parent [um $x] [um $y] $orientation
 }
 
 # one kit device cell for each set of parameters
-set devices {}
-proc device_cell {scratch type args} {
-    global devices
-    set key [list $type {*}$args]
-    if {[dict exists $devices $key]} {
-        return [dict get $devices $key]
-    }
-    load $scratch
-    box 0 0 0 0
-    set instance device[dict size $devices]
-    magic::gencell sky130::$type $instance {*}$args
-    set cell [instance list celldef $instance]
-    dict set devices $key $cell
-    return $cell
-}
-
 proc tap {diffusion contact x y} {
     square $diffusion $x $y 0.205
     square $contact $x $y 0.085
@@ -133,22 +100,6 @@ proc via {x y} {
 proc metal2_line {x0 y0 x1 y1} {
     paint_box metal2 [expr {min($x0, $x1) - 0.13}] [expr {min($y0, $y1) - 0.14}] \
         [expr {max($x0, $x1) + 0.13}] [expr {max($y0, $y1) + 0.14}]
-}
-
-# full DRC, then GDS; a cell with errors is still written so that it can be looked at
-proc write_cell {cell out} {
-    load $cell
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    puts "$cell: $errors drc errors"
-    foreach {why boxes} [drc listall why] {
-        puts "  $why: [llength $boxes] at [lindex $boxes 0]"
-    }
-    gds write [file join $out $cell.gds]
-    return $errors
 }
 
 proc header_cell {out} {
