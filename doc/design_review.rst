@@ -7,7 +7,8 @@ that circuit found D1 to D5, and a review of the remaining plan (drawn core, cro
 datasheet) found P1 to P5, and a lesser note on the flow's hold check became P6. Once the specification was signed
 off, a review of the signed-off macro found V1 to V4, and a review of the plan for the margin read, the check word
 and the 32-word macro found M1 to M4. A review of the built 32-word macro found W1 to W7. Before the periphery was drawn, a review of the plan for
-drawing it and assembling the macro found N1 to N5. Each finding below names the
+drawing it and assembling the macro found N1 to N5, and a look at the first drawn blocks found N6. Each finding
+below names the
 failing case, how serious it is, the fix taken, and the test or run that covers it. A case covered by a bench is
 covered at every corner of the locked limits unless the row says otherwise.
 
@@ -352,3 +353,13 @@ covered at every corner of the locked limits unless the row says otherwise.
        WLEN on one of them the drawn control's slower SAE still read right (612 mV of margin). A new fault
        crosses two low-predecode address bits in the drawn decoder alone, for LVS to find.
      - ``faults`` in every configuration, CI
+   * - N6
+     - The drawn control's first cut meets its row (0.798 ns against 0.806 ns), but every terminal has a metal 2
+       lane of its own (476 fF of wiring) and every flop its own clock pair, so at tt the control takes 1.38 pC
+       a read against 0.31 pC on its schematic and a read costs 4.17 pJ against 2.09 pJ. The main figure's
+       stretch row (3 pJ) is missed, the 32-word macro's VDDV dip at ff, 85 C reaches 9.85% against 10%, and
+       the access time at ss grows from 2.62 to 3.15 ns.
+     - serious
+     - None yet. The control is to be redrawn compactly, with shared clock pairs and short local wiring, before
+       the macro is assembled against its energy and area budgets.
+     - ``signoff/pending`` (``read_energy``); power bench and model bench (``q_ctrl``) in CI

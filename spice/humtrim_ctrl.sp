@@ -11,55 +11,23 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26
 XP Y A VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends humtrim_ctrl_inv2
 
-.subckt humtrim_ctrl_inv3 A Y VDDV VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XP Y A VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-.ends humtrim_ctrl_inv3
-
-.subckt humtrim_ctrl_inv4 A Y VDDV VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XP Y A VDDV VDDV sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-.ends humtrim_ctrl_inv4
-
-.subckt humtrim_ctrl_inv8 A Y VDDV VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XP Y A VDDV VDDV sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-.ends humtrim_ctrl_inv8
-
-* pass gates: minimum for the latches' feedback, wider in the data path
+* pass gate, minimum size
 .subckt humtrim_ctrl_pass A Y ON OFF VDDV VSS
 XN A ON Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP A OFF Y VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends humtrim_ctrl_pass
 
-.subckt humtrim_ctrl_pass2 A Y ON OFF VDDV VSS
-XN A ON Y VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP A OFF Y VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends humtrim_ctrl_pass2
-
-.subckt humtrim_ctrl_pass3 A Y ON OFF VDDV VSS
-XN A ON Y VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XP A OFF Y VDDV sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-.ends humtrim_ctrl_pass3
-
-.subckt humtrim_ctrl_pass4 A Y ON OFF VDDV VSS
-XN A ON Y VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XP A OFF Y VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-.ends humtrim_ctrl_pass4
-
 * address flop
 * The address comes from the always-on domain, so it meets a gate first. A pass gate at the
 * input would forward-bias the gated-domain junctions through A while VDDV is down.
 .subckt humtrim_ctrl_flop D CK CKB T B VDDV VSS
-* The data path is wider than the minimum, because each of its nets carries a few fF of drawn wire, so that the
-* address lines settle about 0.1 ns before WLEN; the feedback inverters and pass gates stay minimum.
-Xinput D d_bar VDDV VSS humtrim_ctrl_inv2
-Xmaster_in d_bar master CKB CK VDDV VSS humtrim_ctrl_pass2
-Xmaster master master_bar VDDV VSS humtrim_ctrl_inv3
+Xinput D d_bar VDDV VSS humtrim_ctrl_inv
+Xmaster_in d_bar master CKB CK VDDV VSS humtrim_ctrl_pass
+Xmaster master master_bar VDDV VSS humtrim_ctrl_inv
 Xmaster_back master_bar master_hold VDDV VSS humtrim_ctrl_inv
 Xmaster_keep master_hold master CK CKB VDDV VSS humtrim_ctrl_pass
-Xslave_in master_bar slave CK CKB VDDV VSS humtrim_ctrl_pass3
-Xslave slave q VDDV VSS humtrim_ctrl_inv3
+Xslave_in master_bar slave CK CKB VDDV VSS humtrim_ctrl_pass
+Xslave slave q VDDV VSS humtrim_ctrl_inv
 Xslave_back q slave_hold VDDV VSS humtrim_ctrl_inv
 Xslave_keep slave_hold slave CKB CK VDDV VSS humtrim_ctrl_pass
 * outputs to the predecoders
@@ -69,98 +37,78 @@ Xbar slave B VDDV VSS humtrim_ctrl_inv2
 
 * RD flop, D tied high, cleared by R
 * A NAND master and a NOR slave let a clear force both latches the same way.
-.subckt humtrim_ctrl_rdflop CLK CK CKB R RB Q VDDV VSS
-* Q rise is on the CLK to WLEN path: the slave falls through its pass gate and the NAND's nfets, and Q rises
-* through the NOR's series pfets, so those devices are six to twelve times the minimum.
-Xmaster_in VDDV master CKB CK VDDV VSS humtrim_ctrl_pass4
-Xmaster_pa master_bar master VDDV VDDV sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+.subckt humtrim_ctrl_rdflop CK CKB R RB Q VDDV VSS
+Xmaster_in VDDV master CKB CK VDDV VSS humtrim_ctrl_pass
+Xmaster_pa master_bar master VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmaster_pb master_bar RB VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xmaster_na master_bar master master_mid VSS sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-Xmaster_nb master_mid RB VSS VSS sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+Xmaster_na master_bar master master_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmaster_nb master_mid RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmaster_back master_bar master_hold VDDV VSS humtrim_ctrl_inv
-Xmaster_keep master_hold master CK CKB VDDV VSS humtrim_ctrl_pass2
-* The slave's nfet takes CLK itself, a stage ahead of CK, because the fall of the slave starts the read.
-Xslave_in_n master_bar CLK slave VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
-Xslave_in_p master_bar CKB slave VDDV sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
-Xslave_pa slave_mid slave VDDV VDDV sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
-Xslave_pb Q R slave_mid VDDV sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
-Xslave_na Q slave VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-Xslave_nb Q R VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+Xmaster_keep master_hold master CK CKB VDDV VSS humtrim_ctrl_pass
+Xslave_in master_bar slave CK CKB VDDV VSS humtrim_ctrl_pass
+* Q rise is on the CLK to WLEN path, so the series pfets are wide
+Xslave_pa slave_mid slave VDDV VDDV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xslave_pb Q R slave_mid VDDV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xslave_na Q slave VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xslave_nb Q R VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xslave_back Q slave_hold VDDV VSS humtrim_ctrl_inv
-Xslave_keep slave_hold slave CKB CK VDDV VSS humtrim_ctrl_pass3
+Xslave_keep slave_hold slave CKB CK VDDV VSS humtrim_ctrl_pass
 .ends humtrim_ctrl_rdflop
 
 .subckt humtrim_ctrl CLK A0 A1 A2 A3 MR PD RDONE DWL AT0 AT1 AT2 AT3 AB0 AB1 AB2 AB3 WLEN PRE_N SAE KEEP_N VDDV VSS
 
-* Each flop has its own clock pair beside it, so no clock wire runs along the row; only CLK does, and it sees one
-* inverter a flop. A pair drives the flop's four pass gates and their wire, about 8 fF.
-Xaddress0_clock_bar CLK address0_ckb VDDV VSS humtrim_ctrl_inv4
-Xaddress0_clock address0_ckb address0_ck VDDV VSS humtrim_ctrl_inv4
-Xaddress0 A0 address0_ck address0_ckb AT0 AB0 VDDV VSS humtrim_ctrl_flop
-Xaddress1_clock_bar CLK address1_ckb VDDV VSS humtrim_ctrl_inv4
-Xaddress1_clock address1_ckb address1_ck VDDV VSS humtrim_ctrl_inv4
-Xaddress1 A1 address1_ck address1_ckb AT1 AB1 VDDV VSS humtrim_ctrl_flop
-Xaddress2_clock_bar CLK address2_ckb VDDV VSS humtrim_ctrl_inv4
-Xaddress2_clock address2_ckb address2_ck VDDV VSS humtrim_ctrl_inv4
-Xaddress2 A2 address2_ck address2_ckb AT2 AB2 VDDV VSS humtrim_ctrl_flop
-Xaddress3_clock_bar CLK address3_ckb VDDV VSS humtrim_ctrl_inv4
-Xaddress3_clock address3_ckb address3_ck VDDV VSS humtrim_ctrl_inv4
-Xaddress3 A3 address3_ck address3_ckb AT3 AB3 VDDV VSS humtrim_ctrl_flop
+* clock buffer, sized for the pass gates of six flops
+Xclock_bar CLK ckb VDDV VSS humtrim_ctrl_inv2
+Xclock ckb ck VDDV VSS humtrim_ctrl_inv2
+
+* address flops
+Xaddress0 A0 ck ckb AT0 AB0 VDDV VSS humtrim_ctrl_flop
+Xaddress1 A1 ck ckb AT1 AB1 VDDV VSS humtrim_ctrl_flop
+Xaddress2 A2 ck ckb AT2 AB2 VDDV VSS humtrim_ctrl_flop
+Xaddress3 A3 ck ckb AT3 AB3 VDDV VSS humtrim_ctrl_flop
 
 * margin-read flop
 * MR is taken on the CLK rise like A, so it cannot change while a latch is still open (the keepers would then
 * turn off with the strobe up and a weak cell would escape).
-Xmargin_clock_bar CLK margin_ckb VDDV VSS humtrim_ctrl_inv4
-Xmargin_clock margin_ckb margin_ck VDDV VSS humtrim_ctrl_inv4
-Xmargin MR margin_ck margin_ckb margin margin_bar VDDV VSS humtrim_ctrl_flop
+Xmargin MR ck ckb margin margin_bar VDDV VSS humtrim_ctrl_flop
 
 * RD clear from RDONE or PD, series pfets doubled
-* The RD flop's clear gates are wide for its read path, so the second hold inverter, the NOR and the clear driver
-* are four times the first cut, which keeps RDONE to the fall of WLEN where it was on the schematic. The master
-* is cleared a stage later from its own inverter, because only the slave's clear ends the read.
 * PD holds RD clear while the rail is still up after power-down, so a late CLK cannot start a read.
 * Two long-channel inverters hold RDONE back from the clear, so the word line stays open about 0.1 ns longer and a
 * weak 0 gets that much longer to reach the trip point before the latch closes. The strobe takes RDONE directly,
 * so neither the strobe nor the access time moves.
-Xhold_p1 done_bar RDONE VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xhold_n1 done_bar RDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xhold_p2 done_late done_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xhold_n2 done_late done_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xclear_pa clear_mid done_late VDDV VDDV sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-Xclear_pb clear_bar PD clear_mid VDDV sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-Xclear_na clear_bar done_late VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xclear_nb clear_bar PD VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xclear clear_bar clear VDDV VSS humtrim_ctrl_inv8
-Xclear_late clear clear_late_bar VDDV VSS humtrim_ctrl_inv4
+Xhold_p1 done_bar RDONE VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhold_n1 done_bar RDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhold_p2 done_late done_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhold_n2 done_late done_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xclear_pa clear_mid done_late VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xclear_pb clear_bar PD clear_mid VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xclear_na clear_bar done_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xclear_nb clear_bar PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xclear clear_bar clear VDDV VSS humtrim_ctrl_inv2
 
-* RD flop clock pair
-Xread_clock_bar CLK read_ckb VDDV VSS humtrim_ctrl_inv4
-Xread_clock read_ckb read_ck VDDV VSS humtrim_ctrl_inv4
-Xread CLK read_ck read_ckb clear clear_late_bar rd VDDV VSS humtrim_ctrl_rdflop
+Xread ck ckb clear clear_bar rd VDDV VSS humtrim_ctrl_rdflop
 
 * PRE_N = RD or DWL or SAE
 * The nfets set the PRE_N rise on the read path. The series pfets only start precharge.
-Xprecharge_pa precharge_mid1 rd VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-Xprecharge_pb precharge_mid2 DWL precharge_mid1 VDDV sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-Xprecharge_pc precharge_bar SAE precharge_mid2 VDDV sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-Xprecharge_na precharge_bar rd VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xprecharge_nb precharge_bar DWL VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xprecharge_nc precharge_bar SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* driver for 17 precharge gates and their wire, about 50 fF, and for the enable NAND; the NOR and its driver are
-* twice the first cut, because PRE_N rise is on the read path
-Xprecharge_n PRE_N precharge_bar VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xprecharge_p PRE_N precharge_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xprecharge_pa precharge_mid1 rd VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xprecharge_pb precharge_mid2 DWL precharge_mid1 VDDV sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xprecharge_pc precharge_bar SAE precharge_mid2 VDDV sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xprecharge_na precharge_bar rd VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xprecharge_nb precharge_bar DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xprecharge_nc precharge_bar SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* driver for 17 precharge gates and their wire, about 50 fF
+Xprecharge_n PRE_N precharge_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xprecharge_p PRE_N precharge_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* WLEN = RD and PRE_N, NAND three times the first cut for the read path. The driver's pfet is 3.6 times the
-* first cut for the drawn decoder's five NAND3 inputs and about 14 fF of WLEN wire inside it; its nfet stays small,
-* so the NAND sees less gate, because WLEN's rise is on the read path and its fall is not.
+* WLEN = RD and PRE_N, minimum NAND, driver for 10 fF
 * PRE_N is taken at the driver output, so the word line cannot open before precharge is off.
-Xenable_pa enable_bar rd VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-Xenable_pb enable_bar PRE_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-Xenable_na enable_bar PRE_N enable_mid VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-Xenable_nb enable_mid rd VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-Xenable_n WLEN enable_bar VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-Xenable_p WLEN enable_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98
+Xenable_pa enable_bar rd VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xenable_pb enable_bar PRE_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xenable_na enable_bar PRE_N enable_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xenable_nb enable_mid rd VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xenable_n WLEN enable_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xenable_p WLEN enable_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SAE = RDONE and DWL, stack nfets widened
 Xstrobe_pa strobe_bar RDONE VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

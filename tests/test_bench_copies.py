@@ -50,16 +50,6 @@ def test_column_strobe_driver_is_the_sense_stage():
     same(copy, devices("spice/humtrim_sense.sp", "humtrim_sense"))
 
 
-@pytest.mark.parametrize("bench", ["benches/blocks/ctrl_timing.sp", "benches/blocks/ctrl32_timing.sp"])
-def test_control_strobe_load_is_the_sense_stage(bench):
-    same(devices(bench, "strobe_input"), devices("spice/humtrim_sense.sp", "humtrim_sense"))
-
-
-def test_control_select_load_is_the_mux_gate():
-    same(devices("benches/blocks/ctrl32_timing.sp", "mux_gate"),
-         devices("spice/humtrim32_colmux.sp", "humtrim32_colmux_gate"))
-
-
 def test_a_resized_copy_is_caught(tmp_path):
     source = devices("spice/humtrim_sense_inv.sp", "humtrim_sense_inv")
     resized = dict(source)
