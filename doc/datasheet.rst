@@ -758,14 +758,14 @@ precharge row, so that a bitline reading 1 between two discharging neighbours dr
      - 24.0 x 15.3
      - 367
 
-The control, the row decoder and the header with its decap are drawn as leaf cells by their own scripts in
-``layout/``, each with zero DRC errors in Magic and KLayout, an LVS match and one row on the block alone in the core
-configuration (extracted, CI run above). A block's limit is its figure on the schematic before drawing plus 20%,
-and the header's is half the sequencer's 200 ns wait. The sense row is still schematic, and the macro is not yet
-assembled, so the periphery's wires between blocks are estimates in the generated tops.
+The row decoder and the header with its decap are drawn as leaf cells by their own scripts in ``layout/``, each
+with zero DRC errors in Magic and KLayout, an LVS match and one row on the block alone in the core configuration
+(extracted, CI run above). A block's limit is its figure on the schematic before drawing plus 20%, and the header's
+is half the sequencer's 200 ns wait. The control and the sense row are still schematic, and the macro is not yet
+assembled, so the wires between blocks are estimates in the generated tops.
 
 .. image:: periphery.png
-   :alt: the drawn control above, the decoder at the core's left and the header with its decap below
+   :alt: the drawn decoder at the core's left and the header with its decap below
 
 .. list-table::
    :header-rows: 1
@@ -775,25 +775,19 @@ assembled, so the periphery's wires between blocks are estimates in the generate
      - area (um²)
      - row at ss
      - figure
-   * - control
-     - 121.5 x 26.2
-     - 3,182
-     - CLK to WLEN, at most 0.806 ns
-     - 0.798 ns
    * - decoder
      - 22.6 x 32.0
      - 721
      - WLEN to the far end of a word line at 90%, at most 0.595 ns
-     - 0.566 ns
+     - @DEC16@
    * - header and decap
      - 85.1 x 24.8
      - 2,105
      - VDDV within 5% of VDD after PD falls, -40 C and 85 C, at most 100 ns
-     - 90.7 ns (85 C)
+     - @HDR@
 
-The drawn blocks already add up to more than the macro's area budget of 3,500 um²: the control's first cut routes
-every terminal in a lane of its own, and the decap takes 13 fingers of 20 x 5 um. Both come down when the macro is
-assembled.
+The decap's 13 fingers of 20 x 5 um take most of the header's area, which comes down when the macro is assembled
+and part of the decap's job moves to a wider header.
 
 humtrim32
 ---------
@@ -978,9 +972,8 @@ and before the replica pair, because 32 columns of poly would make the far end l
 
 The drawn rows of the core configuration (extracted, worst over the corners of the CI run above): bitline discharge
 0.201 ns (ss, 85 C, at most 1.5 ns), precharge restore 1.42 ns (sf, -40 C, at most 10 ns) and dummy word line to
-RDONE 0.756 ns (ss, -40 C, at most 3 ns), against 0.156, 0.993 and 0.607 ns for humtrim. humtrim32's own control (123.5 x 27.1
-um with its column flop, 3,347 um²) takes 0.827 ns from CLK to WLEN at ss, against its row of 0.836 ns, and the
-shared decoder reaches the far end of a 32-column word line at 90% in 0.907 ns, against 1.0 ns.
+RDONE 0.756 ns (ss, -40 C, at most 3 ns), against 0.156, 0.993 and 0.607 ns for humtrim. The shared decoder reaches
+the far end of a 32-column word line at 90% in @DEC32@, against 1.0 ns.
 
 .. image:: periphery32.png
    :alt: humtrim32's drawn control, decoder and header beside its core

@@ -374,8 +374,7 @@ nfet takes CLK one stage ahead of its clock, the read path is two to six times i
 folded into two rows. Faster private clocks then made the address lines lose to WLEN, so the address flops' data
 path grew too (the lines settle 0.15 ns before WLEN). Wider clear gates slowed the read clear from 0.91 to 1.8 ns
 (RDONE to WLEN falling), which would have moved the screen, so the hold inverters went from L 0.5 to L 0.3 and the
-clear was retuned to 0.97 ns. The price is area: the control is 3,182 um2, and its wiring is the first thing to
-cut at assembly.
+clear was retuned to 0.97 ns. The price was area (3,182 um2) and energy, and the drawing was withdrawn (below).
 
 Drawing script slips in the control
 -----------------------------------
@@ -389,7 +388,7 @@ split apart and widths keep two decimals.
 Drawn decoder slowed the control's WLEN
 ---------------------------------------
 
-With the drawn decoder as its load, the control's CLK to WLEN rose from 0.793 ns to 0.818 ns at ss, over its row
+In the control's withdrawn drawing, with the drawn decoder as its load, the control's CLK to WLEN rose from 0.793 ns to 0.818 ns at ss, over its row
 of 0.806 ns, because WLEN now also charges about 14 fF of wire inside the decoder. A wider WLEN driver made it
 worse (0.824 ns with 3.6/7.2): the enable NAND then drives more gate while WLEN's rise waits on the NAND's fall. The
 NAND went from 1.68 to 2.52 and the driver's pfet from 4.8 to 7.2, with its nfet kept at 2.4, since only WLEN's
@@ -407,3 +406,18 @@ xspice 'A' devices"). Both benches now set ``xtrtol=7``, the trtol of every othe
 readback took 2,620 points and 51 s against 87 s with the same shadow register, and the wake bench at tt moved by
 0.08 ns (wake_ns 201.62 to 201.70 ns), with the rail's settling time 0.9 ns later at -40 C (``signoff sim
 signoff/humtrim.toml wake --corner tt`` on commit b27e48f with and without the setting).
+
+Drawn control lost the address race at sf
+-----------------------------------------
+
+The first clean-clone CI with the drawn control (commit 4c8e8c2) failed one row: humtrim32's sense margin at sf was
+-177 mV as mean - 3 sigma, with one sample at -752 mV and the run without mismatch at 239 mV against about 600 mV
+before. A probe of that run showed the order of events in the full-rail read at sf: WLEN at 0.43 ns after CLK, AT1
+at 0.63 ns and SEL1 at 0.86 ns. The decoder opens the selected row only once its predecode lines have settled, but
+the dummy row waits for WLEN alone, so the strobe came on time for a word line that had opened 0.3 ns late. At ss
+the address still led WLEN by 0.15 ns, which is where the control's bench looked. At sf the pfets are slow and the
+nfets fast, and the drawing had sped up WLEN's path (nfet-heavy) more than the address flops' rising outputs
+(pfet-driven), and left the column flop on its minimum clock pair. The same run showed a read costing 4.17 pJ
+against 2.09 pJ, the control alone taking 1.38 pC against 0.31 pC. The drawing was withdrawn, and with the
+control's schematic back the 32-word column bench's margin at sf without mismatch is 620 mV (``signoff sim
+signoff/humtrim32.toml column --corner sf --samples 0``, decoder and header extracted).

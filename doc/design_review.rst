@@ -315,12 +315,10 @@ covered at every corner of the locked limits unless the row says otherwise.
        the top, so the column bench would never see it.
      - serious
      - Decoder half built: the column, screen, core and model benches drive their word lines through the whole
-       drawn decoder, and the control's block benches load SAE and the selects with the sense row's and the mux's
-       own devices written out, kept equal to the blocks by a test. The sense-row half (the sense bits in the
+       drawn decoder. The sense-row half (the sense bits in the
        column and screen benches, the fan-out and the replica bitline's run) comes with the drawn sense row and
        stands in ``signoff/pending``.
-     - column, screen and model benches on the extracted decoder; ``tests/test_bench_copies.py``; pending row
-       ``humtrim_sense``
+     - column, screen and model benches on the extracted decoder; pending row ``humtrim_sense``
    * - N2
      - The word lines and the dummy row are poly, so the far columns turn off 0.1 to 0.3 ns after the near end
        in humtrim32, and a control that takes DWL at the driver end lets the keepers go while far cells still
@@ -328,8 +326,8 @@ covered at every corner of the locked limits unless the row says otherwise.
      - serious
      - humtrim32's word lines and dummy row have a metal 3 strap at the near end, the middle and the far end
        (about 150 ps of lag unstrapped at half rail, estimate beside the drawing in ``layout/humtrim_core.tcl``);
-       humtrim's lines lag about 40 ps and stay poly. The control's DWL pin sits at its right edge beside the SAE
-       and KEEP_N gates, for the wire back from the replica at assembly, which stands in ``signoff/pending``.
+       humtrim's lines lag about 40 ps and stay poly. The control, with DWL taken at the dummy row's far end, is
+       not drawn yet and stands in ``signoff/pending`` with the assembly.
      - LVS of the strapped arrays; ``wordline_lag_ps`` in the decoder benches; screen rows; pending row
        ``humtrim_top``
    * - N3
@@ -340,26 +338,27 @@ covered at every corner of the locked limits unless the row says otherwise.
    * - N4
      - 2,500 um2 cannot hold the periphery.
      - serious
-     - Area budgets of 3,500 um2 (humtrim) and 4,300 um2 (humtrim32). The first drawn cut is far over: the
-       control takes 3,182 um2 (3,364 um2 with humtrim32's column flop) and the header with its decap 2,105 um2,
-       beside the decoder's 721 um2 and the core's 367 um2. The control's wiring and the decap's share must come
-       down at assembly.
+     - Area budgets of 3,500 um2 (humtrim) and 4,300 um2 (humtrim32). Drawn so far: the header with its decap
+       2,105 um2, the decoder 721 um2 and the core 367 um2 (628 um2 in humtrim32), so the control and the sense
+       row must fit in the rest once the decap's share comes down at assembly.
      - the cells' areas in the README; pending row ``humtrim_top``
    * - N5
      - Planted faults that patch only schematics stop biting once their blocks are drawn.
      - serious
-     - The header, strobe, keeper and column select faults patch the layout scripts as well as the schematics,
-       with ``build = "make layout"``. The strobe fault now puts WLEN on both strobe-gate inputs, because with
-       WLEN on one of them the drawn control's slower SAE still read right (612 mV of margin). A new fault
+     - The header fault patches the header's layout script as well as its schematic, with
+       ``build = "make layout"``. The strobe, keeper and column select faults lie in the control, which is still
+       schematic, so they still patch its schematic alone and are to be re-aimed when it is drawn. A new fault
        crosses two low-predecode address bits in the drawn decoder alone, for LVS to find.
      - ``faults`` in every configuration, CI
    * - N6
-     - The drawn control's first cut meets its row (0.798 ns against 0.806 ns), but every terminal has a metal 2
-       lane of its own (476 fF of wiring) and every flop its own clock pair, so at tt the control takes 1.38 pC
-       a read against 0.31 pC on its schematic and a read costs 4.17 pJ against 2.09 pJ. The main figure's
-       stretch row (3 pJ) is missed, the 32-word macro's VDDV dip at ff, 85 C reaches 9.85% against 10%, and
-       the access time at ss grows from 2.62 to 3.15 ns.
+     - The control's first drawing met its row (0.798 ns from CLK to WLEN at ss against 0.806 ns), but at sf the
+       address lines rose 0.2 ns after WLEN and the column selects 0.43 ns after it, so the selected word line
+       opened 0.3 ns late against a dummy row that does not wait for the address. In the CI run of 4c8e8c2 the
+       32-word column bench's full-rail margin at sf fell to 239 mV without mismatch and the sense margin to
+       -177 mV (mean - 3 sigma); the control's charge a read rose from 0.31 to 1.38 pC and a read cost 4.17 pJ
+       against 2.09 pJ.
      - serious
-     - None yet. The control is to be redrawn compactly, with shared clock pairs and short local wiring, before
-       the macro is assembled against its energy and area budgets.
-     - ``signoff/pending`` (``read_energy``); power bench and model bench (``q_ctrl``) in CI
+     - The drawing was withdrawn and the control is schematic again. Its redraw must keep every address and
+       select line ahead of WLEN at sf as well as ss, share clock pairs and keep its wiring short; the control's
+       block bench is to time the address against WLEN at every corner.
+     - column bench at sf (sense margin, 30 samples); pending row ``humtrim_ctrl``

@@ -32,8 +32,8 @@ def add_cell(layout, top, folder, name, place=None):
 def core(folder, code, macro="humtrim", periphery=False):
     """Array, replica column and precharge row, placed as in the macro (all three share one origin).
 
-    With the periphery, the decoder sits at the same origin, the control above it and the header below, each 1 um
-    clear of the rest. The assembly may place them otherwise; the picture only shows the drawn cells together.
+    With the periphery, the decoder sits at the same origin and the header 1 um below the rest. The assembly may
+    place them otherwise; the picture only shows the drawn cells together.
     """
     layout = db.Layout()
     top = layout.create_cell(f"{macro}_core")
@@ -42,9 +42,6 @@ def core(folder, code, macro="humtrim", periphery=False):
     if periphery:
         add_cell(layout, top, folder, "humtrim_decoder")
         placed = top.dbbox()
-        control = "humtrim_ctrl" if macro == "humtrim" else "humtrim32_ctrl"
-        add_cell(layout, top, folder, control,
-                 lambda box: db.DVector(placed.left - box.left, placed.top + 1 - box.bottom))
         add_cell(layout, top, folder, "humtrim_header",
                  lambda box: db.DVector(placed.left - box.left, placed.bottom - 1 - box.top))
     return layout
@@ -57,7 +54,7 @@ def main(argv=None):
     parser.add_argument("--code", default="trim", help="code whose array is shown")
     parser.add_argument("--macro", default="humtrim", choices=("humtrim", "humtrim32"), help="macro whose core is shown")
     parser.add_argument("--width", type=int, default=1400, help="width in pixels")
-    parser.add_argument("--periphery", action="store_true", help="show the drawn decoder, control and header too")
+    parser.add_argument("--periphery", action="store_true", help="show the drawn decoder and header too")
     arguments = parser.parse_args(argv)
 
     if "PDK_ROOT" not in os.environ:

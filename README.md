@@ -48,8 +48,8 @@ generated without guard rings, the array has its own substrate taps, and a cell 
 contact, so LVS sees its floating drain. The replica column repeats a data column's cell, pitch and bitline wire,
 and its dummy row lies on the far side from the word-line drivers. `make layout` draws every code's array and the
 fixed cells into `build/layout/`, and sign-off extracts them (C only) and simulates the extraction in every macro
-bench. The decoder, control and header are drawn as well (below), and the sense row and humtrim32's column mux
-stay schematic, with estimated wire loads.
+bench. The decoder and the header are drawn as well (below), and the control, the sense row and humtrim32's column
+mux stay schematic, with estimated wire loads.
 
 ![The drawn core: array of the trim code, precharge row and replica column](doc/layout.png)
 
@@ -74,34 +74,33 @@ more column places, so humtrim32's core grew by 27 um².
 
 ### The drawn periphery
 
-The control, the row decoder and the header with its decap are drawn as leaf cells too, each by a short Magic
-script in `layout/` on the kit's device generators, with straight wires and no router: `humtrim_ctrl.tcl` (the
-control of both macros, humtrim32's with its column flop), `humtrim_decoder.tcl` (one decoder for both) and
-`humtrim_header.tcl`. The decoder is drawn in the core's coordinates: its word-line drivers sit at the row pitch, a
-row's NAND2 and driver in one of four staggered slices, and every word line and the dummy row leave on the same
-metal 2 run at their rows' heights, ready for a straight wire to the array. Wires between blocks (KEEP_N to the
-precharge row, the selects to the mux) stay in the generated tops with their estimates until the macro is
-assembled. Each cell has zero DRC errors in Magic and KLayout, an LVS match and one row of its own on the block
-alone, in both core configurations. A row's limit is the block's figure on the schematic before drawing plus 20%,
-the header's half the sequencer's 200 ns wait.
+The row decoder and the header with its decap are drawn as leaf cells too, each by a short Magic script in
+`layout/` on the kit's device generators, with straight wires and no router: `humtrim_decoder.tcl` (one decoder for
+both macros) and `humtrim_header.tcl`, with the helpers all scripts share in `drawing.tcl`. The decoder is drawn in
+the core's coordinates: its word-line drivers sit at the row pitch, a row's NAND2 and driver in one of four
+staggered slices, and every word line and the dummy row leave on the same metal 2 run at their rows' heights, ready
+for a straight wire to the array. Wires between blocks (KEEP_N to the precharge row, the selects to the mux) stay
+in the generated tops with their estimates until the macro is assembled. Each drawn cell has zero DRC errors in
+Magic and KLayout, an LVS match and one row of its own on the block alone, in both core configurations. A row's
+limit is the block's figure on the schematic before drawing plus 20%, the header's half the sequencer's 200 ns wait.
 
 | block | size | area | row (ss) | humtrim | humtrim32 |
 |---|---|---|---|---|---|
-| control (`humtrim_ctrl`, `humtrim32_ctrl`) | 121.5 x 26.2 um (123.5 x 27.1) | 3,182 um² (3,347) | CLK to WLEN, at most 0.806 ns (0.836) | 0.798 ns | 0.827 ns |
-| decoder (`humtrim_decoder`) | 22.6 x 32.0 um | 721 um² | WLEN to the far end of a word line at 90%, at most 0.595 ns (1.0 for 32 columns) | 0.566 ns | 0.907 ns |
-| header and decap (`humtrim_header`) | 85.1 x 24.8 um | 2,105 um² | VDDV within 5% of VDD after PD falls, -40 C and 85 C, at most 100 ns | 90.7 ns (85 C) | 90.7 ns (85 C) |
+| decoder (`humtrim_decoder`) | 22.6 x 32.0 um | 721 um² | WLEN to the far end of a word line at 90%, at most 0.595 ns (1.0 for 32 columns) | @DEC16@ | @DEC32@ |
+| header and decap (`humtrim_header`) | 85.1 x 24.8 um | 2,105 um² | VDDV within 5% of VDD after PD falls, -40 C and 85 C, at most 100 ns | @HDR@ | @HDR@ |
 
 The figures are from the core configurations in the CI run below (extracted). The header's bench carries
 humtrim32's gated domain as its load, 0.83 pF besides its own decap, taken from the charge a whole-macro wake run
 draws before the first clock, so one row covers both macros.
 
-![The drawn periphery beside the core: control above, decoder at the core's left, header and decap below](doc/periphery.png)
+![The drawn decoder at the core's left and the header with its decap below it](doc/periphery.png)
 
-The picture places the cells only to show them together; the assembly will place them. This first cut is too
-large: the control alone (3,182 um², 476 fF of its own wiring) is near humtrim's whole budget of 3,500 um², because
-every terminal has a metal 2 lane of its own, and the header's 13 decap fingers take 2,105 um². The sense row and
-the column mux are still schematic, and `signoff/pending` lists them and the macro tops. humtrim32 has the same
-blocks with its own control (`doc/periphery32.png`).
+The picture places the cells only to show them together; the assembly will place them. The header's 13 decap
+fingers of 20 x 5 um take most of its 2,105 um². The control is not drawn yet. Its first drawing met its row
+(0.798 ns against 0.806 ns from CLK to WLEN at ss), but at sf its address and select lines settled after WLEN, so
+the word line opened late against a dummy row that did not wait for them, and it doubled the read energy; it was
+withdrawn (design notes). The control, the sense row, the column mux and the macro tops stand in `signoff/pending`.
+humtrim32 shares the decoder and the header (`doc/periphery32.png`).
 
 ## Results
 
