@@ -100,10 +100,11 @@ Characteristics
 ---------------
 
 Each row is the worst value over the corners that sign-off runs for it, from ``signoff run`` in the ``.ci/run`` of
-commit 35df386 in a fresh clone (2026-12-25). Rows marked own are the project's, each with its reason in
+commit @CICOMMIT@ in a fresh clone (2026-12-25). Rows marked own are the project's, each with its reason in
 ``signoff/humtrim.toml``. The margin is the distance from the worst value to the limit. Rows on
-the transistors were run on the extracted core, which signoff labels "met on the schematic" because the
-periphery is schematic, and the drawn cells' own rows come from the core configuration. A stretch row is a goal
+the transistors were run with the core, the decoder and the header extracted, which signoff labels "met on the
+schematic" because the control and the sense row are schematic, and the drawn cells' own rows come from the core
+configuration. A stretch row is a goal
 of the specification that gates nothing.
 
 .. list-table::
@@ -779,12 +780,12 @@ assembled, so the wires between blocks are estimates in the generated tops.
      - 22.6 x 32.0
      - 721
      - WLEN to the far end of a word line at 90%, at most 0.595 ns
-     - @DEC16@
+     - 0.566 ns
    * - header and decap
      - 85.1 x 24.8
      - 2,105
      - VDDV within 5% of VDD after PD falls, -40 C and 85 C, at most 100 ns
-     - @HDR@
+     - 90.7 ns (85 C)
 
 The decap's 13 fingers of 20 x 5 um take most of the header's area, which comes down when the macro is assembled
 and part of the decap's job moves to a wider header.
@@ -972,8 +973,8 @@ and before the replica pair, because 32 columns of poly would make the far end l
 
 The drawn rows of the core configuration (extracted, worst over the corners of the CI run above): bitline discharge
 0.201 ns (ss, 85 C, at most 1.5 ns), precharge restore 1.42 ns (sf, -40 C, at most 10 ns) and dummy word line to
-RDONE 0.756 ns (ss, -40 C, at most 3 ns), against 0.156, 0.993 and 0.607 ns for humtrim. The shared decoder reaches
-the far end of a 32-column word line at 90% in @DEC32@, against 1.0 ns.
+RDONE 0.684 ns (ss, 85 C, at most 3 ns), against 0.156, 0.993 and 0.528 ns for humtrim. The shared decoder reaches
+the far end of a 32-column word line at 90% in 0.907 ns, against 1.0 ns.
 
 .. image:: periphery32.png
    :alt: humtrim32's drawn control, decoder and header beside its core

@@ -86,8 +86,8 @@ limit is the block's figure on the schematic before drawing plus 20%, the header
 
 | block | size | area | row (ss) | humtrim | humtrim32 |
 |---|---|---|---|---|---|
-| decoder (`humtrim_decoder`) | 22.6 x 32.0 um | 721 um² | WLEN to the far end of a word line at 90%, at most 0.595 ns (1.0 for 32 columns) | @DEC16@ | @DEC32@ |
-| header and decap (`humtrim_header`) | 85.1 x 24.8 um | 2,105 um² | VDDV within 5% of VDD after PD falls, -40 C and 85 C, at most 100 ns | @HDR@ | @HDR@ |
+| decoder (`humtrim_decoder`) | 22.6 x 32.0 um | 721 um² | WLEN to the far end of a word line at 90%, at most 0.595 ns (1.0 for 32 columns) | 0.566 ns | 0.907 ns |
+| header and decap (`humtrim_header`) | 85.1 x 24.8 um | 2,105 um² | VDDV within 5% of VDD after PD falls, -40 C and 85 C, at most 100 ns | 90.7 ns (85 C) | 90.7 ns (85 C) |
 
 The figures are from the core configurations in the CI run below (extracted). The header's bench carries
 humtrim32's gated domain as its load, 0.83 pF besides its own decap, taken from the charge a whole-macro wake run
@@ -106,13 +106,14 @@ humtrim32 shares the decoder and the header (`doc/periphery32.png`).
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its margin, the main curves and the
 model. The table below is the short form for both macros. Each figure is the worst value over the corners of its
-row, from `signoff run` in the `.ci/run` of commit 35df386 in a fresh clone (2026-12-25), with the corner
-where it fell. The array, precharge row and replica column were simulated from their extraction (C only) in every
-macro bench, and the decoder, control, column mux, sense and header from their schematics with estimated wire loads.
+row, from `signoff run` in the `.ci/run` of commit @CICOMMIT@ in a fresh clone (2026-12-25), with the corner where
+it fell. The array, precharge row, replica column, decoder and header were simulated from their extraction (C only)
+in every macro bench, and the control, column mux and sense row from their schematics with estimated wire loads.
 signoff labels such a row "met on the schematic", because part of the circuit is schematic; the table says
-"extracted core" for it. signoff's verdict was SIGNOFF PASS on all four configurations (`signoff/humtrim_core.toml`, `signoff/humtrim.toml`,
-`signoff/humtrim32_core.toml` and `signoff/humtrim32.toml`), and `signoff/pending` was empty. On both core
-configurations every drawn cell had zero DRC errors in Magic and KLayout, an LVS match, and its own rows met.
+"extracted core" for it. signoff's verdict was @VERDICT@ on all four configurations (`signoff/humtrim_core.toml`,
+`signoff/humtrim.toml`, `signoff/humtrim32_core.toml` and `signoff/humtrim32.toml`), and `signoff/pending` held the
+blocks not yet drawn. On both core configurations every drawn cell had zero DRC errors in Magic and KLayout, an LVS
+match, and its own rows met.
 
 The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf (fast nfet, slow pfet, 1.62 V, -40 C)
 and fs (slow nfet, fast pfet, 1.98 V, 85 C). Rows that ask for the worst temperature also run at 85 C and -40 C.
@@ -153,16 +154,9 @@ this design. The wiring spread is covered by the wire crossings below.
 | Drawn precharge, bitline restore (core configuration) | at most 10 | ns | 0.993 (sf, -40 C) | 1.39 (sf, -40 C) | met, extracted |
 | Drawn replica, dummy word line to RDONE (core configuration) | at most 3 | ns | 0.516 (ss, -40 C) | 0.665 (ss, 85 C) | met, extracted |
 
-The six planted faults were caught. The strobe taken from the word line instead of RDONE
-(`tests/faults/strobe_from_word_line.patch`) gave a margin of -200 mV at tt on the extracted core. The header drawn
-at the minimum channel length (`tests/faults/header_minimum_length.patch`) gave 289 nA of power-down current at ff.
-The code's bit order mirrored in the layout script (`tests/faults/mirrored_bit_order.patch`) failed LVS of the drawn
-trim array, a sequence started on wake's level alone (`tests/faults/start_on_wake_level.patch`) gave 361 failures in
-the sequencer's bench, and the keepers gated by the wrong polarity of MR (`tests/faults/keeper_wrong_polarity.patch`)
-let the margin read pass drain resistances up to 147 kOhm at tt against the 35 kOhm screen. In humtrim32 the column
-flop's outputs on the wrong select lines (`tests/faults/colmux_select_swapped.patch`) passed word 30's column to the
-sense bit that reads word 31's 0, so its bitline never fell and the column bench's margin row failed without a
-value at tt.
+@FAULTS@
+
+@POWERPARA@
 
 The column bench also prints how much slower the replica bitline reaches the trip point than the slowest data
 bitline (replica_ratio). On the extracted core it was 1.87 (fs) to 2.38 (sf) for humtrim at the five corners of
@@ -320,6 +314,8 @@ bench's trip-point sweep takes a 1 ns step instead of 0.5 ns (about 370 time poi
 moved by 0.3 mV), and the read bench starts its reads at 250 ns instead of 500 ns (a7be886, after this table). Each
 figure a change touched was compared with a run before it, at one corner (design notes).
 The sequencer benches are the largest part: 177 of the 325 minutes.
+
+@CIPARA@
 
 ## Code files
 
