@@ -309,7 +309,7 @@ access time at ss moved by 5 ps, inside the 16 ps that shifting the same bench's
 Two cuts went back. A 10 ns step in the power bench's idle microseconds moved the idle power by 4% (69.5 to
 66.7 nW) where a 0.1 ns shift moves it by nothing, and a 0.2 ns step in the model's block benches moved the model's
 parameters by 1 to 7% (the strobe delay from 68 to 63 ps). Running fewer simulations side by side saves less than
-we hoped: on the drawn periphery, 62 runs of the column bench at tt took 740 CPU seconds on six cores and 691 on
+we hoped: with the first drawn control, 62 runs of the column bench at tt took 740 CPU seconds on six cores and 691 on
 three.
 Drawn decoder missed its row on the first extraction
 ----------------------------------------------------
