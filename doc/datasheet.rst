@@ -100,7 +100,7 @@ Characteristics
 ---------------
 
 Each row is the worst value over the corners that sign-off runs for it, from ``signoff run`` in the ``.ci/run`` of
-commit @CICOMMIT@ in a fresh clone (2026-12-25). Rows marked own are the project's, each with its reason in
+commit a8c8039 in a fresh clone (2026-12-25). Rows marked own are the project's, each with its reason in
 ``signoff/humtrim.toml``. The margin is the distance from the worst value to the limit. Rows on
 the transistors were run with the core, the decoder and the header extracted, which signoff labels "met on the
 schematic" because the control and the sense row are schematic, and the drawn cells' own rows come from the core
@@ -119,36 +119,36 @@ of the specification that gates nothing.
      - status
    * - Access time, clock rise to latched data, core extracted, worst temperature
      - at most 25 ns
-     - 2.62 ns
+     - 2.72 ns
      - ss, -40 C
-     - 22.4 ns
+     - 22.3 ns
      - extracted core
      - met
    * - Sense margin at the strobe, slowest discharging bitline to trip point, mean - 3 sigma
      - at least 150 mV
-     - 599 mV
+     - 600 mV
      - sf, 30 samples
-     - 449 mV
+     - 450 mV
      - extracted core
      - met
    * - Droop of an undischarged bitline with 15 programmed cells and both neighbours discharging, word-line rise to strobe
      - at most 250 mV
-     - 64 mV
+     - 63 mV
      - ff
-     - 186 mV
+     - 187 mV
      - extracted core
      - met
    * - Average supply power, one word per microsecond, alternating patterns
      - at most 6 uW
-     - 2.16 uW
+     - 2.35 uW
      - tt
-     - 3.84 uW
+     - 3.65 uW
      - extracted core
      - met
    * - Whole-macro supply current in power-down, header and clamps included
      - at most 50 nA
-     - 0.0199 nA
-     - ff
+     - 0.0215 nA
+     - fs
      - 50 nA
      - extracted core
      - met
@@ -161,23 +161,23 @@ of the specification that gates nothing.
      - met
    * - Stretch: access time at the slow corner, core extracted
      - at most 12 ns
-     - 2.62 ns
+     - 2.72 ns
      - ss, -40 C
-     - 9.38 ns
+     - 9.28 ns
      - extracted core
      - met (stretch)
    * - Stretch: power-down current at the typical corner
      - at most 10 nA
-     - 0.0079 nA
+     - 0.0124 nA
      - tt
      - 9.99 nA
      - extracted core
      - met (stretch)
    * - Main figure: energy per word read
      - at most 3 pJ
-     - 2.09 pJ
+     - 2.27 pJ
      - tt
-     - 0.91 pJ
+     - 0.731 pJ
      - extracted core
      - met (stretch)
    * - Trim code and complement read back by the sequencer, typical corner
@@ -196,14 +196,14 @@ of the specification that gates nothing.
      - met
    * - Real-number model against transistors: access time
      - at most 15 %
-     - 2.51 %
+     - 1.99 %
      - ff
-     - 12.5 %
+     - 13 %
      - model against extracted core
      - met
    * - Real-number model against transistors: read energy
      - at most 15 %
-     - 4.57 %
+     - 4.61 %
      - ff
      - 10.4 %
      - model against extracted core
@@ -245,9 +245,9 @@ of the specification that gates nothing.
      - met
    * - Own row: lowest VDDV below VDD through 19 reads at 20 MHz, share of VDD
      - at most 10 %
-     - 5.54 %
+     - 5.71 %
      - ff, 85 C
-     - 4.46 %
+     - 4.29 %
      - extracted core
      - met
    * - Own row: words read wrong by the sequencer after power-down release
@@ -259,16 +259,16 @@ of the specification that gates nothing.
      - met
    * - Own row: sense margin at the strobe, typical corner, no mismatch
      - at least 150 mV
-     - 846 mV
+     - 853 mV
      - tt
-     - 696 mV
+     - 703 mV
      - extracted core
      - met
    * - Own row: sense margin in margin read where the latch closes (SAE falling), mean - 3 sigma
      - at least 150 mV
-     - 446 mV
-     - ss (fs and ss run), 30 samples
-     - 296 mV
+     - 402 mV
+     - ss, 30 samples
+     - 252 mV
      - extracted core
      - met
    * - Own row: trim code and complement read back in margin read
@@ -280,44 +280,44 @@ of the specification that gates nothing.
      - met
    * - Own row: smallest drain resistance failed by the margin read, at most the screen level R_s
      - at most 35 kOhm
-     - 27.6 kOhm
+     - 26.9 kOhm
      - tt
-     - 7.37 kOhm
+     - 8.10 kOhm
      - extracted core
      - met
    * - Own row: smallest drain resistance failed by the normal read, at least 2 R_s, typical corner
      - at least 70 kOhm
-     - 147 kOhm
+     - 151 kOhm
      - tt
-     - 77.2 kOhm
+     - 81.2 kOhm
      - extracted core
      - met
    * - Own row: smallest drain resistance failed by the normal read, at least 2 R_s, fast corner, both temperatures
      - at least 70 kOhm
-     - 99.5 kOhm
+     - 111 kOhm
      - ff, -40 C
-     - 29.5 kOhm
+     - 40.9 kOhm
      - extracted core
      - met
    * - Own row: model against transistors in margin read, access time
      - at most 15 %
-     - 2.17 %
-     - sf
-     - 12.8 %
+     - 1.68 %
+     - ss
+     - 13.3 %
      - model against extracted core
      - met
    * - Own row: model against transistors in margin read, read energy
      - at most 15 %
-     - 4.08 %
-     - fs
-     - 10.9 %
+     - 3.95 %
+     - ff
+     - 11 %
      - model against extracted core
      - met
    * - Array: word line at half VDD at its far end to a fully contacted bitline at half VDD, last cell of the column, extracted
      - at most 1.5 ns
-     - 0.146 ns
+     - 0.156 ns
      - ss, 85 C
-     - 1.35 ns
+     - 1.34 ns
      - extracted
      - met
    * - Precharge: PRE_N at half VDD to every discharged bitline and the replica bitline back within 50 mV of VDDV, extracted
@@ -329,9 +329,9 @@ of the specification that gates nothing.
      - met
    * - Replica column: dummy word line at half VDD at its far end to RDONE at half VDD, extracted
      - at most 3 ns
-     - 0.516 ns
+     - 0.528 ns
      - ss, -40 C
-     - 2.48 ns
+     - 2.47 ns
      - extracted
      - met
 

@@ -106,11 +106,11 @@ humtrim32 shares the decoder and the header (`doc/periphery32.png`).
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its margin, the main curves and the
 model. The table below is the short form for both macros. Each figure is the worst value over the corners of its
-row, from `signoff run` in the `.ci/run` of commit @CICOMMIT@ in a fresh clone (2026-12-25), with the corner where
+row, from `signoff run` in the `.ci/run` of commit a8c8039 in a fresh clone (2026-12-25), with the corner where
 it fell. The array, precharge row, replica column, decoder and header were simulated from their extraction (C only)
 in every macro bench, and the control, column mux and sense row from their schematics with estimated wire loads.
 signoff labels such a row "met on the schematic", because part of the circuit is schematic; the table says
-"extracted core" for it. signoff's verdict was @VERDICT@ on all four configurations (`signoff/humtrim_core.toml`,
+"extracted core" for it. signoff's verdict was SIGNOFF PASS on all four configurations (`signoff/humtrim_core.toml`,
 `signoff/humtrim.toml`, `signoff/humtrim32_core.toml` and `signoff/humtrim32.toml`), and `signoff/pending` held the
 blocks not yet drawn. On both core configurations every drawn cell had zero DRC errors in Magic and KLayout, an LVS
 match, and its own rows met.
@@ -122,41 +122,59 @@ this design. The wiring spread is covered by the wire crossings below.
 
 | row | limit | unit | humtrim (where) | humtrim32 (where) | status |
 | --- | --- | --- | --- | --- | --- |
-| Access time, CLK rise to latched data | at most 25 | ns | 2.62 (ss, -40 C) | 2.76 (ss, -40 C) | met, extracted core |
-| Sense margin at the strobe, mean - 3 sigma of 30 samples | at least 150 | mV | 599 (sf) | 596 (sf) | met, extracted core |
-| Droop of an undischarged bitline, 15 programmed cells on it, both neighbours discharging | at most 250 | mV | 64 (ff) | 50.9 (ff) | met, extracted core |
-| Average supply power, one read a microsecond | at most 6 | uW | 2.16 (tt) | 2.78 (tt) | met, extracted core |
-| Power-down supply current, header and clamps included | at most 50 | nA | 0.0199 (ff) | 0.02 (ff) | met, extracted core |
+| Access time, CLK rise to latched data | at most 25 | ns | 2.72 (ss, -40 C) | 2.95 (ss, -40 C) | met, extracted core |
+| Sense margin at the strobe, mean - 3 sigma of 30 samples | at least 150 | mV | 600 (sf) | 581 (sf) | met, extracted core |
+| Droop of an undischarged bitline, 15 programmed cells on it, both neighbours discharging | at most 250 | mV | 63 (ff) | 47.1 (fs) | met, extracted core |
+| Average supply power, one read a microsecond | at most 6 | uW | 2.35 (tt) | 3.00 (tt) | met, extracted core |
+| Power-down supply current, header and clamps included | at most 50 | nA | 0.0215 (fs) | 0.0216 (fs) | met, extracted core |
 | Power-down release to the first correct word | at most 1000 | ns | 203 (ss, -40 C) | 203 (ss, -40 C) | met, extracted core |
 | Trim code and complement read back, typical corner | 0 errors | bits | 0 (tt) | 0 (tt) | met, extracted core |
 | Trim code and complement read back, every corner | 0 errors | bits | 0 (all five) | 0 (all five) | met, extracted core |
-| Stretch: access time at ss | at most 12 | ns | 2.62 (ss, -40 C) | 2.76 (ss, -40 C) | met, extracted core (stretch) |
-| Stretch: power-down current at tt | at most 10 | nA | 0.0079 (tt) | 0.0079 (tt) | met, extracted core (stretch) |
-| Stretch: energy per word read | at most 3 | pJ | 2.09 (tt) | 2.71 (tt) | met, extracted core (stretch) |
-| Model against transistors, access time | at most 15 | % | 2.51 (ff) | 4.4 (ss) | met, model against extracted core |
-| Model against transistors, read energy | at most 15 | % | 4.57 (ff) | 4.42 (ff) | met, model against extracted core |
+| Stretch: access time at ss | at most 12 | ns | 2.72 (ss, -40 C) | 2.95 (ss, -40 C) | met, extracted core (stretch) |
+| Stretch: power-down current at tt | at most 10 | nA | 0.0124 (tt) | 0.0124 (tt) | met, extracted core (stretch) |
+| Stretch: energy per word read | at most 3 | pJ | 2.27 (tt) | 2.92 (tt) | met, extracted core (stretch) |
+| Model against transistors, access time | at most 15 | % | 1.99 (ff) | 3.24 (ss) | met, model against extracted core |
+| Model against transistors, read energy | at most 15 | % | 4.61 (ff) | 4.76 (fs) | met, model against extracted core |
 | Sequencer bench around the model, every code file | 0 failures |  | 0 (Icarus) | 0 (Icarus) | met, RTL |
 | Sequencer outputs unknown after reset | 0 |  | 0 (Icarus) | 0 (Icarus) | met, RTL |
 | Sequencer routed by the stock flow | 0 violations |  | 0 (sky130hd) | 0 (sky130hd) | met, routed sequencer |
 | Sequencer setup slack, 5% derate | at least 0 | ns | 18.5 (slow Liberty) | 18.3 (slow Liberty) | met, routed sequencer |
 | Sequencer hold slack, 5% derate | at least 0 | ns | 0.208 (fast Liberty) | 0.212 (fast Liberty) | met, routed sequencer |
-| Own row: VDDV dip through 19 reads at 20 MHz | at most 10 | % | 5.54 (ff, 85 C) | 6.7 (ff, 85 C) | met, extracted core |
+| Own row: VDDV dip through 19 reads at 20 MHz | at most 10 | % | 5.71 (ff, 85 C) | 6.95 (ff, 85 C) | met, extracted core |
 | Own row: words read wrong after power-down release | 0 | words | 0 (all, -40 C and 85 C) | 0 (all, -40 C and 85 C) | met, extracted core |
-| Own row: sense margin at tt without mismatch | at least 150 | mV | 846 (tt) | 845 (tt) | met, extracted core |
-| Own row: margin in margin read where the latch closes, mean - 3 sigma of 30 samples, fs and ss | at least 150 | mV | 446 (ss) | 482 (ss) | met, extracted core |
+| Own row: sense margin at tt without mismatch | at least 150 | mV | 853 (tt) | 851 (tt) | met, extracted core |
+| Own row: margin in margin read where the latch closes, mean - 3 sigma of 30 samples, fs and ss | at least 150 | mV | 402 (ss) | 425 (ss) | met, extracted core |
 | Own row: trim code and complement read back in margin read, fs and ss | 0 errors | bits | 0 (fs and ss) | 0 (fs and ss) | met, extracted core |
-| Own row: screen, smallest drain resistance the margin read fails, tt | at most 35 (R_s) | kOhm | 27.6 (tt) | 29.6 (tt) | met, extracted core |
-| Own row: guard, smallest drain resistance the normal read fails, tt | at least 70 (2 R_s) | kOhm | 147 (tt) | 111 (tt) | met, extracted core |
-| Own row: guard, the same at ff, -40 C and 85 C | at least 70 (2 R_s) | kOhm | 99.5 (ff, -40 C) | 79.2 (ff, -40 C) | met, extracted core |
-| Own row: model against transistors in margin read, access time | at most 15 | % | 2.17 (sf) | 5.77 (ss) | met, model against extracted core |
-| Own row: model against transistors in margin read, read energy | at most 15 | % | 4.08 (fs) | 6.16 (fs) | met, model against extracted core |
-| Drawn array, bitline discharge (core configuration) | at most 1.5 | ns | 0.146 (ss, 85 C) | 0.169 (ss, 85 C) | met, extracted |
-| Drawn precharge, bitline restore (core configuration) | at most 10 | ns | 0.993 (sf, -40 C) | 1.39 (sf, -40 C) | met, extracted |
-| Drawn replica, dummy word line to RDONE (core configuration) | at most 3 | ns | 0.516 (ss, -40 C) | 0.665 (ss, 85 C) | met, extracted |
+| Own row: screen, smallest drain resistance the margin read fails, tt | at most 35 (R_s) | kOhm | 26.9 (tt) | 27.6 (tt) | met, extracted core |
+| Own row: guard, smallest drain resistance the normal read fails, tt | at least 70 (2 R_s) | kOhm | 151 (tt) | 117 (tt) | met, extracted core |
+| Own row: guard, the same at ff, -40 C and 85 C | at least 70 (2 R_s) | kOhm | 111 (ff, -40 C) | 88.2 (ff, -40 C) | met, extracted core |
+| Own row: model against transistors in margin read, access time | at most 15 | % | 1.68 (ss) | 4.89 (ss) | met, model against extracted core |
+| Own row: model against transistors in margin read, read energy | at most 15 | % | 3.95 (ff) | 5.40 (ff) | met, model against extracted core |
+| Drawn array, bitline discharge (core configuration) | at most 1.5 | ns | 0.156 (ss, 85 C) | 0.201 (ss, 85 C) | met, extracted |
+| Drawn precharge, bitline restore (core configuration) | at most 10 | ns | 0.993 (sf, -40 C) | 1.42 (sf, -40 C) | met, extracted |
+| Drawn replica, dummy word line to RDONE (core configuration) | at most 3 | ns | 0.528 (ss, -40 C) | 0.684 (ss, 85 C) | met, extracted |
 
-@FAULTS@
+The seven planted faults were caught (7 of 7 fault checks passed). The strobe taken from the word line instead of RDONE
+(`tests/faults/strobe_from_word_line.patch`) gave a margin of -354 mV at tt. The header drawn at the minimum channel length
+(`tests/faults/header_minimum_length.patch`, now in the header's layout script as well as its schematic, rebuilt by
+`make layout`) gave 284 nA of power-down current at ff. The keepers gated by the wrong polarity of MR
+(`tests/faults/keeper_wrong_polarity.patch`) let the margin read pass drain resistances up to 151 kOhm at tt against
+the 35 kOhm screen. A sequence started on wake's level alone (`tests/faults/start_on_wake_level.patch`) gave 361
+failures in the sequencer's bench. The code's bit order mirrored in the layout script
+(`tests/faults/mirrored_bit_order.patch`) failed LVS of the drawn trim array, and two low-predecode address bits
+crossed in the decoder's layout script alone (`tests/faults/decoder_address_bits_swapped.patch`), a slip in the
+drawing, failed LVS of the drawn decoder. In humtrim32 the column flop's outputs on the wrong select lines
+(`tests/faults/colmux_select_swapped.patch`) passed word 30's column to the sense bit that reads word 31's 0, so
+its bitline never fell and the column bench's margin row failed without a value at tt.
 
-@POWERPARA@
+The drawn decoder and header move the power figures (power and standby benches of the same run, decoder, header
+and core extracted). A read at tt costs 2.27 pJ in humtrim and 2.92 pJ in humtrim32, against 2.09 and 2.71 pJ
+with the decoder and header schematic (CI run of 35df386), and one read a microsecond draws 2.35 and 3.00 uW
+against 2.16 and 2.78 uW. The decoder's drawn predecode, WLEN and word-line runs, and the upsized predrivers and
+NAND2 nfets that its row needed, carry the extra charge. The power-down current at ff and fs is 21.5 pA and
+21.6 pA against 19.9 and 20 pA: the header is drawn as four fingers of 4/0.5, whose edges leak more than
+one 16 um device in the kit's model, and its drawn junctions are smaller than the schematic's estimate, which
+takes part of that back.
 
 The column bench also prints how much slower the replica bitline reaches the trip point than the slowest data
 bitline (replica_ratio). On the extracted core it was 1.87 (fs) to 2.38 (sf) for humtrim at the five corners of
@@ -315,7 +333,13 @@ moved by 0.3 mV), and the read bench starts its reads at 250 ns instead of 500 n
 figure a change touched was compared with a run before it, at one corner (design notes).
 The sequencer benches are the largest part: 177 of the 325 minutes.
 
-@CIPARA@
+The whole `.ci/run` of commit a8c8039 in a fresh clone, with the decoder and header drawn, took 47.1 minutes of wall
+time on 8 cores and 322 CPU minutes (user 318, system 4), exit status 0. That is over
+the 180 CPU minutes and 35 minutes a two-core machine needs. Two changes after the table cut time: the sequencer
+benches keep ngspice's default trtol, which it otherwise cuts to 1 in any deck with XSPICE devices (the trim
+readback at tt took 51 s instead of 87 s, with the same shadow register), and the read bench starts at 250 ns. Two
+made it longer: the drawn decoder and its extracted wiring cost every macro bench time, and the column, screen and
+model benches now drive their word lines through the whole decoder instead of its inner gates.
 
 ## Code files
 
