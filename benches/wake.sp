@@ -13,8 +13,10 @@ Xrig vdrv 0 pd clk a0 a1 a2 a3 a4 mr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d
 .ic v(xdut.vddv)=0
 
 * the sequencer reads one word every 50 ns after its wait, so the run grows with the word count
+* A 3 ns step limit is enough for the idle half of each cycle: against 1 ns the wake time moved 0.11 ns and the
+* rail's settling not at all, for 9% less run time.
 .param stop={words * 50n + 450n}
-.tran 0.1n {stop} 0 1n
+.tran 0.1n {stop} 0 3n
 
 * ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, which doubles the macro's time steps; the
 * sequencer's events are timed by its bridges, so the run keeps the trtol of the other transistor benches.

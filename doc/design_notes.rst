@@ -311,6 +311,53 @@ Two cuts went back. A 10 ns step in the power bench's idle microseconds moved th
 parameters by 1 to 7% (the strobe delay from 68 to 63 ps). Running fewer simulations side by side saves less than
 we hoped: with the first drawn control, 62 runs of the column bench at tt took 740 CPU seconds on six cores and 691 on
 three.
+
+With the decoder and header drawn, a clean clone of a8c8039 took 322 CPU minutes. Its run folders give the split:
+the column bench 83 minutes (215 runs a macro, 8.7 s each for humtrim and 14.5 s for humtrim32), the sequencer
+benches 124 (a humtrim32 run of 2,050 ns takes about 230 s), the read bench 32, the model 27. Profiling one run of
+each (``rusage all``) shows where a run goes. Reading the deck costs about 2.5 s, because signoff sets the kit's
+``ngbehavior=hsa`` (without it the kit's binned models cost time that grows with the square of the device count, 17 s
+for 1,000 transistors). The rest is Newton iterations, about 4 ms each for a whole macro of some 1,100 transistors
+and 6,300 equations, five of them a time point, and about 100 time points for each 50 ns read. So a run costs what
+its reads and its devices cost, and the idle parts of a cycle are cheap: in a wake run at ss the 1 ns steps are 39%
+of the time points but only a tenth of the iterations.
+
+We tried the remaining levers on one run each (humtrim wake and read at ss, -40 C; humtrim32 column at ss, one
+mismatch sample), against the figures they touch:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - change
+     - run time
+     - figures
+   * - wake and readback: 3 ns step limit instead of 1 ns
+     - -9%
+     - wake_ns +0.11 ns (0.05%), rail settling unchanged, same shadow register; kept
+   * - wake: 5 ns step limit
+     - -10%
+     - rail settling -0.23 ns (0.27%); not kept
+   * - read: 3 ns step limit
+     - -1%
+     - access +40 ps (1.5%); not kept
+   * - wake: 0.5 ns edges on the rig's clock and bridges instead of 0.1 to 0.2 ns
+     - none
+     - not kept
+   * - wake: device bypass (``.options bypass=1``)
+     - -3%
+     - not kept
+   * - column: Gear integration
+     - +27%
+     - margin moved 3 mV; not kept
+   * - column: trip sweep on 5 or 10 ns ramps instead of 20 ns
+     - -16%, -2%
+     - trip point moved 13 and 6 mV; not kept
+
+The one change kept saves about 10 of the 124 sequencer minutes. That leaves CI well over its 180 CPU minutes, and
+the figures above say why: every bench row runs whole-macro reads at every corner, and each read costs what its
+devices and time points cost. What is left is to run fewer of them, which the next change does where two benches
+simulate the same read.
 Drawn decoder missed its row on the first extraction
 ----------------------------------------------------
 

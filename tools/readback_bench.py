@@ -44,7 +44,8 @@ Xdut vdd 0 pd clk @address@ mr {DATA} @top@
 set num_threads=1
 set xtrtol=7
 save v(pd) v(xdut.vddv)
-tran 0.1n @stop@ 0 1n
+* the wake bench's step limit, for the same simulation
+tran 0.1n @stop@ 0 3n
 .endc
 """
 
