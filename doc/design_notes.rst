@@ -358,6 +358,7 @@ The one change kept saves about 10 of the 124 sequencer minutes. That leaves CI 
 the figures above say why: every bench row runs whole-macro reads at every corner, and each read costs what its
 devices and time points cost. What is left is to run fewer of them, which the next change does where two benches
 simulate the same read.
+
 Drawn decoder missed its row on the first extraction
 ----------------------------------------------------
 
