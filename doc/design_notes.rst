@@ -334,7 +334,8 @@ mismatch sample), against the figures they touch:
      - figures
    * - wake and readback: 3 ns step limit instead of 1 ns
      - -9%
-     - wake_ns +0.11 ns (0.05%), rail settling unchanged, same shadow register; kept
+     - wake_ns +0.11 ns (0.05%), same shadow register; rail settling unchanged at -40 C and 0.65 ns later at 85 C
+       (0.7%, about 1.7 mV of the rail's slope there, inside the simulator's relative tolerance); kept
    * - wake: 5 ns step limit
      - -10%
      - rail settling -0.23 ns (0.27%); not kept
@@ -356,8 +357,17 @@ mismatch sample), against the figures they touch:
 
 The one change kept saves about 10 of the 124 sequencer minutes. That leaves CI well over its 180 CPU minutes, and
 the figures above say why: every bench row runs whole-macro reads at every corner, and each read costs what its
-devices and time points cost. What is left is to run fewer of them, which the next change does where two benches
-simulate the same read.
+devices and time points cost. What is left is to run fewer of them.
+
+The wake and readback benches simulated the same thing four times a macro: the trim code read by the sequencer at
+ss, ff, sf and fs, at the corner's own temperature, which is also one of the wake bench's two. The wake bench is now
+a command bench (``tools/wake_bench.py``) that writes the readback bench's deck for the trim code, and both run it
+through ``tools/runcache.py``. That keeps each run under a hash of the circuit it simulates (the deck and every file
+it includes, without comment lines, since signoff titles each bench's files; the sequencer image, ngspice and the
+``.spiceinit`` signoff gives it), and a second bench with the same hash takes the first one's shadow register and
+waveforms instead of running again, waiting on a lock if the first is still running. In a run at ss the readback's
+trim came from the wake bench's run at -40 C and read the same shadow register. That is 16 runs a macro instead of
+20, about 19 CPU minutes less with humtrim32's long runs.
 
 Drawn decoder missed its row on the first extraction
 ----------------------------------------------------

@@ -135,7 +135,7 @@ def spread(values):
 
 def find_wave(out):
     """The wake bench's waveform file at tt, 27 C."""
-    found = sorted((out / "wake" / "spec" / "wake").glob("tt_temp_27*/wake.txt"))
+    found = sorted((out / "wake" / "spec" / "wake").glob("tt_temp_27*/trim/wake.txt"))
     if len(found) != 1:
         raise DatasheetError(f"expected one wake waveform at tt, 27 C under {out / 'wake'}, found {len(found)}")
     return found[0]

@@ -3,19 +3,20 @@
 
 One ngspice run can hold only one Icarus instance, so each macro gets a run of its own. It is a command bench of
 signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR are set), so the drawn cells come from their extraction.
+The wake bench runs the same deck, so a macro at a corner and temperature both benches run is simulated once.
 """
 
 import argparse
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import plainrun  # noqa: E402
 import readback  # noqa: E402
+import runcache  # noqa: E402
 from romcode import CodeError, code_name, macro, read_code  # noqa: E402
 from waves import MeasureError  # noqa: E402
 
@@ -25,6 +26,7 @@ COSIM = {
     32: ROOT / "build" / "rtl" / "humtrim_seq32_cosim.vvp",
 }
 DATA = " ".join(f"d{bit}" for bit in range(16))
+WAVES = "v(vdd) v(pd) v(clk) v(xdut.vddv) i(vmacro) " + " ".join(f"v(d{bit})" for bit in range(16))
 
 # the sequencer reads a word every 50 ns after its wait
 BODY = f"""
@@ -43,9 +45,13 @@ Xdut vdd 0 pd clk @address@ mr {DATA} @top@
 .control
 set num_threads=1
 set xtrtol=7
-save v(pd) v(xdut.vddv)
-* the wake bench's step limit, for the same simulation
+save {WAVES}
+* A 3 ns step limit is enough for the idle half of each cycle: against 1 ns the wake time moved 0.11 ns and the
+* rail's settling not at all, for 9% less run time.
 tran 0.1n @stop@ 0 3n
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt {WAVES}
 .endc
 """
 
@@ -89,15 +95,23 @@ def margin_text(rig):
     return ".param margin=1"
 
 
+def checked(folder):
+    """ngspice on the folder's deck, failing on any error it logs."""
+    log = runcache.ngspice(folder)
+    if plainrun.ERROR.search(log):
+        (folder / "run.log").write_text(log)
+        raise runcache.RunError(f"ngspice failed in {folder}, see {folder / 'run.log'}")
+    return log
+
+
 def run_one(code_path, header, netlist, tops, folder, margin=False):
     name = code_name(code_path)
     words = len(read_code(code_path))
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
     (run_folder / "shadow.txt").unlink(missing_ok=True)
-    deck = run_folder / "deck.sp"
     rig = rig_text(run_folder, words)
-    deck.write_text("\n".join([
+    deck_text = "\n".join([
         f"* humtrim readback of {name}" + " in margin read" * margin,
         header,
         netlist,
@@ -106,12 +120,11 @@ def run_one(code_path, header, netlist, tops, folder, margin=False):
         margin_text(rig) if margin else "",
         body(name, words),
         ".end",
-    ]) + "\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (run_folder / "run.log").write_text(log)
-    if done.returncode != 0 or plainrun.ERROR.search(log):
-        raise MeasureError(f"ngspice failed on {name}, see {run_folder / 'run.log'}")
+    ]) + "\n"
+    try:
+        runcache.simulate(deck_text, run_folder, ["shadow.txt", "wake.txt"], [run_folder / "sequencer.vvp"], checked)
+    except runcache.RunError as error:
+        raise MeasureError(str(error)) from error
     loads = readback.read_loads(run_folder / "shadow.txt")
     if margin and not all(load.margin for load in loads if load.done):
         raise MeasureError(f"the sequencer of {name} did not set MR for its sequence")

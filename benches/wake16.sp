@@ -1,6 +1,0 @@
-* humtrim wake bench: power-down release to the first correct word, the sequencer reading at 20 MHz
-.include ../spice/humtrim_blocks.sp
-.include wake.sp
-.include ../spice/generated/humtrim_trim.sp
-
-Xdut vdd 0 pd clk a0 a1 a2 a3 mr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 humtrim_trim
