@@ -479,3 +479,20 @@ nfets fast, and the drawing had sped up WLEN's path (nfet-heavy) more than the a
 against 2.09 pJ, the control alone taking 1.38 pC against 0.31 pC. The drawing was withdrawn, and with the
 control's schematic back the 32-word column bench's margin at sf without mismatch is 620 mV (``signoff sim
 signoff/humtrim32.toml column --corner sf --samples 0``, decoder and header extracted).
+
+Second drawing of the control: the race won, the energy lost
+------------------------------------------------------------
+
+A second drawing (1,520 um2, two device rows, every flop on one shared clock pair, metal 3 tracks packed over the
+devices) first took 1.54 ns from CLK to WLEN at ss against its 0.806 ns row, because about 400 fF of wire came with
+it, 35 to 45 fF each on ck and ckb across both rows. Resizing won the row back: a clock pair of 2.52/5.04 and
+3.78/7.56, the RD flop's slave pfet moved next to Q (0.04 ns alone), and wider PRE_N and WLEN paths. Widening the
+address flops' output inverters loaded their slave nodes and cut the address's lead over WLEN at ff to 0.06 ns, and
+widening the slave pass gates and master inverters instead gave 0.11 ns. A separate pair for the margin flop, or CLK
+itself as the true clock phase, loaded the bench's CLK buffer and slowed CLK, and the humtrim32 column flop on a pair
+of its own missed the row (0.86 to 0.90 ns), so every flop went on the shared pair. The address now leads WLEN by
+at least 0.11 ns at every corner (control bench, new row control_address_lead) and the 32-word margin at sf is back
+at 620 mV, but the control's charge a read rose from 0.35 to 1.03 pC and a humtrim read from 2.27 to 3.43 pJ at tt
+(``signoff sim signoff/humtrim.toml power --corner tt``, control and core extracted). The wire and the sizes it
+forced are the cause, so the control was not merged in that state; a 3 um pfet drawn as two fingers also extracted
+as 1 um fingers, which LVS caught, and 3.36 um was used instead.
