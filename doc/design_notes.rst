@@ -496,3 +496,14 @@ at 620 mV, but the control's charge a read rose from 0.35 to 1.03 pC and a humtr
 (``signoff sim signoff/humtrim.toml power --corner tt``, control and core extracted). The wire and the sizes it
 forced are the cause, so the control was not merged in that state; a 3 um pfet drawn as two fingers also extracted
 as 1 um fingers, which LVS caught, and 3.36 um was used instead.
+
+Where the drawn control's charge goes: a net-by-net count on that drawing (its extraction with every terminal
+labelled, in the control bench at tt, each net's wire capacitance times its rises times VDD) put about 0.49 pC in
+wire, led by ck (45.9 fF, of which 11 fF to the A2 and A3 input tracks running beside it on metal 3 for up to
+63 um) and ckb (44.4 fF), then clear_bar, rd, PRE_N and clear at 12 to 16 fF each. With every wire capacitor taken
+out of the extraction the control still drew 0.58 pC, and in an all-schematic run putting the WLEN path back to its
+earlier sizes cut the charge from 0.53 to 0.39 pC. So the wire and the device sizes it forced share the excess, and
+neither a halved clock pair (0.025 pC less, CLK to WLEN 0.884 ns at ss) nor closer lane pitch (0.4% less) helps
+much. The control stays schematic until a drawing in the decoder's style (devices sharing diffusion, local wiring in
+li and metal 1, the clock kept short and away from the input tracks) lets its devices go back to their schematic
+sizes.

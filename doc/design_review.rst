@@ -7,7 +7,7 @@ that circuit found D1 to D5, and a review of the remaining plan (drawn core, cro
 datasheet) found P1 to P5, and a lesser note on the flow's hold check became P6. Once the specification was signed
 off, a review of the signed-off macro found V1 to V4, and a review of the plan for the margin read, the check word
 and the 32-word macro found M1 to M4. A review of the built 32-word macro found W1 to W7. Before the periphery was drawn, a review of the plan for
-drawing it and assembling the macro found N1 to N5, and a look at the first drawn blocks found N6. Each finding
+drawing it and assembling the macro found N1 to N5, and a look at the first drawn blocks found N6 and N7. Each finding
 below names the
 failing case, how serious it is, the fix taken, and the test or run that covers it. A case covered by a bench is
 covered at every corner of the locked limits unless the row says otherwise.
@@ -362,3 +362,15 @@ covered at every corner of the locked limits unless the row says otherwise.
        select line ahead of WLEN at sf as well as ss, share clock pairs and keep its wiring short; the control's
        block bench is to time the address against WLEN at every corner.
      - column bench at sf (sense margin, 30 samples); pending row ``humtrim_ctrl``
+   * - N7
+     - The control's second drawing kept the address ahead of WLEN (at least 0.11 ns at every corner in its block
+       bench, humtrim32's margin at sf 627 mV without mismatch) and met its row at ss (0.788 ns), but its wire
+       (about 0.49 pC of charge a read, ck and ckb 45 fF each) and the larger devices that wire forced raised the
+       control's charge a read from 0.35 to 1.03 pC, and a humtrim read at tt from 2.27 to 3.43 pJ (humtrim32
+       2.92 to 4.14 pJ), over the product's headline of about 3 pJ.
+     - serious
+     - Not adopted; the control stays schematic. The next drawing follows the decoder's style (shared diffusion,
+       local wiring in li and metal 1, a short clock kept away from the input tracks) so that its devices can go
+       back to their schematic sizes, and its block bench prints the control's charge a read next to its timing.
+     - power bench at tt, run on that drawing (``signoff sim signoff/humtrim.toml power --corner tt``); pending
+       row ``humtrim_ctrl``
