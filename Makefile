@@ -73,7 +73,8 @@ check: all test ctrl-powerup model-check signoff
 # the macro with its sequencer at one corner, for any code file, on that code's array drawn and extracted
 READBACK := build/readback
 # The periphery is the same for every code, so it comes from make layout; the code's core is drawn here.
-readback: rtl build/layout/humtrim_header.gds build/layout/humtrim_decoder.gds
+readback: rtl build/layout/humtrim_header.gds build/layout/humtrim_decoder.gds build/layout/humtrim_ctrl.gds \
+		build/layout/humtrim32_ctrl.gds
 	rm -rf $(READBACK)
 	mkdir -p $(READBACK)/layout
 	$(PYTHON) tools/romcode.py $(CODE) --out $(READBACK)/netlists
@@ -149,6 +150,17 @@ build/layout/humtrim_decoder.gds: layout/humtrim_decoder.tcl layout/drawing.tcl
 	HUMTRIM_OUT=build/layout $(MAGIC) layout/humtrim_decoder.tcl < /dev/null > build/layout/decoder.log 2>&1 \
 		|| { tail -20 build/layout/decoder.log; exit 1; }
 	grep "drc errors" build/layout/decoder.log
+
+# read control of both macros, drawn by its own script
+CTRL_LAYOUT := build/layout/humtrim_ctrl.gds build/layout/humtrim32_ctrl.gds
+LAYOUT += $(CTRL_LAYOUT)
+layout: $(CTRL_LAYOUT)
+
+$(CTRL_LAYOUT) &: layout/humtrim_ctrl.tcl layout/drawing.tcl
+	mkdir -p build/layout
+	HUMTRIM_OUT=build/layout $(MAGIC) layout/humtrim_ctrl.tcl < /dev/null > build/layout/ctrl_magic.log 2>&1 \
+		|| { tail -20 build/layout/ctrl_magic.log; exit 1; }
+	grep "drc errors" build/layout/ctrl_magic.log
 
 # the core as placed, and the drawn periphery beside it, for the datasheet (KLayout's Python module)
 layout-png: layout

@@ -8,9 +8,9 @@
 
 Xread CLK A1 A2 A3 A4 MR PD RDONE DWL AT0 AT1 AT2 AT3 AB0 AB1 AB2 AB3 WLEN PRE_N SAE KEEP_N VDDV VSS humtrim_ctrl
 
-* column flop, own minimum clock pair for its four pass gates
-Xclock_bar CLK column_ckb VDDV VSS humtrim_ctrl_inv
-Xclock column_ckb column_ck VDDV VSS humtrim_ctrl_inv
+* column flop with its own clock pair, as strong as the read's, so that SEL0 and SEL1 settle with the address
+Xclock_bar CLK column_ckb VDDV VSS humtrim_ctrl_inv2
+Xclock column_ckb column_ck VDDV VSS humtrim_ctrl_inv2
 Xcolumn A0 column_ck column_ckb SEL1 SEL0 VDDV VSS humtrim_ctrl_flop
 
 .ends humtrim32_ctrl

@@ -20,7 +20,7 @@ DRAWN = {
 PERIPHERY = {
     16: ["humtrim_header", "humtrim_ctrl", "humtrim_decoder", "humtrim_precharge", "humtrim_replica",
          "humtrim_sense", "humtrim_sense_inv", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2"],
-    32: ["humtrim_header", "humtrim_ctrl", "humtrim32_ctrl", "humtrim_decoder", "humtrim32_precharge", "humtrim32_replica",
+    32: ["humtrim_header", "humtrim32_ctrl", "humtrim_decoder", "humtrim32_precharge", "humtrim32_replica",
          "humtrim32_colmux", "humtrim_sense", "humtrim_sense_inv", "sky130_fd_sc_hd__buf_2",
          "sky130_fd_sc_hd__inv_2"],
 }

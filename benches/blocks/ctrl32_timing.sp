@@ -1,12 +1,9 @@
-* humtrim32 control timing with the 32-word macro's loads and a replica-loop stand-in, margin read on
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* humtrim32 control timing into the 32-word macro's own next stages
 .include ../../spice/humtrim32_blocks.sp
-.param vdd=1.8
-.temp 27
 
 * supplies
 Vrail vddv 0 {vdd}
+Vcontrol vcontrol 0 {vdd}
 Vdriver vdrv 0 {vdd}
 
 * inputs through always-on kit cells
@@ -21,119 +18,38 @@ Xaddress2 address0_in 0 0 vdrv vdrv a2 sky130_fd_sc_hd__buf_2
 Xaddress3 address1_in 0 0 vdrv vdrv a3 sky130_fd_sc_hd__buf_2
 Xaddress4 address0_in 0 0 vdrv vdrv a4 sky130_fd_sc_hd__buf_2
 Xpd 0 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
-Xmr vdrv 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
+Xmr 0 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
 
-Xdut clk a0 a1 a2 a3 a4 mr pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 sel0 sel1 wlen pre_n sae keep_n vddv 0 humtrim32_ctrl
+Xdut clk a0 a1 a2 a3 a4 mr pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 sel0 sel1 wlen pre_n sae keep_n vcontrol 0
++ humtrim32_ctrl
 
-* WLEN into five predecoder NAND3 inputs
-Xwlen0 wlen vddv vddv 0 0 vddv vddv row_bar sky130_fd_sc_hd__nand3_1
-Xwlen1 wlen vddv vddv 0 0 vddv vddv wlen_load1 sky130_fd_sc_hd__nand3_1
-Xwlen2 wlen vddv vddv 0 0 vddv vddv wlen_load2 sky130_fd_sc_hd__nand3_1
-Xwlen3 wlen vddv vddv 0 0 vddv vddv wlen_load3 sky130_fd_sc_hd__nand3_1
-Xwlen4 wlen vddv vddv 0 0 vddv vddv wlen_load4 sky130_fd_sc_hd__nand3_1
+* next stages as in the macro top: the decoder on the address lines and WLEN, its dummy row through the replica
+* column back to RDONE, the precharge row on PRE_N and KEEP_N, the column mux on SEL0 and SEL1 and the sense row
+* on SAE
+* The data bitlines are held at the rail, so no word is read and the replica alone times the loop.
+Xdecoder at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ dwl vddv 0 humtrim_decoder
+Xreplica dwl rbl rsb rdone vddv 0 humtrim32_replica
+Xprecharge pre_n keep_n vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv
++ vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv
++ rbl vddv humtrim32_precharge
+Xmux sel0 sel1 vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv
++ vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv
++ rbl sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 rsb vddv 0 humtrim32_colmux
+Xsense sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 sae
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vddv 0 humtrim_sense
 
-* address lines into two predecoder NAND3 inputs each
-Xat0a at0 vddv vddv 0 0 vddv vddv at0_load0 sky130_fd_sc_hd__nand3_1
-Xat0b at0 vddv vddv 0 0 vddv vddv at0_load1 sky130_fd_sc_hd__nand3_1
-Xat1a at1 vddv vddv 0 0 vddv vddv at1_load0 sky130_fd_sc_hd__nand3_1
-Xat1b at1 vddv vddv 0 0 vddv vddv at1_load1 sky130_fd_sc_hd__nand3_1
-Xat2a at2 vddv vddv 0 0 vddv vddv at2_load0 sky130_fd_sc_hd__nand3_1
-Xat2b at2 vddv vddv 0 0 vddv vddv at2_load1 sky130_fd_sc_hd__nand3_1
-Xat3a at3 vddv vddv 0 0 vddv vddv at3_load0 sky130_fd_sc_hd__nand3_1
-Xat3b at3 vddv vddv 0 0 vddv vddv at3_load1 sky130_fd_sc_hd__nand3_1
-Xab0a ab0 vddv vddv 0 0 vddv vddv ab0_load0 sky130_fd_sc_hd__nand3_1
-Xab0b ab0 vddv vddv 0 0 vddv vddv ab0_load1 sky130_fd_sc_hd__nand3_1
-Xab1a ab1 vddv vddv 0 0 vddv vddv ab1_load0 sky130_fd_sc_hd__nand3_1
-Xab1b ab1 vddv vddv 0 0 vddv vddv ab1_load1 sky130_fd_sc_hd__nand3_1
-Xab2a ab2 vddv vddv 0 0 vddv vddv ab2_load0 sky130_fd_sc_hd__nand3_1
-Xab2b ab2 vddv vddv 0 0 vddv vddv ab2_load1 sky130_fd_sc_hd__nand3_1
-Xab3a ab3 vddv vddv 0 0 vddv vddv ab3_load0 sky130_fd_sc_hd__nand3_1
-Xab3b ab3 vddv vddv 0 0 vddv vddv ab3_load1 sky130_fd_sc_hd__nand3_1
-
-* dummy word line, about 1 ns behind WLEN
-Xrow0 row_bar 0 0 vddv vddv row1 sky130_fd_sc_hd__inv_1
-Crow1 row1 0 15f
-Xrow1 row1 0 0 vddv vddv row2 sky130_fd_sc_hd__inv_1
-Crow2 row2 0 15f
-Xrow2 row2 0 0 vddv vddv dwl sky130_fd_sc_hd__inv_2
-Cdwl dwl 0 25f
-
-* replica column
-* One cell discharges a lumped RBL sized so that RDONE comes about 3 ns after WLEN.
-Xcell rbl dwl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Crbl rbl 0 200f
-Xdetector rbl 0 0 vddv vddv rdone sky130_fd_sc_hd__inv_1
-
-* PRE_N and KEEP_N into the 32-column precharge row, its bitlines held up
-* The stand-in replica keeps its own precharge pfet; 3 fF on each row line is its wire.
-Xprecharge_rbl rbl pre_n vddv vddv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprecharge pre_n keep_n bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bl16 bl17 bl18 bl19 bl20 bl21 bl22 bl23 bl24 bl25 bl26 bl27 bl28 bl29 bl30 bl31 rbl_row vddv humtrim32_precharge
-Vbl0 bl0 0 {vdd}
-Vbl1 bl1 0 {vdd}
-Vbl2 bl2 0 {vdd}
-Vbl3 bl3 0 {vdd}
-Vbl4 bl4 0 {vdd}
-Vbl5 bl5 0 {vdd}
-Vbl6 bl6 0 {vdd}
-Vbl7 bl7 0 {vdd}
-Vbl8 bl8 0 {vdd}
-Vbl9 bl9 0 {vdd}
-Vbl10 bl10 0 {vdd}
-Vbl11 bl11 0 {vdd}
-Vbl12 bl12 0 {vdd}
-Vbl13 bl13 0 {vdd}
-Vbl14 bl14 0 {vdd}
-Vbl15 bl15 0 {vdd}
-Vbl16 bl16 0 {vdd}
-Vbl17 bl17 0 {vdd}
-Vbl18 bl18 0 {vdd}
-Vbl19 bl19 0 {vdd}
-Vbl20 bl20 0 {vdd}
-Vbl21 bl21 0 {vdd}
-Vbl22 bl22 0 {vdd}
-Vbl23 bl23 0 {vdd}
-Vbl24 bl24 0 {vdd}
-Vbl25 bl25 0 {vdd}
-Vbl26 bl26 0 {vdd}
-Vbl27 bl27 0 {vdd}
-Vbl28 bl28 0 {vdd}
-Vbl29 bl29 0 {vdd}
-Vbl30 bl30 0 {vdd}
-Vbl31 bl31 0 {vdd}
-Vrbl rbl_row 0 {vdd}
-Cprecharge pre_n 0 3f
-Ckeep keep_n 0 3f
-
-* SEL0 and SEL1 into the mux, bitlines held up
-Xmux sel0 sel1 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bl16 bl17 bl18 bl19 bl20 bl21 bl22 bl23 bl24 bl25 bl26 bl27 bl28 bl29 bl30 bl31 rbl_row sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 rsb vddv 0 humtrim32_colmux
-
-* SAE into 16 latch inputs and 30 fF of wire
-Xlatch0 sae 0 0 vddv vddv latch0 sky130_fd_sc_hd__inv_1
-Xlatch1 sae 0 0 vddv vddv latch1 sky130_fd_sc_hd__inv_1
-Xlatch2 sae 0 0 vddv vddv latch2 sky130_fd_sc_hd__inv_1
-Xlatch3 sae 0 0 vddv vddv latch3 sky130_fd_sc_hd__inv_1
-Xlatch4 sae 0 0 vddv vddv latch4 sky130_fd_sc_hd__inv_1
-Xlatch5 sae 0 0 vddv vddv latch5 sky130_fd_sc_hd__inv_1
-Xlatch6 sae 0 0 vddv vddv latch6 sky130_fd_sc_hd__inv_1
-Xlatch7 sae 0 0 vddv vddv latch7 sky130_fd_sc_hd__inv_1
-Xlatch8 sae 0 0 vddv vddv latch8 sky130_fd_sc_hd__inv_1
-Xlatch9 sae 0 0 vddv vddv latch9 sky130_fd_sc_hd__inv_1
-Xlatch10 sae 0 0 vddv vddv latch10 sky130_fd_sc_hd__inv_1
-Xlatch11 sae 0 0 vddv vddv latch11 sky130_fd_sc_hd__inv_1
-Xlatch12 sae 0 0 vddv vddv latch12 sky130_fd_sc_hd__inv_1
-Xlatch13 sae 0 0 vddv vddv latch13 sky130_fd_sc_hd__inv_1
-Xlatch14 sae 0 0 vddv vddv latch14 sky130_fd_sc_hd__inv_1
-Xlatch15 sae 0 0 vddv vddv latch15 sky130_fd_sc_hd__inv_1
-Cstrobe sae 0 30f
+* wire between blocks, as in the macro top
+CKEEP_N keep_n 0 10f
+CSEL0 sel0 0 8f
+CSEL1 sel1 0 8f
 
 .control
 set num_threads=1
-save v(vddv) v(clk) v(a0) v(a1) v(at0) v(ab0) v(sel0) v(sel1) v(wlen) v(dwl) v(rdone) v(pre_n) v(sae) v(keep_n) v(rbl)
+save v(vddv) v(clk) v(a0) v(a1) v(at0) v(at1) v(at2) v(at3) v(ab0) v(ab1) v(ab2) v(ab3) v(sel0) v(sel1) v(wlen) v(dwl) v(rdone) v(pre_n) v(sae) v(rbl) i(vcontrol)
 tran 0.05n 100n
 meas tran supply find v(vddv) at=0
 let half = supply / 2
-let high = 0.9 * supply
-let low = 0.1 * supply
 
 * second read, CLK rise at 70 ns
 meas tran clock_rise when v(clk)=$&half rise=2
@@ -145,18 +61,57 @@ meas tran strobe_rise when v(sae)=$&half rise=2
 meas tran strobe_fall when v(sae)=$&half fall=2
 meas tran precharge_fall when v(pre_n)=$&half fall=2
 meas tran done_fall when v(rdone)=$&half fall=2
+meas tran enable_fall when v(wlen)=$&half fall=2
+
+* last address line to settle, both directions
+meas tran at0_edge when v(at0)=$&half cross=1 from=$&clock_rise
+meas tran at1_edge when v(at1)=$&half cross=1 from=$&clock_rise
+meas tran at2_edge when v(at2)=$&half cross=1 from=$&clock_rise
+meas tran at3_edge when v(at3)=$&half cross=1 from=$&clock_rise
+meas tran ab0_edge when v(ab0)=$&half cross=1 from=$&clock_rise
+meas tran ab1_edge when v(ab1)=$&half cross=1 from=$&clock_rise
+meas tran ab2_edge when v(ab2)=$&half cross=1 from=$&clock_rise
+meas tran ab3_edge when v(ab3)=$&half cross=1 from=$&clock_rise
+meas tran sel0_edge when v(sel0)=$&half cross=1 from=$&clock_rise
+meas tran sel1_edge when v(sel1)=$&half cross=1 from=$&clock_rise
+let address_last = at0_edge
+if at1_edge > address_last
+  let address_last = at1_edge
+end
+if at2_edge > address_last
+  let address_last = at2_edge
+end
+if at3_edge > address_last
+  let address_last = at3_edge
+end
+if ab0_edge > address_last
+  let address_last = ab0_edge
+end
+if ab1_edge > address_last
+  let address_last = ab1_edge
+end
+if ab2_edge > address_last
+  let address_last = ab2_edge
+end
+if ab3_edge > address_last
+  let address_last = ab3_edge
+end
+if sel0_edge > address_last
+  let address_last = sel0_edge
+end
+if sel1_edge > address_last
+  let address_last = sel1_edge
+end
+
+* the control's own supply over one cycle: address change, CLK fall, then the read
+meas tran control_charge integ i(vcontrol) from=44.5n to=94.5n
+
 meas tran address_true find v(at0) at=90n
 meas tran address_bar find v(ab0) at=90n
 meas tran address_in find v(a1) at=90n
 meas tran column_in find v(a0) at=90n
 meas tran select_true find v(sel1) at=90n
 meas tran select_bar find v(sel0) at=90n
-* both select lines, to 10% and 90%: SEL1 is one stage further from the flop than SEL0
-meas tran select_rise when v(sel1)=$&high rise=1 from=$&clock_rise
-meas tran select_fall when v(sel0)=$&low fall=1 from=$&clock_rise
-meas tran keep_on when v(keep_n)=$&half fall=2
-meas tran keep_off when v(keep_n)=$&half rise=2
-meas tran dummy_fall when v(dwl)=$&half fall=2
 
 let clk_to_wlen_ns = (enable_rise - clock_rise) * 1e9
 let clk_to_sae_ns = (strobe_rise - clock_rise) * 1e9
@@ -166,9 +121,9 @@ let pre_n_to_wlen_ns = (enable_rise - precharge_rise) * 1e9
 let wlen_to_dwl_ns = (dummy_rise - enable_rise) * 1e9
 let wlen_to_rdone_ns = (done_rise - enable_rise) * 1e9
 let clk_to_idle_ns = (done_fall - clock_rise) * 1e9
-let clk_to_sel_ns = (max(select_rise, select_fall) - clock_rise) * 1e9
-let dwl_to_keep_on_ns = (keep_on - dummy_rise) * 1e9
-let dwl_fall_to_keep_off_ns = (keep_off - dummy_fall) * 1e9
+let rdone_to_wlen_fall_ns = (enable_fall - done_rise) * 1e9
+let address_lead_ns = (enable_rise - address_last) * 1e9
+let charge_pc = -control_charge * 1e12
 let address_ok = 0
 if abs(address_true - address_in) < half
   if abs(address_bar - address_in) > half
@@ -179,7 +134,7 @@ if abs(address_true - address_in) < half
     end
   end
 end
-print clk_to_wlen_ns clk_to_sae_ns sae_width_ns sae_fall_to_pre_n_fall_ns pre_n_to_wlen_ns wlen_to_dwl_ns wlen_to_rdone_ns clk_to_idle_ns
-print clk_to_sel_ns dwl_to_keep_on_ns dwl_fall_to_keep_off_ns address_ok
+print clk_to_wlen_ns clk_to_sae_ns sae_width_ns sae_fall_to_pre_n_fall_ns pre_n_to_wlen_ns wlen_to_dwl_ns wlen_to_rdone_ns clk_to_idle_ns address_ok
+print rdone_to_wlen_fall_ns address_lead_ns charge_pc
 .endc
 .end

@@ -1,12 +1,9 @@
-* humtrim control timing with lumped loads and a replica-loop stand-in
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../spice/humtrim_ctrl.sp
-.param vdd=1.8
-.temp 27
+* humtrim control timing into the macro's own next stages
+.include ../../spice/humtrim_blocks.sp
 
 * supplies
 Vrail vddv 0 {vdd}
+Vcontrol vcontrol 0 {vdd}
 Vdriver vdrv 0 {vdd}
 
 * inputs through always-on kit cells
@@ -22,89 +19,25 @@ Xaddress3 address1_in 0 0 vdrv vdrv a3 sky130_fd_sc_hd__buf_2
 Xpd 0 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
 Xmr 0 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
 
-Xdut clk a0 a1 a2 a3 mr pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen pre_n sae keep_n vddv 0 humtrim_ctrl
+Xdut clk a0 a1 a2 a3 mr pd rdone dwl at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen pre_n sae keep_n vcontrol 0 humtrim_ctrl
 
-* WLEN into five predecoder NAND3 inputs
-Xwlen0 wlen vddv vddv 0 0 vddv vddv row_bar sky130_fd_sc_hd__nand3_1
-Xwlen1 wlen vddv vddv 0 0 vddv vddv wlen_load1 sky130_fd_sc_hd__nand3_1
-Xwlen2 wlen vddv vddv 0 0 vddv vddv wlen_load2 sky130_fd_sc_hd__nand3_1
-Xwlen3 wlen vddv vddv 0 0 vddv vddv wlen_load3 sky130_fd_sc_hd__nand3_1
-Xwlen4 wlen vddv vddv 0 0 vddv vddv wlen_load4 sky130_fd_sc_hd__nand3_1
+* next stages as in the macro top: the decoder on the address lines and WLEN, its dummy row through the replica
+* column back to RDONE, the precharge row on PRE_N and KEEP_N, the sense row on SAE
+* The data bitlines are held at the rail, so no word is read and the replica alone times the loop.
+Xdecoder at0 at1 at2 at3 ab0 ab1 ab2 ab3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ dwl vddv 0 humtrim_decoder
+Xreplica dwl rbl rdone vddv 0 humtrim_replica
+Xprecharge pre_n keep_n vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv rbl vddv
++ humtrim_precharge
+Xsense vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv vddv sae
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vddv 0 humtrim_sense
 
-* address lines into two predecoder NAND3 inputs each
-Xat0a at0 vddv vddv 0 0 vddv vddv at0_load0 sky130_fd_sc_hd__nand3_1
-Xat0b at0 vddv vddv 0 0 vddv vddv at0_load1 sky130_fd_sc_hd__nand3_1
-Xat1a at1 vddv vddv 0 0 vddv vddv at1_load0 sky130_fd_sc_hd__nand3_1
-Xat1b at1 vddv vddv 0 0 vddv vddv at1_load1 sky130_fd_sc_hd__nand3_1
-Xat2a at2 vddv vddv 0 0 vddv vddv at2_load0 sky130_fd_sc_hd__nand3_1
-Xat2b at2 vddv vddv 0 0 vddv vddv at2_load1 sky130_fd_sc_hd__nand3_1
-Xat3a at3 vddv vddv 0 0 vddv vddv at3_load0 sky130_fd_sc_hd__nand3_1
-Xat3b at3 vddv vddv 0 0 vddv vddv at3_load1 sky130_fd_sc_hd__nand3_1
-Xab0a ab0 vddv vddv 0 0 vddv vddv ab0_load0 sky130_fd_sc_hd__nand3_1
-Xab0b ab0 vddv vddv 0 0 vddv vddv ab0_load1 sky130_fd_sc_hd__nand3_1
-Xab1a ab1 vddv vddv 0 0 vddv vddv ab1_load0 sky130_fd_sc_hd__nand3_1
-Xab1b ab1 vddv vddv 0 0 vddv vddv ab1_load1 sky130_fd_sc_hd__nand3_1
-Xab2a ab2 vddv vddv 0 0 vddv vddv ab2_load0 sky130_fd_sc_hd__nand3_1
-Xab2b ab2 vddv vddv 0 0 vddv vddv ab2_load1 sky130_fd_sc_hd__nand3_1
-Xab3a ab3 vddv vddv 0 0 vddv vddv ab3_load0 sky130_fd_sc_hd__nand3_1
-Xab3b ab3 vddv vddv 0 0 vddv vddv ab3_load1 sky130_fd_sc_hd__nand3_1
-
-* dummy word line, about 1 ns behind WLEN
-Xrow0 row_bar 0 0 vddv vddv row1 sky130_fd_sc_hd__inv_1
-Crow1 row1 0 15f
-Xrow1 row1 0 0 vddv vddv row2 sky130_fd_sc_hd__inv_1
-Crow2 row2 0 15f
-Xrow2 row2 0 0 vddv vddv dwl sky130_fd_sc_hd__inv_2
-Cdwl dwl 0 25f
-
-* replica column
-* One cell discharges a lumped RBL sized so that RDONE comes about 3 ns after WLEN.
-Xcell rbl dwl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Crbl rbl 0 200f
-Xdetector rbl 0 0 vddv vddv rdone sky130_fd_sc_hd__inv_1
-
-* PRE_N into 17 precharge pfets and 20 fF of wire
-Xprecharge_rbl rbl pre_n vddv vddv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprecharge0 vddv pre_n vddv vddv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprecharge1 vddv pre_n vddv vddv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprecharge2 vddv pre_n vddv vddv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprecharge3 vddv pre_n vddv vddv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprecharge4 vddv pre_n vddv vddv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprecharge5 vddv pre_n vddv vddv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprecharge6 vddv pre_n vddv vddv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprecharge7 vddv pre_n vddv vddv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprecharge8 vddv pre_n vddv vddv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprecharge9 vddv pre_n vddv vddv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprecharge10 vddv pre_n vddv vddv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprecharge11 vddv pre_n vddv vddv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprecharge12 vddv pre_n vddv vddv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprecharge13 vddv pre_n vddv vddv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprecharge14 vddv pre_n vddv vddv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprecharge15 vddv pre_n vddv vddv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cprecharge pre_n 0 20f
-
-* SAE into 16 latch inputs and 30 fF of wire
-Xlatch0 sae 0 0 vddv vddv latch0 sky130_fd_sc_hd__inv_1
-Xlatch1 sae 0 0 vddv vddv latch1 sky130_fd_sc_hd__inv_1
-Xlatch2 sae 0 0 vddv vddv latch2 sky130_fd_sc_hd__inv_1
-Xlatch3 sae 0 0 vddv vddv latch3 sky130_fd_sc_hd__inv_1
-Xlatch4 sae 0 0 vddv vddv latch4 sky130_fd_sc_hd__inv_1
-Xlatch5 sae 0 0 vddv vddv latch5 sky130_fd_sc_hd__inv_1
-Xlatch6 sae 0 0 vddv vddv latch6 sky130_fd_sc_hd__inv_1
-Xlatch7 sae 0 0 vddv vddv latch7 sky130_fd_sc_hd__inv_1
-Xlatch8 sae 0 0 vddv vddv latch8 sky130_fd_sc_hd__inv_1
-Xlatch9 sae 0 0 vddv vddv latch9 sky130_fd_sc_hd__inv_1
-Xlatch10 sae 0 0 vddv vddv latch10 sky130_fd_sc_hd__inv_1
-Xlatch11 sae 0 0 vddv vddv latch11 sky130_fd_sc_hd__inv_1
-Xlatch12 sae 0 0 vddv vddv latch12 sky130_fd_sc_hd__inv_1
-Xlatch13 sae 0 0 vddv vddv latch13 sky130_fd_sc_hd__inv_1
-Xlatch14 sae 0 0 vddv vddv latch14 sky130_fd_sc_hd__inv_1
-Xlatch15 sae 0 0 vddv vddv latch15 sky130_fd_sc_hd__inv_1
-Cstrobe sae 0 30f
+* wire between blocks, as in the macro top
+CKEEP_N keep_n 0 10f
 
 .control
 set num_threads=1
-save v(vddv) v(clk) v(a0) v(at0) v(ab0) v(wlen) v(dwl) v(rdone) v(pre_n) v(sae) v(rbl) v(xdut.rd)
+save v(vddv) v(clk) v(a0) v(a1) v(at0) v(at1) v(at2) v(at3) v(ab0) v(ab1) v(ab2) v(ab3) v(wlen) v(dwl) v(rdone) v(pre_n) v(sae) v(rbl) i(vcontrol)
 tran 0.05n 100n
 meas tran supply find v(vddv) at=0
 let half = supply / 2
@@ -119,6 +52,43 @@ meas tran strobe_rise when v(sae)=$&half rise=2
 meas tran strobe_fall when v(sae)=$&half fall=2
 meas tran precharge_fall when v(pre_n)=$&half fall=2
 meas tran done_fall when v(rdone)=$&half fall=2
+meas tran enable_fall when v(wlen)=$&half fall=2
+
+* last address line to settle, both directions
+meas tran at0_edge when v(at0)=$&half cross=1 from=$&clock_rise
+meas tran at1_edge when v(at1)=$&half cross=1 from=$&clock_rise
+meas tran at2_edge when v(at2)=$&half cross=1 from=$&clock_rise
+meas tran at3_edge when v(at3)=$&half cross=1 from=$&clock_rise
+meas tran ab0_edge when v(ab0)=$&half cross=1 from=$&clock_rise
+meas tran ab1_edge when v(ab1)=$&half cross=1 from=$&clock_rise
+meas tran ab2_edge when v(ab2)=$&half cross=1 from=$&clock_rise
+meas tran ab3_edge when v(ab3)=$&half cross=1 from=$&clock_rise
+let address_last = at0_edge
+if at1_edge > address_last
+  let address_last = at1_edge
+end
+if at2_edge > address_last
+  let address_last = at2_edge
+end
+if at3_edge > address_last
+  let address_last = at3_edge
+end
+if ab0_edge > address_last
+  let address_last = ab0_edge
+end
+if ab1_edge > address_last
+  let address_last = ab1_edge
+end
+if ab2_edge > address_last
+  let address_last = ab2_edge
+end
+if ab3_edge > address_last
+  let address_last = ab3_edge
+end
+
+* the control's own supply over one cycle: address change, CLK fall, then the read
+meas tran control_charge integ i(vcontrol) from=44.5n to=94.5n
+
 meas tran address_true find v(at0) at=90n
 meas tran address_bar find v(ab0) at=90n
 meas tran address_in find v(a0) at=90n
@@ -131,6 +101,9 @@ let pre_n_to_wlen_ns = (enable_rise - precharge_rise) * 1e9
 let wlen_to_dwl_ns = (dummy_rise - enable_rise) * 1e9
 let wlen_to_rdone_ns = (done_rise - enable_rise) * 1e9
 let clk_to_idle_ns = (done_fall - clock_rise) * 1e9
+let rdone_to_wlen_fall_ns = (enable_fall - done_rise) * 1e9
+let address_lead_ns = (enable_rise - address_last) * 1e9
+let charge_pc = -control_charge * 1e12
 let address_ok = 0
 if abs(address_true - address_in) < half
   if abs(address_bar - address_in) > half
@@ -138,5 +111,6 @@ if abs(address_true - address_in) < half
   end
 end
 print clk_to_wlen_ns clk_to_sae_ns sae_width_ns sae_fall_to_pre_n_fall_ns pre_n_to_wlen_ns wlen_to_dwl_ns wlen_to_rdone_ns clk_to_idle_ns address_ok
+print rdone_to_wlen_fall_ns address_lead_ns charge_pc
 .endc
 .end
