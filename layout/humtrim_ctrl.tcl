@@ -428,20 +428,14 @@ proc row_tracks {lanes y0 width left_spans right_spans bottom_pins labels} {
         lappend slots [expr {$y0 + $first_track + $i * $track_pitch}]
     }
     set slots [lsort -command [list nearer [expr {$y0 + $track_centre}]] $slots]
-    for {set i $track_slots} {$i < 3 * $track_slots} {incr i} {
-        lappend slots [expr {$y0 + $first_track + $i * $track_pitch}]
-    }
-    set track_ys [stack_tracks $local $lanes $slots]
-    set top [expr {$y0 + $nwell_top}]
-    if {$track_ys ne ""} {
-        set top [expr {max($top, [tcl::mathfunc::max {*}[dict values $track_ys]])}]
-    }
-    set slots {}
     for {set i 1} {$i < 30} {incr i} {
-        lappend slots [expr {$top + $i * $long_pitch}]
+        lappend slots [expr {$y0 + $nwell_top + $i * $long_pitch}]
     }
-    set track_ys [dict merge $track_ys [stack_tracks $long $lanes $slots]]
-    set top [expr {max($y0 + $nwell_top + 0.11, [tcl::mathfunc::max {*}[dict values $track_ys]] + $track_half + 0.3)}]
+    set track_ys [stack_tracks [concat $local $long] $lanes $slots]
+    set top [expr {$y0 + $nwell_top + 0.11}]
+    if {$track_ys ne ""} {
+        set top [expr {max($top, [tcl::mathfunc::max {*}[dict values $track_ys]] + $track_half + 0.3)}]
+    }
 
     # lanes from their terminals to their track, or down to the bottom edge for the decoder's inputs
     dict for {net points} $lanes {
