@@ -484,27 +484,27 @@ proc row_tracks {lanes y0 width left_spans right_spans bottom_pins labels} {
 proc flop {name d ck ckb t b} {
     inv $d ${name}_d_bar 0.42 0.84
     pass ${name}_d_bar ${name}_master $ckb $ck
-    inv ${name}_master ${name}_master_bar 0.42 0.84
+    inv ${name}_master ${name}_master_bar 1.68 3.36
     inv ${name}_master_bar ${name}_master_hold 0.42 0.84
     pass ${name}_master_hold ${name}_master $ck $ckb
-    pass ${name}_master_bar ${name}_slave $ck $ckb
-    inv ${name}_slave ${name}_q 0.42 0.84
+    pass ${name}_master_bar ${name}_slave $ck $ckb 0.84
+    inv ${name}_slave ${name}_q 1.26 2.52
     inv ${name}_q ${name}_slave_hold 0.42 0.84
     pass ${name}_slave_hold ${name}_slave $ckb $ck
-    inv ${name}_q $t 0.84 1.68
+    inv ${name}_q $t 1.68 3.36
     inv ${name}_slave $b 0.84 1.68
 }
 
 # RD flop, D tied high: NAND master and NOR slave cleared together
 proc read_flop {ck ckb clear clear_bar q} {
     pass VDDV rd_master $ckb $ck
-    column [nfet 0.84 rd_master rd_master_bar rd_master_mid] [pfet 0.84 rd_master rd_master_bar VDDV]
-    column [nfet 0.84 $clear_bar rd_master_mid VSS] [pfet 0.84 $clear_bar rd_master_bar VDDV]
+    column [nfet 2.52 rd_master rd_master_bar rd_master_mid] [pfet 0.84 rd_master rd_master_bar VDDV]
+    column [nfet 2.52 $clear_bar rd_master_mid VSS] [pfet 0.84 $clear_bar rd_master_bar VDDV]
     inv rd_master_bar rd_master_hold 0.42 0.84
     pass rd_master_hold rd_master $ck $ckb
-    pass rd_master_bar rd_slave $ck $ckb
-    column [nfet 0.84 rd_slave $q VSS] [pfet 2 rd_slave rd_slave_mid VDDV]
-    column [nfet 0.84 $clear $q VSS] [pfet 2 $clear $q rd_slave_mid]
+    pass rd_master_bar rd_slave $ck $ckb 1.26
+    column [nfet 0.84 rd_slave $q VSS] [pfet 6.72 rd_slave $q rd_slave_mid]
+    column [nfet 0.84 $clear $q VSS] [pfet 6.72 $clear rd_slave_mid VDDV]
     inv $q rd_slave_hold 0.42 0.84
     pass rd_slave_hold rd_slave $ckb $ck
 }
@@ -529,15 +529,22 @@ proc control_netlist {words} {
     }
 
     set part top
-    inv CLK ckb 0.84 1.68
-    inv ckb ck 0.84 1.68
+    inv CLK ckb 2.52 5.04
+    inv ckb ck 3.78 7.56
     flop margin MR ck ckb margin margin_bar
+
     read_flop ck ckb clear clear_bar rd
 
+    # PRE_N = RD or DWL or SAE
+    column [nfet 2.52 rd precharge_bar VSS] [pfet 1.26 rd precharge_mid1 VDDV]
+    column [nfet 0.84 DWL precharge_bar VSS] [pfet 1.26 DWL precharge_mid2 precharge_mid1]
+    column [nfet 0.84 SAE precharge_bar VSS] [pfet 1.26 SAE precharge_bar precharge_mid2]
+    inv precharge_bar PRE_N 2.52 8
+
     # WLEN = RD and PRE_N
-    column [nfet 0.84 rd enable_mid VSS] [pfet 0.84 rd enable_bar VDDV]
-    column [nfet 0.84 PRE_N enable_bar enable_mid] [pfet 0.84 PRE_N enable_bar VDDV]
-    inv enable_bar WLEN 1 2
+    column [nfet 3.36 rd enable_mid VSS] [pfet 0.84 rd enable_bar VDDV]
+    column [nfet 3.36 PRE_N enable_bar enable_mid] [pfet 0.84 PRE_N enable_bar VDDV]
+    inv enable_bar WLEN 3.36 6.72
 
     # RDONE held back by two long-channel inverters, then the clear NOR with PD
     inv RDONE done_bar 0.42 0.42 0.5
@@ -545,12 +552,6 @@ proc control_netlist {words} {
     column [nfet 0.84 done_late clear_bar VSS] [pfet 1.68 done_late clear_mid VDDV]
     column [nfet 0.84 PD clear_bar VSS] [pfet 1.68 PD clear_bar clear_mid]
     inv clear_bar clear 0.84 1.68
-
-    # PRE_N = RD or DWL or SAE
-    column [nfet 0.84 rd precharge_bar VSS] [pfet 1.26 rd precharge_mid1 VDDV]
-    column [nfet 0.84 DWL precharge_bar VSS] [pfet 1.26 DWL precharge_mid2 precharge_mid1]
-    column [nfet 0.84 SAE precharge_bar VSS] [pfet 1.26 SAE precharge_bar precharge_mid2]
-    inv precharge_bar PRE_N 1.5 4
 
     # SAE = RDONE and DWL
     column [nfet 1.26 RDONE strobe_bar strobe_mid] [pfet 0.84 RDONE strobe_bar VDDV]

@@ -11,6 +11,11 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26
 XP Y A VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends humtrim_ctrl_inv2
 
+.subckt humtrim_ctrl_inv3 A Y VDDV VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XP Y A VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+.ends humtrim_ctrl_inv3
+
 * pass gate, minimum size
 .subckt humtrim_ctrl_pass A Y ON OFF VDDV VSS
 XN A ON Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -23,16 +28,21 @@ XP A OFF Y VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 .subckt humtrim_ctrl_flop D CK CKB T B VDDV VSS
 Xinput D d_bar VDDV VSS humtrim_ctrl_inv
 Xmaster_in d_bar master CKB CK VDDV VSS humtrim_ctrl_pass
-Xmaster master master_bar VDDV VSS humtrim_ctrl_inv
+Xmaster_n master_bar master VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xmaster_p master_bar master VDDV VDDV sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 Xmaster_back master_bar master_hold VDDV VSS humtrim_ctrl_inv
 Xmaster_keep master_hold master CK CKB VDDV VSS humtrim_ctrl_pass
-Xslave_in master_bar slave CK CKB VDDV VSS humtrim_ctrl_pass
-Xslave slave q VDDV VSS humtrim_ctrl_inv
+Xslave_in_n master_bar CK slave VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xslave_in_p master_bar CKB slave VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xslave_n q slave VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xslave_p q slave VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 Xslave_back q slave_hold VDDV VSS humtrim_ctrl_inv
 Xslave_keep slave_hold slave CKB CK VDDV VSS humtrim_ctrl_pass
-* outputs to the predecoders
-Xtrue q T VDDV VSS humtrim_ctrl_inv2
-Xbar slave B VDDV VSS humtrim_ctrl_inv2
+* outputs to the predecoders, and T one stage behind B, sized so that both settle well ahead of WLEN
+Xtrue_n T q VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xtrue_p T q VDDV VDDV sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+Xbar_n B slave VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xbar_p B slave VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends humtrim_ctrl_flop
 
 * RD flop, D tied high, cleared by R
@@ -41,14 +51,16 @@ Xbar slave B VDDV VSS humtrim_ctrl_inv2
 Xmaster_in VDDV master CKB CK VDDV VSS humtrim_ctrl_pass
 Xmaster_pa master_bar master VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmaster_pb master_bar RB VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xmaster_na master_bar master master_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xmaster_nb master_mid RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmaster_na master_bar master master_mid VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+Xmaster_nb master_mid RB VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 Xmaster_back master_bar master_hold VDDV VSS humtrim_ctrl_inv
 Xmaster_keep master_hold master CK CKB VDDV VSS humtrim_ctrl_pass
-Xslave_in master_bar slave CK CKB VDDV VSS humtrim_ctrl_pass
-* Q rise is on the CLK to WLEN path, so the series pfets are wide
-Xslave_pa slave_mid slave VDDV VDDV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xslave_pb Q R slave_mid VDDV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Q rise is on the CLK to WLEN path, so the slave's pass gate and the series pfets are wide, and the slave's
+* pfet sits at Q where its late gate charges only Q.
+Xslave_in_n master_bar CK slave VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xslave_in_p master_bar CKB slave VDDV sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xslave_pa Q slave slave_mid VDDV sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+Xslave_pb slave_mid R VDDV VDDV sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 Xslave_na Q slave VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xslave_nb Q R VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xslave_back Q slave_hold VDDV VSS humtrim_ctrl_inv
@@ -57,9 +69,12 @@ Xslave_keep slave_hold slave CKB CK VDDV VSS humtrim_ctrl_pass
 
 .subckt humtrim_ctrl CLK A0 A1 A2 A3 MR PD RDONE DWL AT0 AT1 AT2 AT3 AB0 AB1 AB2 AB3 WLEN PRE_N SAE KEEP_N VDDV VSS
 
-* clock buffer, sized for the pass gates of six flops
-Xclock_bar CLK ckb VDDV VSS humtrim_ctrl_inv2
-Xclock ckb ck VDDV VSS humtrim_ctrl_inv2
+* clock pair shared by the six flops, so that the address and RD see the same edge
+* Each of ck and ckb carries 24 pass-gate inputs and about 40 fF of drawn wire across both rows of the layout.
+Xclock_bar_n ckb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+Xclock_bar_p ckb CLK VDDV VDDV sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+Xclock_n ck ckb VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+Xclock_p ck ckb VDDV VDDV sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.1924 as=2.1924 pd=15.7 ps=15.7
 
 * address flops
 Xaddress0 A0 ck ckb AT0 AB0 VDDV VSS humtrim_ctrl_flop
@@ -94,21 +109,21 @@ Xread ck ckb clear clear_bar rd VDDV VSS humtrim_ctrl_rdflop
 Xprecharge_pa precharge_mid1 rd VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xprecharge_pb precharge_mid2 DWL precharge_mid1 VDDV sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xprecharge_pc precharge_bar SAE precharge_mid2 VDDV sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-Xprecharge_na precharge_bar rd VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xprecharge_na precharge_bar rd VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 Xprecharge_nb precharge_bar DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xprecharge_nc precharge_bar SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * driver for 17 precharge gates and their wire, about 50 fF
-Xprecharge_n PRE_N precharge_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xprecharge_p PRE_N precharge_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xprecharge_n PRE_N precharge_bar VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+Xprecharge_p PRE_N precharge_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * WLEN = RD and PRE_N, minimum NAND, driver for 10 fF
 * PRE_N is taken at the driver output, so the word line cannot open before precharge is off.
 Xenable_pa enable_bar rd VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xenable_pb enable_bar PRE_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xenable_na enable_bar PRE_N enable_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xenable_nb enable_mid rd VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xenable_n WLEN enable_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xenable_p WLEN enable_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xenable_na enable_bar PRE_N enable_mid VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+Xenable_nb enable_mid rd VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+Xenable_n WLEN enable_bar VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+Xenable_p WLEN enable_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 
 * SAE = RDONE and DWL, stack nfets widened
 Xstrobe_pa strobe_bar RDONE VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

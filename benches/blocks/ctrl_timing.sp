@@ -7,14 +7,16 @@ Vcontrol vcontrol 0 {vdd}
 Vdriver vdrv 0 {vdd}
 
 * inputs through always-on kit cells
-* CLK rises at 20, 70 and 120 ns; the address changes on the falling edges
+* CLK rises at 20, 70 and 120 ns. Every address bit changes before the second read, which times the address
+* against WLEN; only A0 changes before the third, as in the power bench, and that cycle gives the charge.
 Vclock clock_in 0 pulse(0 {vdd} 20n 0.1n 0.1n 25n 50n)
 Vaddress0 address0_in 0 pulse(0 {vdd} 45n 0.1n 0.1n 50n 100n)
-Vaddress1 address1_in 0 pulse({vdd} 0 45n 0.1n 0.1n 50n 100n)
+Vaddress1 address1_in 0 pulse({vdd} 0 45n 0.1n 0.1n 200n 400n)
+Vaddress2 address2_in 0 pulse(0 {vdd} 45n 0.1n 0.1n 200n 400n)
 Xclock clock_in 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 Xaddress0 address0_in 0 0 vdrv vdrv a0 sky130_fd_sc_hd__buf_2
 Xaddress1 address1_in 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
-Xaddress2 address0_in 0 0 vdrv vdrv a2 sky130_fd_sc_hd__buf_2
+Xaddress2 address2_in 0 0 vdrv vdrv a2 sky130_fd_sc_hd__buf_2
 Xaddress3 address1_in 0 0 vdrv vdrv a3 sky130_fd_sc_hd__buf_2
 Xpd 0 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
 Xmr 0 0 0 vdrv vdrv mr sky130_fd_sc_hd__buf_2
@@ -38,7 +40,7 @@ CKEEP_N keep_n 0 10f
 .control
 set num_threads=1
 save v(vddv) v(clk) v(a0) v(a1) v(at0) v(at1) v(at2) v(at3) v(ab0) v(ab1) v(ab2) v(ab3) v(wlen) v(dwl) v(rdone) v(pre_n) v(sae) v(rbl) i(vcontrol)
-tran 0.05n 100n
+tran 0.05n 150n
 meas tran supply find v(vddv) at=0
 let half = supply / 2
 
@@ -86,8 +88,8 @@ if ab3_edge > address_last
   let address_last = ab3_edge
 end
 
-* the control's own supply over one cycle: address change, CLK fall, then the read
-meas tran control_charge integ i(vcontrol) from=44.5n to=94.5n
+* the control's own supply over the third cycle: A0's change, CLK fall, then the read
+meas tran control_charge integ i(vcontrol) from=94.5n to=144.5n
 
 meas tran address_true find v(at0) at=90n
 meas tran address_bar find v(ab0) at=90n
