@@ -487,7 +487,7 @@ proc flop {name d ck ckb t b} {
     inv ${name}_master ${name}_master_bar 1.68 3.36
     inv ${name}_master_bar ${name}_master_hold 0.42 0.84
     pass ${name}_master_hold ${name}_master $ck $ckb
-    pass ${name}_master_bar ${name}_slave $ck $ckb 0.84
+    pass ${name}_master_bar ${name}_slave $ck $ckb 1.26
     inv ${name}_slave ${name}_q 1.26 2.52
     inv ${name}_q ${name}_slave_hold 0.42 0.84
     pass ${name}_slave_hold ${name}_slave $ckb $ck

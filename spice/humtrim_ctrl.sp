@@ -32,8 +32,8 @@ Xmaster_n master_bar master VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4
 Xmaster_p master_bar master VDDV VDDV sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 Xmaster_back master_bar master_hold VDDV VSS humtrim_ctrl_inv
 Xmaster_keep master_hold master CK CKB VDDV VSS humtrim_ctrl_pass
-Xslave_in_n master_bar CK slave VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xslave_in_p master_bar CKB slave VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xslave_in_n master_bar CK slave VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xslave_in_p master_bar CKB slave VDDV sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xslave_n q slave VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xslave_p q slave VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 Xslave_back q slave_hold VDDV VSS humtrim_ctrl_inv
