@@ -518,14 +518,13 @@ proc control_netlist {words} {
     } else {
         set address {A1 A2 A3 A4}
     }
+    # humtrim32's column flop stands last in the bottom row, next to its select pins
     set part bottom
     foreach a $address bit {0 1 2 3} {
         flop address$bit $a ck ckb AT$bit AB$bit
     }
     if {$words == 32} {
-        inv CLK column_ckb 0.84 1.68
-        inv column_ckb column_ck 0.84 1.68
-        flop column A0 column_ck column_ckb SEL1 SEL0
+        flop column A0 ck ckb SEL1 SEL0
     }
 
     set part top

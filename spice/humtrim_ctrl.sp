@@ -67,25 +67,21 @@ Xslave_back Q slave_hold VDDV VSS humtrim_ctrl_inv
 Xslave_keep slave_hold slave CKB CK VDDV VSS humtrim_ctrl_pass
 .ends humtrim_ctrl_rdflop
 
-.subckt humtrim_ctrl CLK A0 A1 A2 A3 MR PD RDONE DWL AT0 AT1 AT2 AT3 AB0 AB1 AB2 AB3 WLEN PRE_N SAE KEEP_N VDDV VSS
+.subckt humtrim_ctrl_clock CLK CK CKB VDDV VSS
+* Each of CK and CKB carries 24 pass-gate inputs (28 in humtrim32) and about 45 fF of drawn wire across both
+* rows of the layout.
+Xclock_bar_n CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+Xclock_bar_p CKB CLK VDDV VDDV sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+Xclock_n CK CKB VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+Xclock_p CK CKB VDDV VDDV sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.1924 as=2.1924 pd=15.7 ps=15.7
+.ends humtrim_ctrl_clock
 
-* clock pair shared by the six flops, so that the address and RD see the same edge
-* Each of ck and ckb carries 24 pass-gate inputs and about 40 fF of drawn wire across both rows of the layout.
-Xclock_bar_n ckb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-Xclock_bar_p ckb CLK VDDV VDDV sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-Xclock_n ck ckb VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
-Xclock_p ck ckb VDDV VDDV sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.1924 as=2.1924 pd=15.7 ps=15.7
-
-* address flops
-Xaddress0 A0 ck ckb AT0 AB0 VDDV VSS humtrim_ctrl_flop
-Xaddress1 A1 ck ckb AT1 AB1 VDDV VSS humtrim_ctrl_flop
-Xaddress2 A2 ck ckb AT2 AB2 VDDV VSS humtrim_ctrl_flop
-Xaddress3 A3 ck ckb AT3 AB3 VDDV VSS humtrim_ctrl_flop
+.subckt humtrim_ctrl_read CK CKB MR PD RDONE DWL WLEN PRE_N SAE KEEP_N VDDV VSS
 
 * margin-read flop
 * MR is taken on the CLK rise like A, so it cannot change while a latch is still open (the keepers would then
 * turn off with the strobe up and a weak cell would escape).
-Xmargin MR ck ckb margin margin_bar VDDV VSS humtrim_ctrl_flop
+Xmargin MR CK CKB margin margin_bar VDDV VSS humtrim_ctrl_flop
 
 * RD clear from RDONE or PD, series pfets doubled
 * PD holds RD clear while the rail is still up after power-down, so a late CLK cannot start a read.
@@ -102,7 +98,7 @@ Xclear_na clear_bar done_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0
 Xclear_nb clear_bar PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xclear clear_bar clear VDDV VSS humtrim_ctrl_inv2
 
-Xread ck ckb clear clear_bar rd VDDV VSS humtrim_ctrl_rdflop
+Xread CK CKB clear clear_bar rd VDDV VSS humtrim_ctrl_rdflop
 
 * PRE_N = RD or DWL or SAE
 * The nfets set the PRE_N rise on the read path. The series pfets only start precharge.
@@ -146,5 +142,19 @@ Xkeep_pa KEEP_N DWL VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as
 Xkeep_pb KEEP_N margin VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xkeep_na KEEP_N DWL keep_mid VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xkeep_nb keep_mid margin VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+.ends humtrim_ctrl_read
+
+.subckt humtrim_ctrl CLK A0 A1 A2 A3 MR PD RDONE DWL AT0 AT1 AT2 AT3 AB0 AB1 AB2 AB3 WLEN PRE_N SAE KEEP_N VDDV VSS
+
+* one clock pair for every flop, so that the address and RD see the same edge
+Xclock CLK ck ckb VDDV VSS humtrim_ctrl_clock
+
+* address flops
+Xaddress0 A0 ck ckb AT0 AB0 VDDV VSS humtrim_ctrl_flop
+Xaddress1 A1 ck ckb AT1 AB1 VDDV VSS humtrim_ctrl_flop
+Xaddress2 A2 ck ckb AT2 AB2 VDDV VSS humtrim_ctrl_flop
+Xaddress3 A3 ck ckb AT3 AB3 VDDV VSS humtrim_ctrl_flop
+
+Xread ck ckb MR PD RDONE DWL WLEN PRE_N SAE KEEP_N VDDV VSS humtrim_ctrl_read
 
 .ends humtrim_ctrl
