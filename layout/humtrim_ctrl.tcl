@@ -535,10 +535,10 @@ proc control_netlist {words} {
     read_flop ck ckb clear clear_bar rd
 
     # PRE_N = RD or DWL or SAE
-    column [nfet 2.52 rd precharge_bar VSS] [pfet 1.26 rd precharge_mid1 VDDV]
+    column [nfet 3.36 rd precharge_bar VSS] [pfet 1.26 rd precharge_mid1 VDDV]
     column [nfet 0.84 DWL precharge_bar VSS] [pfet 1.26 DWL precharge_mid2 precharge_mid1]
     column [nfet 0.84 SAE precharge_bar VSS] [pfet 1.26 SAE precharge_bar precharge_mid2]
-    inv precharge_bar PRE_N 2.52 8
+    inv precharge_bar PRE_N 2.52 10
 
     # WLEN = RD and PRE_N
     column [nfet 3.36 rd enable_mid VSS] [pfet 0.84 rd enable_bar VDDV]

@@ -105,12 +105,12 @@ Xread CK CKB clear clear_bar rd VDDV VSS humtrim_ctrl_rdflop
 Xprecharge_pa precharge_mid1 rd VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xprecharge_pb precharge_mid2 DWL precharge_mid1 VDDV sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xprecharge_pc precharge_bar SAE precharge_mid2 VDDV sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-Xprecharge_na precharge_bar rd VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+Xprecharge_na precharge_bar rd VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 Xprecharge_nb precharge_bar DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xprecharge_nc precharge_bar SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * driver for 17 precharge gates and their wire, about 50 fF
 Xprecharge_n PRE_N precharge_bar VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-Xprecharge_p PRE_N precharge_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xprecharge_p PRE_N precharge_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * WLEN = RD and PRE_N, minimum NAND, driver for 10 fF
 * PRE_N is taken at the driver output, so the word line cannot open before precharge is off.
