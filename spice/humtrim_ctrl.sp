@@ -11,11 +11,6 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26
 XP Y A VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends humtrim_ctrl_inv2
 
-.subckt humtrim_ctrl_inv3 A Y VDDV VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XP Y A VDDV VDDV sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-.ends humtrim_ctrl_inv3
-
 * pass gate, minimum size
 .subckt humtrim_ctrl_pass A Y ON OFF VDDV VSS
 XN A ON Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -28,6 +23,8 @@ XP A OFF Y VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 .subckt humtrim_ctrl_flop D CK CKB T B VDDV VSS
 Xinput D d_bar VDDV VSS humtrim_ctrl_inv
 Xmaster_in d_bar master CKB CK VDDV VSS humtrim_ctrl_pass
+* At the clock edge the master inverter drives the slave and its inverters through the slave's pass gate, so
+* both are wide; the address then leads WLEN by at least 0.1 ns at ff, where the read path is quickest.
 Xmaster_n master_bar master VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xmaster_p master_bar master VDDV VDDV sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 Xmaster_back master_bar master_hold VDDV VSS humtrim_ctrl_inv
@@ -51,6 +48,7 @@ Xbar_p B slave VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.48
 Xmaster_in VDDV master CKB CK VDDV VSS humtrim_ctrl_pass
 Xmaster_pa master_bar master VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmaster_pb master_bar RB VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* wide nfets hold master_bar low while the slave discharges into it at the clock edge
 Xmaster_na master_bar master master_mid VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 Xmaster_nb master_mid RB VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 Xmaster_back master_bar master_hold VDDV VSS humtrim_ctrl_inv
@@ -108,11 +106,11 @@ Xprecharge_pc precharge_bar SAE precharge_mid2 VDDV sky130_fd_pr__pfet_01v8 w=1.
 Xprecharge_na precharge_bar rd VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 Xprecharge_nb precharge_bar DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xprecharge_nc precharge_bar SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* driver for 17 precharge gates and their wire, about 50 fF
+* driver for 17 precharge gates (34 in humtrim32) and their wire; its rise is on the CLK to WLEN path
 Xprecharge_n PRE_N precharge_bar VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 Xprecharge_p PRE_N precharge_bar VDDV VDDV sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* WLEN = RD and PRE_N, minimum NAND, driver for 10 fF
+* WLEN = RD and PRE_N, nfets and driver wide for the decoder's WLEN (about 14 fF drawn) within the row at ss
 * PRE_N is taken at the driver output, so the word line cannot open before precharge is off.
 Xenable_pa enable_bar rd VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xenable_pb enable_bar PRE_N VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
