@@ -7,7 +7,8 @@
 # row and a VDDV rail at its top. The address flops (and humtrim32's column flop) fill the bottom row, the clock
 # pair, the margin flop and the read logic the top one. A terminal reaches its net on a short metal 2 lane, and
 # the lanes of a net are joined by a metal 3 track packed over the row's own devices wherever it fits. Only the
-# clock pair's outputs and the input pins cross between the rows, on metal 2 lanes left of the first column.
+# clock pair's outputs cross between the rows, on metal 2 lanes left of the first column, and WLEN, which drops
+# through a free lane of the bottom row to its pin.
 #
 # CLK, A, MR and PD enter on metal 3 at the left edge, the address lines and WLEN leave on metal 2 at the bottom
 # towards the decoder, and PRE_N, KEEP_N, SAE, SEL0, SEL1, RDONE and DWL meet the right edge on metal 3. The
@@ -44,7 +45,7 @@ proc contact_offset {l} {
 }
 
 
-# ---- netlist -------------------------------------------------------------------------------
+# ---- columns -------------------------------------------------------------------------------
 
 # A column is a dict with keys n and p, each a device {w l gate left right} or empty. The script may swap a
 # device's left and right to keep each lane on one net.
@@ -231,7 +232,6 @@ proc place_columns {columns left_margin {gap ""}} {
 
 # ---- drawing ---------------------------------------------------------------------------------
 
-set devices {}
 proc place {cell x y} {
     getcell $cell child 0 0 parent [um $x] [um $y]
 }
@@ -567,11 +567,6 @@ proc control_netlist {words} {
 proc kit_device {type w l} {
     return [device_cell humtrim_ctrl_scratch sky130_fd_pr__$type w $w l $l nf 1 guard 0 topc 0 botc 0 viasrc 0 \
         viadrn 0 viagate 0]
-}
-
-# nets with lanes in a row, rails left out
-proc row_nets {lanes} {
-    return [lsearch -all -inline -not -regexp [dict keys $lanes] {^(VSS|VDDV)$}]
 }
 
 # Two rows: the address flops below, the clock pair, margin flop and read logic above. The nets of both rows pass
