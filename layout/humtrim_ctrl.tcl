@@ -30,7 +30,7 @@ set n_max 1.5
 set p_max 2.0
 
 # lanes and tracks
-set lane_space 0.44
+set lane_space 0.42
 set lane_half 0.07
 set track_pitch 0.7
 set long_pitch 0.7
