@@ -99,14 +99,17 @@ The picture places the cells only to show them together; the assembly will place
 fingers of 20 x 5 um take most of its 2,105 um². The control is not drawn yet. Its first drawing met its row
 (0.798 ns against 0.806 ns from CLK to WLEN at ss), but at sf its address and select lines settled after WLEN, so
 the word line opened late against a dummy row that did not wait for them, and it doubled the read energy; it was
-withdrawn (design notes). The control, the sense row, the column mux and the macro tops stand in `signoff/pending`.
+withdrawn. A second drawing (1,478 um², DRC and LVS clean) kept the address at least 0.11 ns ahead of WLEN at
+every corner and met its row (0.788 ns), but its wire and the devices that wire forced raised a humtrim read at tt
+from 2.27 to 3.43 pJ, over the product's 3 pJ, so it was not adopted either (design notes and review N7; it stays
+in the history on branch draw-ctrl3). The control, the sense row, the column mux and the macro tops stand in `signoff/pending`.
 humtrim32 shares the decoder and the header (`doc/periphery32.png`).
 
 ## Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its margin, the main curves and the
 model. The table below is the short form for both macros. Each figure is the worst value over the corners of its
-row, from `signoff run` in the `.ci/run` of commit a8c8039 in a fresh clone (2026-12-25), with the corner where
+row, from `signoff run` in the `.ci/run` of commit 9d1177d in a fresh clone (2026-12-26), with the corner where
 it fell. The array, precharge row, replica column, decoder and header were simulated from their extraction (C only)
 in every macro bench, and the control, column mux and sense row from their schematics with estimated wire loads.
 signoff labels such a row "met on the schematic", because part of the circuit is schematic; the table says
@@ -236,10 +239,10 @@ is the peak current drawn from VDD.
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| rail settling, -40 C / 85 C (ns) | 59 / 72 | 89 / 97 | 44 / 56 | 88 / 92 | 46 / 61 |
-| inrush peak, -40 C / 85 C (mA) | 0.52 / 0.49 | 0.29 / 0.32 | 0.80 / 0.69 | 0.27 / 0.32 | 0.79 / 0.65 |
+| rail settling, -40 C / 85 C (ns) | 57 / 68 | 85 / 91 | 41 / 53 | 83 / 86 | 44 / 57 |
+| inrush peak, -40 C / 85 C (mA) | 0.54 / 0.51 | 0.30 / 0.34 | 0.84 / 0.72 | 0.28 / 0.34 | 0.83 / 0.70 |
 
-The wait's margin over the rail is least at ss, 85 C, 103 ns of the 200 ns, so the wait keeps a factor of two over
+The wait's margin over the rail is least at ss, 85 C, 109 ns of the 200 ns, so the wait keeps a factor of two over
 the slowest settling. At the crossings (`make crossings-wake`, record in `doc/records/crossings_wake.rst`, extracted
 core) it was 108 ns or more (sf, 85 C, rail settling 91.9 ns), with no word read wrong, and the largest inrush
 anywhere was 0.80 mA (ff, -40 C).
@@ -304,42 +307,44 @@ each after its core configuration, with `JOBS` cores between them (all of the ma
 
 ### CI time by bench
 
-CI has 120 minutes and a machine may have only two cores, so its CPU time is what counts. The table gives the
-CPU minutes (user plus system) of each bench at all its corners, samples and temperatures, from `signoff sim
-CONFIG BENCH -j 4` run one bench after the other in a clean clone of commit b27e48f, with other simulations on the
-machine (so the figures run high by up to a fifth). The core configurations are whole `signoff run`s, with DRC,
-LVS, extraction and their faults. The build took 0.2 minutes and pytest 0.5.
+CI has 120 minutes and a machine may have only two cores, so its CPU time is what counts. The whole `.ci/run` of
+commit 9d1177d in a fresh clone with an empty HOME took 286 CPU minutes (user 282, system 4) and 46.2 minutes on
+8 cores, exit status 0, against 322 CPU minutes for a8c8039 before the step limit and the shared run below. That is still over
+the 180 CPU minutes and 35 minutes the budget allows, and the row `ci_time` in `signoff/pending` says so.
+
+The table gives each bench's minutes at all its corners, samples and temperatures, summed over its runs from the
+run folders of that CI run (each run from its deck to its last output; ngspice runs on one thread). Other
+simulations shared the machine during the run, so the sums come to 320 minutes against the 286 CPU minutes the
+whole run took. The core configurations' benches are shown, not their DRC, LVS and extraction; pytest took 0.5
+minutes.
 
 | bench | humtrim | humtrim32 | runs a macro |
 |---|---|---|---|
-| readback (two macros with the co-simulated sequencer) | 21.3 | 49.9 | 10 |
-| wake (with the co-simulated sequencer) | 22.1 | 52.0 | 10 |
-| column (mismatch: 30 samples at five corners, 30 more at fs and ss in margin read) | 21.6 | 39.1 | 217 |
-| readback in margin read | 7.1 | 24.2 | 4 |
-| read | 12.0 | 17.3 | 10 |
-| model | 8.4 | 16.2 | 5 |
-| flow (sequencer through OpenROAD) | 3.2 | 5.9 | 1 |
-| power | 2.9 | 3.7 | 1 |
-| screen | 2.3 | 5.7 | 3 |
-| standby | 2.2 | 3.1 | 5 |
+| column (mismatch: 30 samples at five corners, 30 more at fs and ss in margin read) | 36.4 | 59.5 | 215 |
+| wake (with the co-simulated sequencer) | 14.3 | 41.6 | 10 |
+| readback (two macros with the co-simulated sequencer) | 7.8 | 21.3 | 10, of which 4 taken from the wake bench |
+| readback in margin read | 5.6 | 11.7 | 4 |
+| read | 15.1 | 22.5 | 10 |
+| model | 13.1 | 24.1 | 5 |
+| screen | 5.8 | 9.0 | 3 |
+| power | 3.1 | 5.1 | 1 |
+| standby | 3.0 | 4.9 | 5 |
+| flow (sequencer through OpenROAD) | 2.8 | 4.4 | 1 |
 | logic | 0.1 | 0.2 | 1 |
-| core configuration (`humtrim_core`, `humtrim32_core`) | 1.5 | 2.6 | |
-| total | 104.7 | 219.9 | |
+| core configuration benches (`humtrim_core`, `humtrim32_core`) | 3.0 | 5.5 | |
+| total | 109.1 | 209.8 | |
 
-That commit already has the benches' own savings: the sequencer benches start 100 ns sooner and stop 50 ns after
-the last word instead of 400 ns (1,250 ns of simulated time for humtrim, 2,050 ns for humtrim32), and the column
-bench's trip-point sweep takes a 1 ns step instead of 0.5 ns (about 370 time points instead of 460 at tt, margin
-moved by 0.3 mV), and the read bench starts its reads at 250 ns instead of 500 ns (a7be886, after this table). Each
-figure a change touched was compared with a run before it, at one corner (design notes).
-The sequencer benches are the largest part: 177 of the 325 minutes.
-
-The whole `.ci/run` of commit a8c8039 in a fresh clone, with the decoder and header drawn, took 47.1 minutes of wall
-time on 8 cores and 322 CPU minutes (user 318, system 4), exit status 0. That is over
-the 180 CPU minutes and 35 minutes a two-core machine needs. Two changes after the table cut time: the sequencer
-benches keep ngspice's default trtol, which it otherwise cuts to 1 in any deck with XSPICE devices (the trim
-readback at tt took 51 s instead of 87 s, with the same shadow register), and the read bench starts at 250 ns. Two
-made it longer: the drawn decoder and its extracted wiring cost every macro bench time, and the column, screen and
-model benches now drive their word lines through the whole decoder instead of its inner gates.
+Each change to a bench was run before and after at one corner, and kept only where its figures moved by no more than
+the simulator's tolerance (design notes, "CI grew past its time"). The sequencer benches start 100 ns sooner, stop
+50 ns after the last word, keep ngspice's default trtol (which it otherwise cuts to 1 in any deck with XSPICE
+devices) and take a 3 ns step limit; the read bench starts at 250 ns and the column bench's trip sweep takes a 1 ns
+step. The wake and readback benches run one deck, so the trim code read at ss, ff, sf and fs at the corner's own
+temperature is simulated once for both (`tools/runcache.py`): the readback bench fell from 13.4 and 37.8 minutes to
+7.8 and 21.3. What is left is the cost of the reads themselves. A run spends about 2.5 s reading its deck and the
+rest in Newton iterations of about 4 ms each for a whole macro, about five a time point and about 100 time points a
+50 ns read, and every row runs whole-macro reads at every corner. The levers we measured and did not keep (a longer
+step limit, slower edges, device bypass, Gear integration, shorter trip sweeps) are listed in the design notes
+with what each cost.
 
 ## Code files
 
