@@ -421,8 +421,8 @@ is slowest hot. At 1.80 V (tt) the two nearly cancel.
    :alt: access time against temperature at each corner
 
 Access time from ``make datasheet-runs`` (read bench at every corner and at -40, 27 and 85 C, extracted core,
-record in ``records/datasheet_runs.rst``). The record was made at commit 5a26ba1, before the bitline shields and
-the held read clear. Neither moves the strobe much, and the CI run above gives the same 2.62 ns at ss, -40 C.
+record in ``records/datasheet_runs.rst``, at commit 7b14119 with the decoder and header drawn and the control and
+sense row schematic). The CI run above gives the same 2.72 ns at ss, -40 C.
 
 .. list-table::
    :header-rows: 1
@@ -432,25 +432,25 @@ the held read clear. Neither moves the strobe much, and the CI run above gives t
      - 27 C (ns)
      - 85 C (ns)
    * - tt
-     - 1.60
-     - 1.61
-     - 1.65
+     - 1.68
+     - 1.68
+     - 1.70
    * - ss
-     - 2.62
-     - 2.54
-     - 2.47
+     - 2.72
+     - 2.60
+     - 2.57
    * - ff
-     - 1.16
-     - 1.19
+     - 1.20
      - 1.22
+     - 1.28
    * - sf
-     - 2.11
-     - 1.97
-     - 1.90
+     - 2.23
+     - 2.12
+     - 2.05
    * - fs
-     - 1.35
-     - 1.41
-     - 1.47
+     - 1.44
+     - 1.49
+     - 1.53
 
 The fastest CLK-to-D time of any bit, which the sequencer's hold check uses as D's earliest arrival, was 1.085 ns at
 ff, -40 C on the design before the margin read (read bench in ``make datasheet-runs`` at commit 91a71e7, extracted
@@ -459,8 +459,8 @@ core). The slowest access at ff has since grown by 0.04 ns, and the flow keeps 1
 Power
 -----
 
-A read costs about 2.1 pJ at tt. At one read a microsecond the average power is 2.16 uW at tt in the CI run above,
-and at the fast hot corners the powered leakage of the idle macro dominates, 12.6 of the 15.3 uW at ff and 85 C. That is why the
+A read costs about 2.3 pJ at tt. At one read a microsecond the average power is 2.35 uW at tt in the CI run above,
+and at the fast hot corners the powered leakage of the idle macro dominates, 13.6 of the 16.6 uW at ff and 85 C. That is why the
 sequencer powers the macro down as soon as the last word is taken. The specification sets average power at the
 typical corner only, and the other corners are given here for the chip's power budget.
 
@@ -475,29 +475,30 @@ typical corner only, and the other corners are given here for the chip's power b
      - average power, 1 read/us (uW)
      - idle power (uW)
    * - tt
-     - 2.03
-     - 2.09
-     - 0.069
+     - 2.27
+     - 2.35
+     - 0.080
    * - ss
-     - 1.57
-     - 1.58
-     - 0.013
+     - 1.75
+     - 1.76
+     - 0.0132
    * - ff
-     - 2.76
-     - 15.34
-     - 12.6
+     - 2.99
+     - 16.62
+     - 13.6
    * - sf
-     - 1.54
-     - 1.55
-     - 0.0121
+     - 1.72
+     - 1.73
+     - 0.0117
    * - fs
-     - 2.71
-     - 8.21
-     - 5.51
+     - 2.95
+     - 9.52
+     - 6.57
 
-From ``make datasheet-runs`` (power bench at every corner, extracted core, record in ``records/datasheet_runs.rst``)
-at commit 5a26ba1, before the bitline shields, which add about 3% to the energy of a read (2.09 against 2.03 pJ at
-tt).
+From ``make datasheet-runs`` (power bench at every corner, record in ``records/datasheet_runs.rst``) at commit
+7b14119, with the core, decoder and header extracted and the control and sense row schematic. The same runs at
+commit 5a26ba1, before the bitline shields and the drawn decoder and header, gave 2.03 pJ at tt: the shields add
+about 3%, and the drawn decoder's predecode, WLEN and word-line runs and its larger predrivers the rest.
 
 Power-down current, with the header, its PD buffer and the output clamps, from the same runs:
 
@@ -512,21 +513,25 @@ Power-down current, with the header, its PD buffer and the output clamps, from t
      - 27 C (pA)
      - 85 C (pA)
    * - tt
-     - 7.9
-     - 7.9
-     - 13.6
+     - 12.4
+     - 12.4
+     - 16.4
    * - fs
-     - 13.4
-     - 13.5
-     - 19.5
+     - 17.0
+     - 17.1
+     - 21.5
 
-From ``make datasheet-runs`` (standby bench at tt and fs, extracted core).
+From ``make datasheet-runs`` (standby bench at tt and fs, commit 7b14119, core, decoder and header extracted).
+The figures are higher than at commit 5a26ba1 (13.4 pA at fs, -40 C). Between the two the header was drawn as four
+fingers of 4/0.5, whose edges leak more in the kit's model than the schematic's single 16 um device; we have not
+split the difference further.
 
-These figures sit at the simulator's floor rather than at a device's leakage. At fs, -40 C the 13.4 pA is 7.5 pA of
+These figures sit at the simulator's floor rather than at a device's leakage. A breakdown of the schematic header's
+figure at commit 5a26ba1 shows it: at fs, -40 C the 13.4 pA was 7.5 pA of
 gate-induced drain leakage (6.3 pA in the header and 1.2 pA in the PD buffer's pfet, with no temperature term in
 the kit's model) and 5.9 pA of ngspice's default gmin (1 pS) across three junctions at the full supply. At 85 C the
-header's drain junction adds about 4.5 pA and the channels 0.5 pA. With ``.option gmin=1e-15`` the fs, 85 C figure
-is 13 pA, so the default reads high by about a third. The row keeps ngspice's default.
+header's drain junction added about 4.5 pA and the channels 0.5 pA. With ``.option gmin=1e-15`` the fs, 85 C figure
+was 13 pA, so the default reads high by about a third. The row keeps ngspice's default.
 
 Entering power-down after a read (``make standby-long``, fs, 85 C, extracted core, record in
 ``records/standby_long.rst``) draws a peak of 57.9 uA from VDD while the clamps pull D down and the decap drains.
@@ -538,8 +543,8 @@ Sense margin
 
 The margin is the trip point of the sample's own sense inverter less the level of the slowest discharging bitline
 at the strobe. It is least at sf (fast nfet, slow pfet, 1.62 V, -40 C). Its spread over 30 fixed-seed mismatch
-samples (``make datasheet-runs`` at commit 5a26ba1, before the bitline shields, extracted core) is below. The CI
-run above gives 599 mV as mean - 3 sigma at sf on the shielded core.
+samples (``make datasheet-runs`` at commit 7b14119, core, decoder and header extracted) is below, and the CI run
+above gives the same 600 mV as mean - 3 sigma at sf.
 
 .. image:: plots/margin_mismatch.png
    :alt: sense margin of 30 mismatch samples at sf
@@ -554,10 +559,10 @@ run above gives 599 mV as mean - 3 sigma at sf on the shielded core.
      - least sample (mV)
      - limit (mV)
    * - 30
-     - 624
-     - 10.6
-     - 592
-     - 604
+     - 626
+     - 8.5
+     - 600
+     - 612
      - 150
 
 Wake-up
@@ -584,31 +589,31 @@ current from VDD. From the CI run above (wake bench, extracted core):
      - sf
      - fs
    * - wake time (ns)
-     - 201.6 / 201.6
-     - 202.6 / 202.4
-     - 201.2 / 201.2
-     - 202.1 / 201.9
-     - 201.3 / 201.4
+     - 201.8 / 201.8
+     - 203.0 / 202.7
+     - 201.3 / 201.3
+     - 202.4 / 202.2
+     - 201.5 / 201.6
    * - rail settling (ns)
-     - 59.5 / 71.9
-     - 89.0 / 97.3
-     - 44.0 / 56.5
-     - 87.8 / 92.1
-     - 46.4 / 60.8
+     - 56.7 / 67.9
+     - 84.9 / 91.1
+     - 41.4 / 53.4
+     - 83.1 / 86.0
+     - 44.1 / 56.5
    * - inrush peak (mA)
-     - 0.52 / 0.49
-     - 0.29 / 0.32
-     - 0.80 / 0.69
-     - 0.27 / 0.32
-     - 0.79 / 0.65
+     - 0.54 / 0.51
+     - 0.30 / 0.34
+     - 0.84 / 0.72
+     - 0.28 / 0.34
+     - 0.83 / 0.70
    * - wait margin (ns)
-     - 141 / 128
-     - 111 / 103
+     - 143 / 132
+     - 115 / 109
+     - 159 / 147
+     - 117 / 114
      - 156 / 144
-     - 112 / 108
-     - 154 / 139
 
-The wait's margin over the rail is least at ss, 85 C, 103 ns of the 200 ns. At the crossings it was 108 ns or
+The wait's margin over the rail is least at ss, 85 C, 109 ns of the 200 ns. At the crossings it was 108 ns or
 more, with no word read wrong (``make crossings-wake``, recorded in ``records/crossings_wake.rst``, extracted
 core).
 

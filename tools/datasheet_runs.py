@@ -239,10 +239,10 @@ def record(data, loaded):
          "Runs for the datasheet's curves\n"
          "===============================\n\n"
          "The sign-off values mix process, supply and temperature, so the datasheet's curves come from runs made\n"
-         "for them. Each run below went through ``signoff sim``, so the array, precharge and replica column came\n"
-         "from their extraction and the rest from schematics with estimated wire loads. A row judged outside the\n"
-         "corners the specification gives it can be missed here without meaning anything (average power, say, is\n"
-         "a typical-corner row), and signoff's exit status then is 1.\n"),
+         "for them. Each run below went through ``signoff sim``, so every drawn cell came from its extraction and\n"
+         "the others, which each run's list of netlists names, from schematics with estimated wire loads. A row\n"
+         "judged outside the corners the specification gives it can be missed here without meaning anything\n"
+         "(average power, say, is a typical-corner row), and signoff's exit status then is 1.\n"),
     ]
 
     def heading(name, title):
