@@ -189,8 +189,10 @@ The drawn replica still strobes after every drawn bitline has crossed.
 humtrim32 reads as humtrim does, with A0 choosing the column of each pair. The column flop's select lines settle
 0.69 ns after CLK and 0.27 ns before the word line opens at ss, -40 C (column mux block bench, schematic, run by
 hand), and every read of the sequencer's load follows a change of A0, so the readback rows read all 32 words behind
-a select edge. The mux adds 0.14 ns (2.76 against 2.62 ns at ss, -40 C) to the slowest access, and a read discharges the zeros of both words
-of its row, so a read of the alternating code costs 2.71 pJ against 2.09 pJ (the datasheet gives the split).
+a select edge. The slowest access is 2.95 ns against humtrim's 2.72 ns at ss, -40 C (CI run of 9d1177d), the mux and
+the longer word line taking the difference, and a read discharges the zeros of both words of its row, so a read of
+the alternating code costs 2.92 pJ against 2.27 pJ in the same run (the datasheet gives the split, from an earlier
+run).
 A 32-word code the project had not used, `tests/cases/readback32.hex` (random words and their CRC), read back with
 0 errors and check_ok = 1 through `make readback` at tt on commit 35df386 (its own array drawn and extracted).
 
