@@ -102,7 +102,7 @@ the word line opened late against a dummy row that did not wait for them, and it
 withdrawn. A second drawing (1,478 um², DRC and LVS clean) kept the address at least 0.11 ns ahead of WLEN at
 every corner and met its row (0.788 ns), but its wire and the devices that wire forced raised a humtrim read at tt
 from 2.27 to 3.43 pJ, over the product's 3 pJ, so it was not adopted either (design notes and review N7; it stays
-in the history on branch draw-ctrl3). The control, the sense row, the column mux and the macro tops stand in `signoff/pending`.
+in the history, merged without its changes in 3bce9a1). The control, the sense row, the column mux and the macro tops stand in `signoff/pending`.
 humtrim32 shares the decoder and the header (`doc/periphery32.png`).
 
 ## Results
