@@ -104,12 +104,21 @@ def checked(folder):
     return log
 
 
+def signoff_inputs(bench):
+    """(header line, netlist line, run folder) that signoff gives a command bench, or None outside sign-off."""
+    if "SIGNOFF_NETLIST" not in os.environ:
+        # Outside sign-off the drawn cells would have no wires at all, so the bench refuses to run.
+        print(f"{bench}: run through signoff sim, which supplies the extracted core", file=sys.stderr)
+        return None
+    return (f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+            pathlib.Path(os.environ["SIGNOFF_DIR"]))
+
+
 def run_one(code_path, header, netlist, tops, folder, margin=False):
     name = code_name(code_path)
     words = len(read_code(code_path))
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
-    (run_folder / "shadow.txt").unlink(missing_ok=True)
     rig = rig_text(run_folder, words)
     deck_text = "\n".join([
         f"* humtrim readback of {name}" + " in margin read" * margin,
@@ -139,14 +148,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     tops = pathlib.Path(arguments.netlists).resolve()
-    if "SIGNOFF_NETLIST" not in os.environ:
-        # Outside sign-off the drawn cells would have no wires at all, so the bench refuses to run.
-        print("readback_bench: run through signoff sim (make readback), which supplies the extracted core",
-              file=sys.stderr)
+    inputs = signoff_inputs("readback_bench")
+    if inputs is None:
         return 1
-    header = f".include {os.environ['SIGNOFF_HEADER']}"
-    netlist = f".include {os.environ['SIGNOFF_NETLIST']}"
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header, netlist, folder = inputs
 
     total = 0
     try:

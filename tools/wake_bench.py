@@ -6,7 +6,6 @@ simulated once.
 """
 
 import argparse
-import os
 import pathlib
 import sys
 
@@ -24,12 +23,10 @@ def main(argv=None):
     parser.add_argument("--netlists", default=str(ROOT / "spice" / "generated"), help="folder of the generated netlists")
     arguments = parser.parse_args(argv)
 
-    if "SIGNOFF_NETLIST" not in os.environ:
-        print("wake_bench: run through signoff sim, which supplies the extracted core", file=sys.stderr)
+    inputs = readback_bench.signoff_inputs("wake_bench")
+    if inputs is None:
         return 1
-    header = f".include {os.environ['SIGNOFF_HEADER']}"
-    netlist = f".include {os.environ['SIGNOFF_NETLIST']}"
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header, netlist, folder = inputs
     try:
         readback_bench.run_one(arguments.code, header, netlist, pathlib.Path(arguments.netlists).resolve(), folder)
     except (MeasureError, CodeError) as error:
