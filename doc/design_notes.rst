@@ -323,7 +323,8 @@ its reads and its devices cost, and the idle parts of a cycle are cheap: in a wa
 of the time points but only a tenth of the iterations.
 
 We tried the remaining levers on one run each (humtrim wake and read at ss, -40 C; humtrim32 column at ss, one
-mismatch sample), against the figures they touch:
+mismatch sample; core, decoder and header extracted, control and sense row schematic), against the figures they
+touch:
 
 .. list-table::
    :header-rows: 1
@@ -367,7 +368,8 @@ it includes, without comment lines, since signoff titles each bench's files; the
 ``.spiceinit`` signoff gives it), and a second bench with the same hash takes the first one's shadow register and
 waveforms instead of running again, waiting on a lock if the first is still running. In a run at ss the readback's
 trim came from the wake bench's run at -40 C and read the same shadow register. That is 16 runs a macro instead of
-20, about 19 CPU minutes less with humtrim32's long runs.
+20. In the clean-clone CI of 46be178 the readback bench took 5.4 and 18.4 minutes against 13.4 and 37.8 in
+the run of a8c8039, and the whole run 275 CPU minutes against 322.
 
 Drawn decoder missed its row on the first extraction
 ----------------------------------------------------
