@@ -100,7 +100,7 @@ Characteristics
 ---------------
 
 Each row is the worst value over the corners that sign-off runs for it, from ``signoff run`` in the ``.ci/run`` of
-commit 46be178 in a fresh clone (2026-12-26). Rows marked own are the project's, each with its reason in
+commit fd1158d in a fresh clone (2026-12-26). Rows marked own are the project's, each with its reason in
 ``signoff/humtrim.toml``. The margin is the distance from the worst value to the limit. Rows on
 the transistors were run with the core, the decoder and the header extracted, which signoff labels "met on the
 schematic" because the control and the sense row are schematic, and the drawn cells' own rows come from the core

@@ -109,7 +109,7 @@ humtrim32 shares the decoder and the header (`doc/periphery32.png`).
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its margin, the main curves and the
 model. The table below is the short form for both macros. Each figure is the worst value over the corners of its
-row, from `signoff run` in the `.ci/run` of commit 46be178 in a fresh clone (2026-12-26), with the corner where
+row, from `signoff run` in the `.ci/run` of commit fd1158d in a fresh clone (2026-12-26), with the corner where
 it fell. The array, precharge row, replica column, decoder and header were simulated from their extraction (C only)
 in every macro bench, and the control, column mux and sense row from their schematics with estimated wire loads.
 signoff labels such a row "met on the schematic", because part of the circuit is schematic; the table says
@@ -189,7 +189,7 @@ The drawn replica still strobes after every drawn bitline has crossed.
 humtrim32 reads as humtrim does, with A0 choosing the column of each pair. The column flop's select lines settle
 0.69 ns after CLK and 0.27 ns before the word line opens at ss, -40 C (column mux block bench, schematic, run by
 hand), and every read of the sequencer's load follows a change of A0, so the readback rows read all 32 words behind
-a select edge. The slowest access is 2.95 ns against humtrim's 2.72 ns at ss, -40 C (CI run of 46be178), the mux and
+a select edge. The slowest access is 2.95 ns against humtrim's 2.72 ns at ss, -40 C (CI run of fd1158d), the mux and
 the longer word line taking the difference, and a read discharges the zeros of both words of its row, so a read of
 the alternating code costs 2.92 pJ against 2.27 pJ in the same run (the datasheet gives the split, from an earlier
 run).
@@ -310,9 +310,10 @@ each after its core configuration, with `JOBS` cores between them (all of the ma
 ### CI time by bench
 
 CI has 120 minutes and a machine may have only two cores, so its CPU time is what counts. The whole `.ci/run` of
-commit 46be178 in a fresh clone with an empty HOME took 275 CPU minutes (user 271, system 4) and 40.0 minutes on
-8 cores, exit status 0, against 322 CPU minutes for a8c8039 before the step limit and the shared run below. That is
-still over the 180 CPU minutes and 35 minutes the budget allows, and the row `ci_time` in `signoff/pending` says so.
+commit fd1158d in a fresh clone with an empty HOME took 298 CPU minutes (user 294, system 4) and 42.7 minutes on
+8 cores, exit status 0, against 322 CPU minutes for a8c8039 before the step limit and the shared run below (a run of
+46be178, with the same benches, took 275). That is still over the 180 CPU minutes and 35 minutes the budget allows,
+and the row `ci_time` in `signoff/pending` says so.
 
 The table gives each bench's minutes at all its corners, samples and temperatures, summed over its runs from the
 run folders of that CI run (each run from its deck to its last output; ngspice runs on one thread, and nothing else
@@ -321,19 +322,19 @@ minutes.
 
 | bench | humtrim | humtrim32 | runs a macro |
 |---|---|---|---|
-| column (mismatch: 30 samples at five corners, 30 more at fs and ss in margin read) | 29.7 | 50.3 | 215 |
-| wake (with the co-simulated sequencer) | 11.2 | 31.4 | 10 |
-| readback (two macros with the co-simulated sequencer) | 5.4 | 18.4 | 10, of which 4 taken from the wake bench |
-| readback in margin read | 4.6 | 11.9 | 4 |
-| read | 12.2 | 19.4 | 10 |
-| model | 10.8 | 21.5 | 5 |
-| screen | 5.3 | 8.3 | 3 |
-| power | 2.7 | 4.3 | 1 |
-| standby | 2.3 | 3.7 | 5 |
-| flow (sequencer through OpenROAD) | 2.3 | 3.6 | 1 |
+| column (mismatch: 30 samples at five corners, 30 more at fs and ss in margin read) | 33.4 | 56.9 | 215 |
+| wake (with the co-simulated sequencer) | 12.3 | 35.7 | 10 |
+| readback (two macros with the co-simulated sequencer) | 6.8 | 20.1 | 10, of which 4 taken from the wake bench |
+| readback in margin read | 5.6 | 12.2 | 4 |
+| read | 10.6 | 17.3 | 10 |
+| model | 12.1 | 24.1 | 5 |
+| screen | 6.3 | 8.9 | 3 |
+| power | 3.4 | 4.9 | 1 |
+| standby | 2.7 | 4.1 | 5 |
+| flow (sequencer through OpenROAD) | 2.3 | 3.9 | 1 |
 | logic | 0.1 | 0.1 | 1 |
-| core configuration benches (`humtrim_core`, `humtrim32_core`) | 2.7 | 5.1 | |
-| total | 89.3 | 178.0 | |
+| core configuration benches (`humtrim_core`, `humtrim32_core`) | 2.3 | 4.5 | |
+| total | 97.9 | 192.7 | |
 
 Each change to a bench was run before and after at one corner, and kept only where its figures moved by no more than
 the simulator's tolerance (design notes, "CI grew past its time"). The sequencer benches start 100 ns sooner, stop
@@ -341,7 +342,7 @@ the simulator's tolerance (design notes, "CI grew past its time"). The sequencer
 devices) and take a 3 ns step limit; the read bench starts at 250 ns and the column bench's trip sweep takes a 1 ns
 step. The wake and readback benches run one deck, so the trim code read at ss, ff, sf and fs at the corner's own
 temperature is simulated once for both (`tools/runcache.py`): the readback bench fell from 13.4 and 37.8 minutes to
-5.4 and 18.4. What is left is the cost of the reads themselves. A run spends about 2.5 s reading its deck and the
+6.8 and 20.1. What is left is the cost of the reads themselves. A run spends about 2.5 s reading its deck and the
 rest in Newton iterations of about 4 ms each for a whole macro, about five a time point and about 100 time points a
 50 ns read, and every row runs whole-macro reads at every corner. The levers we measured and did not keep (a longer
 step limit, slower edges, device bypass, Gear integration, shorter trip sweeps) are listed in the design notes
